@@ -1,0 +1,48 @@
+accuracy: untrimmed VOUT error over line and load
+.include ../src/guestrail.spice
+
+.param vdd=3.3 vdig=1.8
+
+xdut vin gnd vout vref vdig en load_on pg uv ov guestrail
+
+* supply: 2.2 V, then 3.6 V from 100 us
+vsup vsup 0 pwl(0 2.2 100u 2.2 101u 3.6)
+rsup vsup vin 0.1
+vdigs vdig 0 {vdig}
+vrefs vrefs 0 1.2
+rref vrefs vref 1k
+
+* enable, test load off
+vens ens 0 pwl(0 0 5u 0 5.1u {vdig})
+ren ens en 1k
+vlos los 0 0
+rlo los load_on 1k
+
+* output capacitor and load: 0.1, 10, 10, 0.1 mA
+cout vout cesr 100n
+resr cesr 0 0.1
+* The divider's poly resistors can give a false operating point with VOUT
+* several volts off, so the transient starts from a discharged output.
+.ic v(vout)=0 v(cesr)=0
+iload vout 0 pwl(0 0.1m 60u 0.1m 60.1u 10m 140u 10m 140.1u 0.1m)
+
+.control
+set num_threads=1
+save v(vout)
+tran 20n 180u
+meas tran v_light_low  avg v(vout) from=55u  to=60u
+meas tran v_heavy_low  avg v(vout) from=95u  to=100u
+meas tran v_heavy_high avg v(vout) from=135u to=140u
+meas tran v_light_high avg v(vout) from=175u to=180u
+let settled = vector(4)
+let settled[0] = v_light_low
+let settled[1] = v_heavy_low
+let settled[2] = v_heavy_high
+let settled[3] = v_light_high
+let error = 100*(settled - 1.8)/1.8
+let error_high_pct = vecmax(error)
+let error_low_pct = vecmin(error)
+echo "error_high_pct = $&error_high_pct"
+echo "error_low_pct = $&error_low_pct"
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+1. Result
+---------
+
+The plan was reviewed before the first circuit by reviewers who had only the
+requirements and the plan. Each finding below was worked through a concrete case
+and is held as a failing case, the fix taken into the design, and the bench or
+run that covers it. A second reading of the plan added the findings R2-1 and
+R2-2, each checked on the transistors at the typical corner.
+
+The table lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Enable at any corner with 1 mA. The feed-forward replica lags the
+       output ramp by many times its threshold, so its pull-up fights the whole
+       start-up and the last 0.8 V takes far longer than 30 us.
+     - high
+     - The feed-forward filter is held in track from EN rising until UV first
+       falls, and the boost is gated off until then.
+     - startup bench, every corner
+   * - 2
+     - Enable at fast and 85 C, 3.6 V, no load. The pass device sources
+       hundreds of mA, VOUT overshoots by 100 to 300 mV and OV stays set for
+       about 1 ms.
+     - high
+     - A replica slice of the pass device limits the output current near
+       25 mA. The driver's pull-up boost sources 300 uA.
+     - startup bench prints the no-load overshoot and the peak inrush
+   * - 3
+     - 10 mA, 10 mOhm, slow and -40 C. The feedback node's pole and the
+       extra feed-forward gain take the phase margin below 45 degrees.
+     - high
+     - A 1 pF MIM capacitor across the upper divider resistor, the EA gain set
+       by a resistor ratio, and a feed-forward stage with no small-signal gain at
+       rest (its comparators sit at the rails).
+     - loop bench, every load and ESR at every corner
+   * - 4
+     - PSRR at slow and -40 C, 2.2 V, 10 mA. With 0.4 V across it the pass
+       device's gm x ro falls near 3 and the rejection to 35 to 41 dB.
+     - high
+     - The pass device is 3000/0.5 um, which keeps gm x ro at 14 at 10 mA
+       and 0.4 V (slow, -40 C), and the gate is VIN-referenced.
+     - psrr bench at slow_cold
+   * - 5
+     - 10 mA at typical. A 10 MHz gate pole on the pass gate needs more
+       current in the driver's output stage than its budget.
+     - medium
+     - The replica slice's drain is the driver's diode, so the output stage
+       current follows the load (1/150 of it).
+     - loop bench at 10 mA, iq bench
+   * - 6
+     - Load step at typical. After the step the EA leaves VOUT about 17 mV
+       from its old value, above a 15 mV feed-forward threshold, so the
+       feed-forward stays engaged.
+     - medium
+     - The thresholds sit at half and twice the sense current at rest, about
+       25 mV each way.
+     - loadstep bench prints the settling time after each edge
+   * - 7
+     - Accuracy rows with the EA at 30 dB. Load and line regulation and the
+       balance drift sum to 2.03% worst case.
+     - medium
+     - EA gain 32 dB set by a resistor ratio, balance point placed near 1 mA.
+     - accuracy bench, 30 samples at three temperatures
+   * - 8
+     - Dropout row at slow and both temperatures. The row is read near
+       VIN = 1.9 V, where a VIN-referenced node cannot drive an NMOS pull-down.
+     - medium
+     - The pull-down is an NMOS mirror from a ground-referenced diode, and the
+       bias runs down to 1.9 V.
+     - dropout bench, every corner and both temperatures
+   * - 9
+     - EN low, or a dead bias, with VDIG present. The comparator outputs float
+       and PG can read 1.
+     - medium
+     - The window's output stage forces PG = 0, UV = 1 and OV = 0 while EN
+       or bias-good is low.
+     - window bench with EN low
+   * - 10
+     - iq bench read shortly after enable. After a start-up overshoot the pass
+       device is off while the capacitor feeds the internal load, so the current
+       reads low.
+     - medium
+     - The iq bench starts from a preset VOUT and voids its run unless VOUT
+       moved by less than 0.1 mV over its last 100 us.
+     - iq bench
+   * - 11
+     - Model agreement at any corner. A purely small-signal model misses the
+       large-signal undershoot by -80 to +270%.
+     - high
+     - The model predicts the undershoot by a charge balance of threshold,
+       delay and slew, fitted to its own block benches.
+     - open: the model is not built yet
+   * - 12
+     - The whole sign-off run. The plan gave no CPU estimate, and its claim
+       that the mismatch rows run at every corner was wrong.
+     - medium
+     - Runs are planned by count, and the mismatch rows run at the typical
+       corner only.
+     - CI time of each landing
+   * - R2-1
+     - Re-enable with VOUT still near 1.8 V and almost no load. The filter
+       node, left near VOUT in sleep, reads as a deep dip once the stage is
+       armed, and the boost drives VOUT 0.6 V high for milliseconds.
+     - high
+     - In sleep the replica and sense sources are cut from VOUT and the filter
+       is held at ground. On enable the replica charges it from below within
+       about 1 us, so an early arm reads a rise, which only holds the pass device
+       off.
+     - startup bench prints the rise on re-enable, at 1 mA and with no load
+   * - R2-2
+     - Load step. The feed-forward boost can drive the pass device past the
+       new load current, and the rebound after the rising edge lies outside
+       both the undershoot and the overshoot figures.
+     - medium
+     - Both figures are taken over the whole record: each edge is held to the
+       level before it, so a rebound counts as overshoot.
+     - loadstep bench, with its measurement tested in tests/test_measure.py

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+1. Pass device with no model
+----------------------------
+
+A single pass-device instance of 3000 um stopped ngspice with "could not find a
+valid modelname". The kit's pfet_g5v0d10v5 bins end near 1000 um of total width
+for one instance. The pass device is now three instances of 1000 um in 50
+fingers each.
+
+2. False operating point of the divider
+---------------------------------------
+
+The first loop runs at 0.1 mA and 10 mA converged to VOUT = 3.3 V with the
+feedback node at -1118 V. The res_xhigh_po model's voltage coefficient lets the
+initial Newton iterations run away. The AC benches (loop, psrr) now skip those
+iterations (``.option noopiter``), give node sets for the loop's nodes, and
+hold the load as a resistor, which fixes the operating point.
+
+3. Loop broken inside the driver's diode
+----------------------------------------
+
+The first loop bench broke the loop at the whole gate net, replica included. That
+opened the driver's own diode loop, left its output at a high impedance, and read
+76 dB of loop gain with a single pole. The replica slice now has its own gate
+port, and the probe sits between the driver's diode and the pass device's gates.
+
+4. Boost on re-enable with VOUT charged
+---------------------------------------
+
+Re-enabling after 40 us of sleep with no load drove VOUT from 1.81 V to 2.45 V,
+where it stayed. In sleep the replica had pulled the filter node up to VOUT,
+which the sense device read as a deep dip once UV fell and armed the stage, so
+the pull-down boost stayed on for 4 us. In sleep the replica and sense sources
+are now cut from VOUT and the filter node is held at ground. The rise on
+re-enable fell to 21 mV (typical, no load), and what is left comes from the EA
+and the driver waking at different times.
+
+5. Current limit far below its ratio
+------------------------------------
+
+The dropout bench at typical and -40 C lost regulation below VIN = 2.7 V at
+10 mA. The current limit held the driver's input device at 8 uA, where a 1 um
+reference diode into a 42 um clamp was meant to give 42 uA. Narrow PMOS devices
+of this kit copy far below their width ratio (15x for 42x at 27 C, 12x at
+-40 C). The reference is now one 10 um finger of the clamp, and the limit was
+set by simulation to 28 mA at typical (14 mA at slow and -40 C, 39 mA at fast
+and 85 C).
+
+6. Shutdown current from floating logic inputs
+-----------------------------------------------
+
+With EN low the core drew 3.3 uA from VIN at typical. With the bias off, the
+feed-forward comparison nodes floated to mid-supply and the gates that read them
+conducted through. Both nodes are now held at their idle rails while disabled,
+and the core's shutdown current fell to 0.2 nA at typical.
+
+7. Window ladder running away to megavolts
+-------------------------------------------
+
+At the fast corner and 85 C, VOUT climbed past VIN to 4.4 V after EN fell. At
+the EN edge one transient step put a ladder unit of res_xhigh_po past 200 V,
+where the model's voltage coefficient makes its resistance negative, and the
+ladder ran away. Its taps drive only gates, so nothing held them. The ladder is
+now res_high_po, whose model is linear, in units of 0.69 x 47 um. The
+transient benches also start from a discharged output (``.ic``), since the same
+model gave false operating points with VOUT several volts off.
+
+8. Operating points that depended on the solver's path
+-------------------------------------------------------
+
+The loop bench gave two different answers at typical and 0.1 mA (76 deg or
+45 deg of phase margin) depending on the operating-point options, and one of
+them had the pull-up boost on, with 45 mV across the feed-forward filter
+resistor and no current through it. That resistor was res_xhigh_po on a node
+that drives only gates, like the window ladder. It is now res_high_po, and every
+option tried since gives the same operating point, which matches the settled
+transient.

@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* driver.spice  class-AB pass-gate driver with current limit
+* ------------------------------------------------------------------------------
+
+.subckt driver vin gnd enh ib ea upb dn gate
+
+* bias mirrors
+XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
+XMB2 plim ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the limit reference
+XMB3 plim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit reference diode, one 10 um finger
+XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA to the pull-up reference
+XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up reference diode, one 4 um finger
+
+* current limit
+* Caps the input device near 25 uA at typical, 33 mA in the pass device (17 to
+* 47 mA over the corners, with the bias). Below the limit it sits in triode.
+* Narrow PMOS mirrors of this kit copy far below their width ratio (a 1 um diode
+* into 42 um gave 15x), so the reference is one finger of the clamp's 10 um.
+XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ 10 fingers of the reference, 33 mA at typical
+
+* input device and ground-referenced pull-down
+* The input device is half the replica finger and the pull-down mirror gains 8,
+* so the gate follows the EA output with a gain of one to two at every load, and
+* the input device keeps headroom under the clamp at 2.2 V and -40 C.
+XM2 nd ea lim vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
+XM3 nd nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pull-down mirror diode
+XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ half of the x8 pull-down into the replica
+XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
+
+* class-AB boost
+* dn sinks 100 uA (15 mA more in the pass device); upb sources 300 uA to turn the
+* pass device off in about 20 ns.
+XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ 100 uA sink
+XM7 gate dn dnb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ dn switch
+XM8 upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=100 ad=58 as=58 pd=429 ps=429 $ 100 fingers of the reference, about 300 uA
+XM9 gate upb upp vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ upb switch
+
+* shutdown: gate to VIN, limit off
+XM10 gate enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ holds the pass device off
+XM11 plim enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the limit device
+.ends driver
