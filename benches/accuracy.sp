@@ -5,8 +5,9 @@ accuracy: untrimmed VOUT error over line and load
 
 xdut vin gnd vout vref vdig en load_on pg uv ov guestrail
 
-* supply: 2.2 V, then 3.6 V from 100 us
-vsup vsup 0 pwl(0 2.2 100u 2.2 101u 3.6)
+* supply: 2.2 V, up to 3.6 V from 60 us and back from 140 us, in 20 us ramps
+* that disturb VOUT less than its light-load discharge can correct
+vsup vsup 0 pwl(0 2.2 60u 2.2 80u 3.6 140u 3.6 160u 2.2)
 rsup vsup vin 0.1
 vdigs vdig 0 {vdig}
 vrefs vrefs 0 1.2
@@ -18,22 +19,23 @@ ren ens en 1k
 vlos los 0 0
 rlo los load_on 1k
 
-* output capacitor and load: 0.1, 10, 10, 0.1 mA
+* output capacitor and load: 0.1 mA, then 10 mA from 100 us. The load only
+* rises, because at 0.1 mA a rise of VOUT decays at just 1 mV/us.
 cout vout cesr 100n
 resr cesr 0 0.1
 * The divider's poly resistors can give a false operating point with VOUT
 * several volts off, so the transient starts from a discharged output.
 .ic v(vout)=0 v(cesr)=0
-iload vout 0 pwl(0 0.1m 60u 0.1m 60.1u 10m 140u 10m 140.1u 0.1m)
+iload vout 0 pwl(0 0.1m 100u 0.1m 100.1u 10m)
 
 .control
 set num_threads=1
 save v(vout)
 tran 20n 180u
 meas tran v_light_low  avg v(vout) from=55u  to=60u
-meas tran v_heavy_low  avg v(vout) from=95u  to=100u
+meas tran v_light_high avg v(vout) from=95u  to=100u
 meas tran v_heavy_high avg v(vout) from=135u to=140u
-meas tran v_light_high avg v(vout) from=175u to=180u
+meas tran v_heavy_low  avg v(vout) from=175u to=180u
 let settled = vector(4)
 let settled[0] = v_light_low
 let settled[1] = v_heavy_low

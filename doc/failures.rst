@@ -79,3 +79,35 @@ resistor and no current through it. That resistor was res_xhigh_po on a node
 that drives only gates, like the window ladder. It is now res_high_po, and every
 option tried since gives the same operating point, which matches the settled
 transient.
+
+9. Supply rejection at the slow corner
+--------------------------------------
+
+At slow, -40 C and 2.2 V the rejection at 10 kHz and 10 mA was 39 dB against
+the specification's 45 dB. The pass device has only 0.4 V across it there, so
+its output resistance is low, and the loop gain at 10 kHz was about 35 dB. A
+lag section below the EA's load resistor (1.3 MOhm with 8 pF across it) adds
+about 8 dB of gain at 10 kHz and leaves the 32 dB above 100 kHz. The
+rejection at that corner rose to 46 dB.
+
+10. Accuracy outliers at -40 C from the current limit
+-----------------------------------------------------
+
+The first accuracy run at -40 C read 3.9% (mean + 3 sigma) against 2%. Most
+samples were within 1%, and the outliers came from two causes. At 2.2 V and
+10 mA the pass device leaves saturation, needs far more replica current than at
+its knee, and some samples met the start-up current limit, which pulled VOUT
+1.6% low. The limit is now bypassed once UV has stayed low for about 30 us and
+returns at once when UV rises. The other outliers were read 35 us after a step
+from 10 to 0.1 mA, while VOUT was still discharging at 1 mV/us. The accuracy
+bench now only raises the load, and ramps VIN over 20 us.
+
+11. Phase margin lost to the limit bypass
+-----------------------------------------
+
+Bypassing the limit removed the clamp's small drop from the driver's input
+device, which had acted as source degeneration. At typical and 10 mA the
+crossover rose from 3.8 to 4.8 MHz and the phase margin fell to 39 degrees. An
+8 kOhm source resistor now sets that gain at heavy load only, and the lag
+capacitor was doubled so that its phase is spent below the 0.1 mA crossover.
+The margin is 58 degrees or more at typical and at the fast corner.

@@ -2,7 +2,7 @@
 * driver.spice  class-AB pass-gate driver with current limit
 * ------------------------------------------------------------------------------
 
-.subckt driver vin gnd enh ib ea upb dn gate
+.subckt driver vin gnd enh ib ea upb dn limb gate
 
 * bias mirrors
 XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
@@ -16,13 +16,17 @@ XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * 47 mA over the corners, with the bias). Below the limit it sits in triode.
 * Narrow PMOS mirrors of this kit copy far below their width ratio (a 1 um diode
 * into 42 um gave 15x), so the reference is one finger of the clamp's 10 um.
+XM12 lim limb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ limit bypass once regulating
 XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ 10 fingers of the reference, 33 mA at typical
 
 * input device and ground-referenced pull-down
 * The input device is half the replica finger and the pull-down mirror gains 8,
 * so the gate follows the EA output with a gain of one to two at every load, and
-* the input device keeps headroom under the clamp at 2.2 V and -40 C.
-XM2 nd ea lim vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
+* the input device keeps headroom under the clamp at 2.2 V and -40 C. Its source
+* resistor lowers the driver's gain at heavy load only, where the input device
+* carries several uA.
+XM2 nd ea src vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
+XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kOhm, holds the 10 mA crossover near 3 MHz
 XM3 nd nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pull-down mirror diode
 XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ half of the x8 pull-down into the replica
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
