@@ -7,6 +7,10 @@ SIGNOFF ?= signoff
 VENV    := .venv
 CONFIG  := signoff/guestrail.toml
 
+# The benches' post steps run python3, so the environment's interpreter serves
+# them too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: typ corners test deps pytest clean
 
 # tools
@@ -18,7 +22,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # whole regulator at typical
-typ:
+typ: deps
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # every bench at every corner, with the mismatch samples

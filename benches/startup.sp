@@ -47,15 +47,16 @@ echo "overshoot_1ma_mv = $&overshoot_1ma_mv"
 echo "inrush_ma = $&inrush_ma"
 echo "reenable_overshoot_1ma_mv = $&reenable_overshoot_1ma_mv"
 
-* start-up and re-enable with no load
+* Start-up and re-enable with no load. Only the internal load discharges VOUT,
+* so it has not settled by 90 us, and both rises are read from 1.8 V.
 alterparam iout=0
 reset
 tran 10n 200u
 meas tran v_final0 avg v(vout) from=80u to=90u
 meas tran v_peak0 max v(vout) from=5u to=90u
 meas tran v_again0 max v(vout) from=130u to=200u
-let overshoot_noload_mv = 1000*(v_peak0 - v_final0)
-let reenable_overshoot_noload_mv = 1000*(v_again0 - v_final0)
+let overshoot_noload_mv = 1000*(v_peak0 - 1.8)
+let reenable_overshoot_noload_mv = 1000*(v_again0 - 1.8)
 echo "overshoot_noload_mv = $&overshoot_noload_mv"
 echo "reenable_overshoot_noload_mv = $&reenable_overshoot_noload_mv"
 .endc

@@ -34,8 +34,10 @@ The table lists every finding.
        hundreds of mA, VOUT overshoots by 100 to 300 mV and OV stays set for
        about 1 ms.
      - high
-     - A replica slice of the pass device limits the output current near
-       25 mA. The driver's pull-up boost sources 300 uA.
+     - A replica slice of the pass device limits the output current during
+       start-up (33 mA at typical, 17 to 47 mA over the corners). The limit is
+       bypassed once UV has stayed low for about 30 us, so it cannot starve
+       the loop near dropout. The driver's pull-up boost sources 300 uA.
      - startup bench prints the no-load overshoot and the peak inrush
    * - 3
      - 10 mA, 10 mOhm, slow and -40 C. The feedback node's pole and the
@@ -50,7 +52,9 @@ The table lists every finding.
        device's gm x ro falls near 3 and the rejection to 35 to 41 dB.
      - high
      - The pass device is 3000/0.5 um, which keeps gm x ro at 14 at 10 mA
-       and 0.4 V (slow, -40 C), and the gate is VIN-referenced.
+       and 0.4 V (slow, -40 C), and the gate is VIN-referenced. That alone gave
+       39 dB, so a lag section in the EA's load adds about 8 dB of gain at
+       10 kHz.
      - psrr bench at slow_cold
    * - 5
      - 10 mA at typical. A 10 MHz gate pole on the pass gate needs more

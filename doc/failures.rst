@@ -111,3 +111,13 @@ crossover rose from 3.8 to 4.8 MHz and the phase margin fell to 39 degrees. An
 8 kOhm source resistor now sets that gain at heavy load only, and the lag
 capacitor was doubled so that its phase is spent below the 0.1 mA crossover.
 The margin is 58 degrees or more at typical and at the fast corner.
+
+12. Pull-down boost fired by a supply ramp
+------------------------------------------
+
+With the accuracy bench's 20 us ramp of VIN from 2.2 to 3.6 V at 0.1 mA, some
+mismatch samples drove VOUT up to 3.55 V. The sense device and its replica had
+their well on VIN, so the ramp raised their threshold faster than the 3 us
+filter could follow. The sense device read that as a 45 mV dip, the pull-down
+boost fired and, at 0.1 mA, VOUT had no way back down. Both devices now sit in a
+well tied to VOUT, which removes VIN from their threshold.

@@ -15,7 +15,7 @@ XMB4 pref pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 * gate through a load edge, so the sense device sees the edge at its source. The
 * filter node drives only gates, and res_xhigh_po's voltage coefficient there gave
 * operating points with 45 mV across the resistor and no current through it.
-XM1 rep rep srep vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the sense device
+XM1 rep rep srep vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the sense device, own well on VOUT
 XR1 rep filt gnd sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, res_high_po for its linear model
 XC1 filt gnd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, 3 us with the resistor
 XM2 rep trk filt gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ track switch across the filter
@@ -31,7 +31,10 @@ XM35 srep enhb vout vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 XM36 ssen enhb vout vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense source switch, equal to the replica's
 
 * common-gate sense
-XM5 sense filt ssen vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the replica, 1 uA at rest
+* The sense device and its replica sit in a well tied to VOUT. With the well on
+* VIN, a 20 us VIN ramp moved their threshold faster than the filter follows,
+* which read as a 45 mV dip and fired the pull-down boost.
+XM5 sense filt ssen vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the replica, 1 uA at rest, own well on VOUT
 XM6 sense sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense current diode
 
 * threshold comparisons
