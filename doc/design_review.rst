@@ -122,7 +122,8 @@ The table lists every finding.
        is held at ground. On enable the replica charges it from below within
        about 1 us, so an early arm reads a rise, which only holds the pass device
        off.
-     - startup bench prints the rise on re-enable, at 1 mA and with no load
+     - own rows reenable_overshoot_noload and reenable_overshoot_1ma
+       (startup bench)
    * - R2-2
      - Load step. The feed-forward boost can drive the pass device past the
        new load current, and the rebound after the rising edge lies outside

@@ -8,7 +8,7 @@
 XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
 XMB2 plim ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the limit reference
 XMB3 plim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit reference diode, one 10 um finger
-XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA to the pull-up reference
+XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the pull-up reference
 XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up reference diode, one 4 um finger
 
 * current limit
@@ -16,6 +16,8 @@ XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * 47 mA over the corners, with the bias). Below the limit it sits in triode.
 * Narrow PMOS mirrors of this kit copy far below their width ratio (a 1 um diode
 * into 42 um gave 15x), so the reference is one finger of the clamp's 10 um.
+* Once UV has stayed low for about 30 us, limb turns on the bypass, because near
+* dropout the pass device needs far more replica current than at its knee.
 XM12 lim limb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ limit bypass once regulating
 XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ 10 fingers of the reference, 33 mA at typical
 
@@ -32,11 +34,14 @@ XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
 
 * class-AB boost
-* dn sinks 100 uA (15 mA more in the pass device); upb sources 300 uA to turn the
-* pass device off in about 20 ns.
+* dn sinks about 100 uA at typical (15 mA more in the pass device). upb sources
+* about 630 uA at typical and 350 uA at slow and -40 C, to turn the pass device
+* off within tens of ns. A fingered PMOS copies about 0.75 of its finger count
+* here, so the source has 400 fingers for a 2 uA reference.
 XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ 100 uA sink
 XM7 gate dn dnb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ dn switch
-XM8 upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=100 ad=58 as=58 pd=429 ps=429 $ 100 fingers of the reference, about 300 uA
+XM8a upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=200 ad=116 as=116 pd=858 ps=858 $ 200 fingers of the reference
+XM8b upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=200 ad=116 as=116 pd=858 ps=858 $ 200 fingers of the reference
 XM9 gate upb upp vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ upb switch
 
 * shutdown: gate to VIN, limit off

@@ -13,7 +13,7 @@ XMB5 pc pc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58
 XMB6 lev ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA for the output level
 
 * input pair
-* 60/2 each: the current density of the bias core's gm device (10/2 at 1 uA),
+* 60/2 each: in weak inversion like the bias core's gm device (10/2 at 1 uA),
 * so the gain tracks RL over the bias resistor, 120 um2 for the offset and about
 * 0.3 pF of input capacitance. 4 uA each buys the gm for 32 dB on an RL low
 * enough for a 10 MHz output pole.

@@ -57,7 +57,64 @@ The macro's ports, in the subcircuit's order, are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the transistor-level schematic (ngspice on the
+kit's combined models, junction areas and estimated wire loads), as printed in
+build/signoff/guestrail/spec/table.md by the CI run of `signoff run signoff/guestrail.toml` on this
+commit. No layout exists yet, so the rows that the specification holds on the
+extracted core (undershoot, overshoot, startup) are schematic figures too, and
+the model rows are not measured. The corners are tt (3.3 V, 27 C), slow_cold
+(ss, 2.2 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V,
+85 C, low). The run ends SIGNOFF OPEN: every row that is not measured stands in
+signoff/pending.
+
+| Row | Limit | Worst | Unit | At | Status |
+|---|---|---|---|---|---|
+| dropout | at most 200 | 86.371 | mV | slow_cold temp=85 | met on the schematic |
+| undershoot | at most 60 | 21.988 | mV | fast_hot esr=0.01 | met on the schematic |
+| overshoot | at most 60 | 15.568 | mV | fast_hot esr=0.01 | met on the schematic |
+| pg_transient | at most 0 | 0 |  | tt esr=0.01 | met on the schematic |
+| phase_margin | at least 45 | 57.884 | deg | tt esr=0.01 iload=0.0001 | met on the schematic |
+| startup | at most 30 | 11.964 | us | slow_cold | met on the schematic |
+| accuracy_high | at least -2, at most 2 | 1.1736 | % | tt temp=85, 3sigma of 30 samples | met on the schematic |
+| accuracy_low | at least -2, at most 2 | -0.96352 | % | tt temp=-40, 3sigma of 30 samples | met on the schematic |
+| pg_low_threshold | at least -9, at most -5 | -8.0788 | % | tt, 3sigma of 30 samples | met on the schematic |
+| pg_high_threshold | at least 5, at most 9 | 8.1516 | % | tt, 3sigma of 30 samples | met on the schematic |
+| psrr | at least 45 | 46.19 | dB | slow_cold | met on the schematic |
+| quiescent | at most 60 | 52.399 | uA | tt | met on the schematic |
+| regulation_typ | at least -2, at most 2 | 0.22055 | % | tt | met on the schematic |
+| regulation | at least -2, at most 2 | 0.71733 | % | fast_hot | met on the schematic |
+| bias_start | at least 1 | 1 |  | tt | met on the schematic |
+| testmode | at least 1 | - |  | - | not measured |
+| model_agreement | at least -20, at most 20 | - | % | - | not measured |
+| sequencer_bench | at most 0 | - |  | - | not measured |
+| sequencer_reset | at most 0 | - |  | - | not measured |
+| sequencer_setup_slow | at least 0 | - | ns | - | not measured |
+| sequencer_hold_slow | at least 0 | - | ns | - | not measured |
+| sequencer_setup_fast | at least 0 | - | ns | - | not measured |
+| sequencer_hold_fast | at least 0 | - | ns | - | not measured |
+| sequencer_routing | at most 0 | - |  | - | not measured |
+| shutdown (stretch) | at most 1 | 0.0046038 | uA | fast_hot | met on the schematic (stretch) |
+| noise (stretch) | at most 60 | - | uV | - | not measured (stretch) |
+| reenable_overshoot_noload (own) | at most 60 | 48.739 | mV | fast_hot | met on the schematic |
+| reenable_overshoot_1ma (own) | at most 86 | 17.957 | mV | fast_hot | met on the schematic |
+
+The rows marked own are the project's own, added for the re-enable case of the
+second design review. The benches print further figures that no row holds.
+They are listed below from the same run, as worst case over the corners.
+
+| Figure | Bench | Worst | At |
+|---|---|---|---|
+| start-up overshoot, 1 mA | startup | 35 mV | fast_hot |
+| start-up peak above 1.8 V, no load | startup | 45 mV | fast_hot |
+| peak VIN current during start-up | startup | 108 mA | fast_hot |
+| settling within 5 mV after the rising load edge | loadstep | 2.2 us | slow_cold |
+| settling within 5 mV after the falling load edge | loadstep | 3.8 us | tt |
+
+The peak start-up current is a short spike as the limit loop engages, and it
+exceeds the current-limit budget of 25 mA ±30% (guestrail architecture,
+section 4) at typical (65 mA) and at fast_hot.
+The limit itself follows the constant-gm bias current, 17 to 47 mA over the
+corners.
 
 ## 3 Running it
 
