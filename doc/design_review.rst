@@ -4,11 +4,12 @@ Design review
 1. Result
 ---------
 
-The plan was reviewed before the first circuit by reviewers who had only the
-requirements and the plan. Each finding below was worked through a concrete case
-and is held as a failing case, the fix taken into the design, and the bench or
-run that covers it. A second reading of the plan added the findings R2-1 and
-R2-2, each checked on the transistors at the typical corner.
+The plan was reviewed against the requirements before the first circuit. Each
+finding below was worked through a concrete case and is held as a failing case,
+the fix taken into the design, and the bench or run that covers it. A second
+reading of the plan added the findings R2-1 and R2-2. R2-1 was reproduced on the
+transistors at the typical corner before its fix, and R2-2 is covered by the
+measurement of the load-step figures at every corner.
 
 The table lists every finding.
 

@@ -121,3 +121,13 @@ their well on VIN, so the ramp raised their threshold faster than the 3 us
 filter could follow. The sense device read that as a 45 mV dip, the pull-down
 boost fired and, at 0.1 mA, VOUT had no way back down. Both devices now sit in a
 well tied to VOUT, which removes VIN from their threshold.
+
+13. Pull-up boost a quarter of its size
+---------------------------------------
+
+A check of the driver's boost currents found the pull-up at 76 uA at typical
+where 300 uA was meant: a 100-finger PMOS copies about 0.75 of its finger count
+from a 1 uA reference, and the bias current is lower again at the slow corner.
+The reference is now 2 uA and the source has 400 fingers, which gives 630 uA at
+typical and 350 uA at slow and -40 C. The load-step and start-up figures did
+not move, because the boost rarely fires in those runs.

@@ -73,14 +73,14 @@ signoff/pending.
 | undershoot | at most 60 | 21.988 | mV | fast_hot esr=0.01 | met on the schematic |
 | overshoot | at most 60 | 15.568 | mV | fast_hot esr=0.01 | met on the schematic |
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met on the schematic |
-| phase_margin | at least 45 | 57.884 | deg | tt esr=0.01 iload=0.0001 | met on the schematic |
+| phase_margin | at least 45 | 57.891 | deg | tt esr=0.01 iload=0.0001 | met on the schematic |
 | startup | at most 30 | 11.964 | us | slow_cold | met on the schematic |
-| accuracy_high | at least -2, at most 2 | 1.1736 | % | tt temp=85, 3sigma of 30 samples | met on the schematic |
-| accuracy_low | at least -2, at most 2 | -0.96352 | % | tt temp=-40, 3sigma of 30 samples | met on the schematic |
+| accuracy_high | at least -2, at most 2 | 1.1072 | % | tt temp=85, 3sigma of 30 samples | met on the schematic |
+| accuracy_low | at least -2, at most 2 | -0.88586 | % | tt temp=-40, 3sigma of 30 samples | met on the schematic |
 | pg_low_threshold | at least -9, at most -5 | -8.0788 | % | tt, 3sigma of 30 samples | met on the schematic |
 | pg_high_threshold | at least 5, at most 9 | 8.1516 | % | tt, 3sigma of 30 samples | met on the schematic |
-| psrr | at least 45 | 46.19 | dB | slow_cold | met on the schematic |
-| quiescent | at most 60 | 52.399 | uA | tt | met on the schematic |
+| psrr | at least 45 | 46.191 | dB | slow_cold | met on the schematic |
+| quiescent | at most 60 | 53.532 | uA | tt | met on the schematic |
 | regulation_typ | at least -2, at most 2 | 0.22055 | % | tt | met on the schematic |
 | regulation | at least -2, at most 2 | 0.71733 | % | fast_hot | met on the schematic |
 | bias_start | at least 1 | 1 |  | tt | met on the schematic |
@@ -93,10 +93,10 @@ signoff/pending.
 | sequencer_setup_fast | at least 0 | - | ns | - | not measured |
 | sequencer_hold_fast | at least 0 | - | ns | - | not measured |
 | sequencer_routing | at most 0 | - |  | - | not measured |
-| shutdown (stretch) | at most 1 | 0.0046038 | uA | fast_hot | met on the schematic (stretch) |
+| shutdown (stretch) | at most 1 | 0.0046096 | uA | fast_hot | met on the schematic (stretch) |
 | noise (stretch) | at most 60 | - | uV | - | not measured (stretch) |
-| reenable_overshoot_noload (own) | at most 60 | 48.739 | mV | fast_hot | met on the schematic |
-| reenable_overshoot_1ma (own) | at most 86 | 17.957 | mV | fast_hot | met on the schematic |
+| reenable_overshoot_noload (own) | at most 60 | 48.65 | mV | fast_hot | met on the schematic |
+| reenable_overshoot_1ma (own) | at most 86 | 17.97 | mV | fast_hot | met on the schematic |
 
 The rows marked own are the project's own, added for the re-enable case of the
 second design review. The benches print further figures that no row holds.
@@ -112,7 +112,7 @@ They are listed below from the same run, as worst case over the corners.
 
 The peak start-up current is a short spike as the limit loop engages, and it
 exceeds the current-limit budget of 25 mA ±30% (guestrail architecture,
-section 4) at typical (65 mA) and at fast_hot.
+section 4) at typical (64 mA) and at fast_hot.
 The limit itself follows the constant-gm bias current, 17 to 47 mA over the
 corners.
 
