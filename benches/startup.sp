@@ -52,7 +52,6 @@ echo "reenable_overshoot_1ma_mv = $&reenable_overshoot_1ma_mv"
 alterparam iout=0
 reset
 tran 10n 200u
-meas tran v_final0 avg v(vout) from=80u to=90u
 meas tran v_peak0 max v(vout) from=5u to=90u
 meas tran v_again0 max v(vout) from=130u to=200u
 let overshoot_noload_mv = 1000*(v_peak0 - 1.8)
