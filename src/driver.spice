@@ -16,8 +16,7 @@ XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * 47 mA over the corners, with the bias). Below the limit it sits in triode.
 * Narrow PMOS mirrors of this kit copy far below their width ratio (a 1 um diode
 * into 42 um gave 15x), so the reference is one finger of the clamp's 10 um.
-* Once UV has stayed low for about 30 us, limb turns on the bypass, because near
-* dropout the pass device needs far more replica current than at its knee.
+* limb, from the feed-forward stage, turns on the bypass once regulating.
 XM12 lim limb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ limit bypass once regulating
 XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ 10 fingers of the reference, 33 mA at typical
 

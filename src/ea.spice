@@ -47,11 +47,11 @@ XM9 out mir gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6
 * output load and its VIN-referenced level
 * The gain is gm x RL. The pair's gm follows the bias resistor, so the gain is a
 * resistor ratio. A lag section below RL adds about 8 dB at 10 kHz for the
-* supply rejection at 10 kHz, where the pass device has only 0.4 V across it at
+* supply rejection there, where the pass device has only 0.4 V across it at
 * 2.2 V. The level is a copy of the driver's input device at 1 uA, its
 * current near 1 mA of load, which places the balance point there.
 XR1 out lag gnd sky130_fd_pr__res_xhigh_po w=0.35 l=60 $ RL, 32 dB above 100 kHz, output pole near 12 MHz
-XR2 lag lev gnd sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ lag resistor, about 10 dB more gain below 30 kHz
+XR2 lag lev gnd sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ lag resistor, about 10 dB more gain below 15 kHz
 XC1 lag lev sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, lag pole near 15 kHz and zero near 48 kHz
 XM10 lev lev vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ equal to the driver's input device
 .ends ea
