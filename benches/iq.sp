@@ -22,7 +22,7 @@ rlo los load_on 1k
 * from a coasting capacitor after a start-up overshoot.
 cout vout cesr 100n
 resr cesr 0 0.1
-.ic v(vout)=1.8 v(cesr)=1.8
+.ic v(vout)=1.8 v(cesr)=0
 
 .control
 set num_threads=1

@@ -30,8 +30,8 @@ iload vout 0 pwl(0 0.1m 100u 0.1m 100.1u 10m 160u 10m 160.1u 0.1m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(pg) v(vdig)
+save v(vout) v(pg) v(vdig) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.eaout)
 tran 10n 260u
-wrdata loadstep.txt v(vout) v(pg) v(vdig)
+wrdata loadstep.txt v(vout) v(pg) v(vdig) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.eaout)
 .endc
 .end

@@ -110,6 +110,38 @@ def falls(time, value, threshold, start):
     return sum(1 for earlier, later in zip(high, high[1:]) if earlier and not later)
 
 
+def pulses(time, asserted, start, stop):
+    """Count of assertions that begin inside a window, one held from before it included."""
+    points = _window(time, start, stop)
+    flags = [asserted[k] for k in points]
+    return int(flags[0]) + sum(1 for earlier, later in zip(flags, flags[1:]) if later and not earlier)
+
+
+def first_assertion(time, asserted, start, stop):
+    """Time from start to the first assertion in the window, or None."""
+    for k in _window(time, start, stop):
+        if asserted[k]:
+            return time[k] - start
+    return None
+
+
+def first_move(time, value, start, stop, before, share):
+    """Time from start until the value has made the given share of its largest move.
+
+    The move is taken from the level over `before` seconds ahead of start to the
+    farthest value in the window, so a transient swing counts in full.
+    """
+    rest = level(time, value, start - before, start)
+    points = _window(time, start, stop)
+    largest = max(abs(value[k] - rest) for k in points)
+    if largest == 0:
+        raise MeasureError(f"the value does not move after {start:g} s")
+    for k in points:
+        if abs(value[k] - rest) >= share * largest:
+            return time[k] - start
+    raise MeasureError("no move found")
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     if not values:
@@ -121,14 +153,33 @@ def worst(values):
 # Benches
 # ------------------------------------------------------------------------------
 
-def loadstep(table, edges, stop):
-    time, vout, pg, vdig = (column(table, name) for name in ("time", "v(vout)", "v(pg)", "v(vdig)"))
+def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
+    names = ("time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)",
+             "v(xdut.xcore.eaout)")
+    time, vout, pg, vdig, vin, dn, upb, eaout = (column(table, name) for name in names)
     dip, rise = excursions(time, vout, edges, stop, before=5e-6)
     figures = {"undershoot_mv": 1000 * dip, "overshoot_mv": 1000 * rise,
                "pg_drops": falls(time, pg, 0.5 * vdig[0], start=edges[0] - 10e-6)}
     for name, edge, until in zip(("settle_up_us", "settle_down_us"), edges, [*edges[1:], stop]):
         final = level(time, vout, until - 5e-6, until)
         figures[name] = 1e6 * settle_time(time, vout, edge, until, final, band=5e-3)
+
+    # boosts: dn is active high, upb active low, both at VIN level
+    pulldown = [volts > 0.5 * supply for volts, supply in zip(dn, vin)]
+    pullup = [volts < 0.5 * supply for volts, supply in zip(upb, vin)]
+    either = [down or up for down, up in zip(pulldown, pullup)]
+    counts = []
+    figures["rest_boosts"] = 0
+    for side, edge, until, asserted in zip(("down", "up"), edges, [*edges[1:], stop], (pulldown, pullup)):
+        count = pulses(time, asserted, edge, until)
+        counts.append(count)
+        figures[f"boosts_{side}"] = count
+        figures["rest_boosts"] += pulses(time, either, edge - rest, edge)
+        delay = first_assertion(time, asserted, edge, until)
+        if delay is not None:
+            figures[f"boost_delay_{side}_ns"] = 1e9 * delay
+        figures[f"ea_delay_{side}_ns"] = 1e9 * first_move(time, eaout, edge, edge + watch, 5e-6, 0.1)
+    figures["boosts_min"] = min(counts)
     return figures
 
 
@@ -138,10 +189,25 @@ def startup(table, enable, stop):
     return {"settle_us": 1e6 * settle_time(time, vout, enable, stop, final, band=0.02 * final)}
 
 
-def regulate(table, windows, nominal):
+def regulate(table, windows, nominal, enable=None, load_edges=(), line_edge=None, stop=None):
     time, vout = column(table, "time"), column(table, "v(vout)")
     errors = [100 * (level(time, vout, start, stop) - nominal) / nominal for start, stop in windows]
-    return {"vout_error_pct": worst(errors)}
+    figures = {"vout_error_pct": worst(errors)}
+    events = sorted([*load_edges, *([line_edge] if line_edge is not None else [])])
+    end = stop if stop is not None else time[-1]
+    if enable is not None:
+        first = events[0] if events else end
+        figures["startup_us"] = startup(table, enable, first)["settle_us"]
+    if load_edges:
+        later = [event for event in events if event > max(load_edges)]
+        dip, rise = excursions(time, vout, sorted(load_edges), later[0] if later else end, before=5e-6)
+        figures["step_dip_mv"], figures["step_rise_mv"] = 1000 * dip, 1000 * rise
+    if line_edge is not None:
+        following = [edge for edge in events if edge > line_edge]
+        until = following[0] if following else end
+        rest = level(time, vout, line_edge - 5e-6, line_edge)
+        figures["line_excursion_mv"] = 1000 * max(abs(vout[k] - rest) for k in _window(time, line_edge, until))
+    return figures
 
 
 def _window_pair(text):
@@ -161,6 +227,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="end of the watched record, s")
     parser.add_argument("--windows", type=_window_pair, nargs="+", help="settled windows START:STOP, s (regulate)")
     parser.add_argument("--nominal", type=float, default=1.8, help="nominal VOUT, V")
+    parser.add_argument("--load-edges", type=float, nargs="+", default=(), help="load edges, s (regulate)")
+    parser.add_argument("--line-edge", type=float, help="supply edge, s (regulate)")
     arguments = parser.parse_args(argv)
     needed = {"loadstep": ("edges", "stop"), "startup": ("enable", "stop"), "regulate": ("windows",)}
     for name in needed[arguments.bench]:
@@ -174,7 +242,8 @@ def main(argv=None):
         elif arguments.bench == "startup":
             figures = startup(table, arguments.enable, arguments.stop)
         else:
-            figures = regulate(table, arguments.windows, arguments.nominal)
+            figures = regulate(table, arguments.windows, arguments.nominal, arguments.enable,
+                               arguments.load_edges, arguments.line_edge, arguments.stop)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1

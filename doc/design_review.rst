@@ -27,8 +27,8 @@ The table lists every finding.
        output ramp by many times its threshold, so its pull-up fights the whole
        start-up and the last 0.8 V takes far longer than 30 us.
      - high
-     - The feed-forward filter is held in track from EN rising until UV first
-       falls, and the boost is gated off until then.
+     - The boost is gated off from EN rising until UV first falls and the
+       sense current has settled (the arm latch).
      - startup bench, every corner
    * - 2
      - Enable at fast and 85 C, 3.6 V, no load. The pass device sources
@@ -38,7 +38,7 @@ The table lists every finding.
      - A replica slice of the pass device limits the output current during
        start-up (33 mA at typical, 17 to 47 mA over the corners). The limit is
        bypassed once UV has stayed low for about 30 us, so it cannot starve
-       the loop near dropout. The driver's pull-up boost sources 300 uA.
+       the loop near dropout. The driver's pull-up boost sources about 210 uA.
      - startup bench prints the no-load overshoot and the peak inrush
    * - 3
      - 10 mA, 10 mOhm, slow and -40 C. The feedback node's pole and the
@@ -69,8 +69,9 @@ The table lists every finding.
        from its old value, above a 15 mV feed-forward threshold, so the
        feed-forward stays engaged.
      - medium
-     - The thresholds sit at half and twice the sense current at rest, about
-       25 mV each way.
+     - Superseded by C1: the thresholds now sit below the dip that the EA path
+       alone leaves, and the high-pass of the coupled sense, not the threshold,
+       ends the boost.
      - loadstep bench prints the settling time after each edge
    * - 7
      - Accuracy rows with the EA at 30 dB. Load and line regulation and the
@@ -119,10 +120,9 @@ The table lists every finding.
        node, left near VOUT in sleep, reads as a deep dip once the stage is
        armed, and the boost drives VOUT 0.6 V high for milliseconds.
      - high
-     - In sleep the replica and sense sources are cut from VOUT and the filter
-       is held at ground. On enable the replica charges it from below within
-       about 1 us, so an early arm reads a rise, which only holds the pass device
-       off.
+     - The replica and filter are gone with C1. In sleep the coupled sense
+       source is held at ground, and the arm latch waits after enable until
+       the sense current is back above its dip threshold.
      - own rows reenable_overshoot_noload and reenable_overshoot_1ma
        (startup bench)
    * - R2-2

@@ -131,3 +131,61 @@ from a 1 uA reference, and the bias current is lower again at the slow corner.
 The reference is now 2 uA and the source has 400 fingers, which gives 630 uA at
 typical and 350 uA at slow and -40 C. The load-step and start-up figures did
 not move, because the boost rarely fires in those runs.
+
+14. Feed-forward threshold set by a pair that cannot match
+-----------------------------------------------------------
+
+The first feed-forward stage compared the sense device with a replica of it,
+both 4/1 um. A 16-seed run of that pair at typical gave 11 mV sigma between the
+two, so a threshold low enough to fire on the 13 mV dip that the error
+amplifier alone leaves would fire at rest in some parts. The replica and its
+1 MOhm filter were replaced by a 20 pF capacitor from VOUT to the sense source,
+which a fixed current feeds. Charge balance on the capacitor sets the sense
+current to that current at rest, so only the current mirrors of the
+comparisons are left to match.
+
+15. Comparators too slow for a 10% overdrive
+--------------------------------------------
+
+With the coupled sense and plain current comparisons, a step of VOUT had to
+exceed 12 to 16 mV before a boost fired, against 7 mV from the ratios alone.
+At 1 uA a difference of a few tens of nA took microseconds to swing a
+comparison node to mid-supply, while the high-pass of the coupled sense took the
+difference away within about 1 us. The dip side now has a cascode on its copy
+and a small NMOS detector that trips near its own threshold, and the rise side
+runs 10/8 of the rest current into a diode clamp, read by a detector two clamps
+wide. The steps that fire fell to 6 to 12 mV over the corners.
+
+16. Chatter from a strong pull-down boost
+-----------------------------------------
+
+With the 100 uA pull-down boost (15 mA more in the pass device) the comparators
+fired about 300 ns into the rising load edge, after the dip had turned. The
+boost then overshot the new load, and the two boosts drove each other: 70
+pull-down pulses after the rising edge and pull-up pulses at rest in the 10 mA
+state, with the dip grown from 13.5 to 19.8 mV at typical. The pull-down boost
+is now 20 uA and the pull-up about 210 uA, and each edge gives one pulse. A
+50 uA pull-down gave two pulses on the rising edge.
+
+17. Rise detector firing at rest over mismatch
+----------------------------------------------
+
+A rise detector and clamp of 4/2 and 2/2 um fired the pull-up boost at rest in
+3 of 30 mismatch samples at typical, because their mismatch moved the trip
+point by about the margin at rest. They are now 8/6 and 4/6 um, and no sample of
+30 fires at rest.
+
+18. Dip detector firing at rest at the slow corner
+--------------------------------------------------
+
+With a 2 um cascode on the dip side's copy, the copy sat in triode at 2.2 V and
+-40 C, the comparison node rose and the pull-down boost was held on at rest. The
+cascode is now 8 um wide, which leaves the copy its headroom.
+
+19. Rise side silent at the fast corner
+---------------------------------------
+
+The sense device's current moves by about 2% per mV at typical but 1.7% at
+85 C, and the overshoot at the fast corner rises slowly, so the pull-up boost
+never fired there with the detector at 2.25 clamps. At two clamps wide it fires
+on the falling edge at every corner, and no mismatch sample of 30 fires at rest.

@@ -33,14 +33,16 @@ XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
 
 * class-AB boost
-* dn sinks about 100 uA at typical (15 mA more in the pass device). upb sources
-* about 630 uA at typical and 350 uA at slow and -40 C, to turn the pass device
-* off within tens of ns. A fingered PMOS copies about 0.75 of its finger count
-* here, so the source has 400 fingers for a 2 uA reference.
-XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ 100 uA sink
+* dn sinks about 20 uA at typical (3 mA more in the pass device) and upb
+* sources about 210 uA. The feed-forward comparators fire a few hundred ns into
+* a load edge, after the error amplifier has started to move, so a stronger
+* pull-down chattered after the rising edge (100 uA gave 70 pulses at
+* typical). A fingered PMOS copies about 0.75 of its finger count here, so the
+* source has 140 fingers for a 2 uA reference.
+XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 uA sink
 XM7 gate dn dnb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ dn switch
-XM8a upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=200 ad=116 as=116 pd=858 ps=858 $ 200 fingers of the reference
-XM8b upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=200 ad=116 as=116 pd=858 ps=858 $ 200 fingers of the reference
+XM8a upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
+XM8b upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
 XM9 gate upb upp vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ upb switch
 
 * shutdown: gate to VIN, limit off

@@ -52,6 +52,23 @@ XM9 out mir gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6
 * current near 1 mA of load, which places the balance point there.
 XR1 out lag gnd sky130_fd_pr__res_xhigh_po w=0.35 l=60 $ RL, 32 dB above 100 kHz, output pole near 12 MHz
 XR2 lag lev gnd sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ lag resistor, about 10 dB more gain below 15 kHz
-XC1 lag lev sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, lag pole near 15 kHz and zero near 48 kHz
+* 8 pF, lag pole near 15 kHz and zero near 48 kHz. Sixteen 16 x 16 um units,
+* 64 x 64 um in all, as the kit's MIM unit stops at 30 x 30 um.
+XC1a lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1b lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1c lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1d lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1e lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1f lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1g lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1h lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1i lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1j lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1k lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1l lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1m lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1n lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1o lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC1p lag lev sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XM10 lev lev vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ equal to the driver's input device
 .ends ea

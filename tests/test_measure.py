@@ -106,19 +106,100 @@ def test_worst_keeps_sign_in_either_order(values, expected):
 # Whole benches through the command line
 # ------------------------------------------------------------------------------
 
-def test_loadstep_figures_from_a_table(tmp_path, capsys):
-    time = ramp_time(260e-6, 0.05e-6)
+def loadstep_table(path, dn_pulses, upb_pulses):
+    """A load-step record with known boosts: pulses are (start, stop) pairs in s."""
+    time = ramp_time(260e-6, 0.01e-6)
     vout = piecewise(time, [(0, 1.8), (100e-6, 1.8), (100.5e-6, 1.77), (102e-6, 1.79), (160e-6, 1.79),
-                            (160.5e-6, 1.812), (163e-6, 1.8), (260e-6, 1.8)])
+                            (160.5e-6, 1.812), (163e-6, 1.8), (270e-6, 1.8)])
+    eaout = piecewise(time, [(0, 2.5), (100e-6, 2.5), (101.25e-6, 2.2), (160e-6, 2.2), (160.55e-6, 2.5), (270e-6, 2.5)])
+    vin = [3.3] * len(time)
+    dn = [3.3 if any(start <= t < stop for start, stop in dn_pulses) else 0.0 for t in time]
+    upb = [0.0 if any(start <= t < stop for start, stop in upb_pulses) else 3.3 for t in time]
     pg = [1.8] * len(time)
-    write_table(tmp_path / "loadstep.txt", ["time", "v(vout)", "v(pg)", "v(vdig)"], [time, vout, pg, pg])
+    write_table(path, ["time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)",
+                       "v(xdut.xcore.eaout)"], [time, vout, pg, pg, vin, dn, upb, eaout])
+
+
+def run_loadstep(tmp_path, capsys):
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     assert measure.main(["loadstep", "--table", "loadstep.txt", "--edges", "100e-6", "160e-6", "--stop", "260e-6"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["undershoot_mv"]) == pytest.approx(30, abs=0.01)
-    assert float(printed["overshoot_mv"]) == pytest.approx(22, abs=0.01)
-    assert float(printed["pg_drops"]) == 0
-    assert float(printed["settle_up_us"]) == pytest.approx(1.625, abs=0.06)
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_loadstep_figures_from_a_table(tmp_path, capsys):
+    loadstep_table(tmp_path / "loadstep.txt", [(100.3e-6, 100.6e-6)], [(160.4e-6, 160.5e-6), (161.0e-6, 161.1e-6)])
+    printed = run_loadstep(tmp_path, capsys)
+    assert printed["undershoot_mv"] == pytest.approx(30, abs=0.01)
+    assert printed["overshoot_mv"] == pytest.approx(22, abs=0.01)
+    assert printed["pg_drops"] == 0
+    assert printed["settle_up_us"] == pytest.approx(1.625, abs=0.06)
+    assert printed["boosts_down"] == 1
+    assert printed["boosts_up"] == 2
+    assert printed["boosts_min"] == 1
+    assert printed["rest_boosts"] == 0
+    assert printed["boost_delay_down_ns"] == pytest.approx(300, abs=1)
+    assert printed["boost_delay_up_ns"] == pytest.approx(400, abs=1)
+    # 10% of a 300 mV move over 1.25 us and over 0.55 us
+    assert printed["ea_delay_down_ns"] == pytest.approx(125, abs=10)
+    assert printed["ea_delay_up_ns"] == pytest.approx(55, abs=10)
+
+
+@pytest.mark.parametrize("dn_pulses, upb_pulses", [
+    ([(100.3e-6, 100.4e-6), (100.8e-6, 100.9e-6)], [(160.4e-6, 160.5e-6)]),
+    ([(100.3e-6, 100.4e-6)], [(160.4e-6, 160.5e-6), (161.0e-6, 161.1e-6)])])
+def test_loadstep_boosts_min_in_either_order(tmp_path, capsys, dn_pulses, upb_pulses):
+    loadstep_table(tmp_path / "loadstep.txt", dn_pulses, upb_pulses)
+    assert run_loadstep(tmp_path, capsys)["boosts_min"] == 1
+
+
+def test_loadstep_without_boosts(tmp_path, capsys):
+    loadstep_table(tmp_path / "loadstep.txt", [], [(160.4e-6, 160.5e-6)])
+    printed = run_loadstep(tmp_path, capsys)
+    assert printed["boosts_down"] == 0
+    assert printed["boosts_min"] == 0
+    assert "boost_delay_down_ns" not in printed
+
+
+def test_loadstep_counts_boosts_at_rest(tmp_path, capsys):
+    # one pull-down pulse 15 us before the rising edge, one pull-up 40 us after
+    # it, which falls in the rest before the falling edge
+    loadstep_table(tmp_path / "loadstep.txt", [(85e-6, 85.2e-6), (100.3e-6, 100.6e-6)],
+                   [(140e-6, 140.1e-6), (160.4e-6, 160.5e-6)])
+    printed = run_loadstep(tmp_path, capsys)
+    assert printed["rest_boosts"] == 2
+    assert printed["boosts_down"] == 1
+    assert printed["boosts_up"] == 1
+
+
+def test_loadstep_needs_the_boost_columns(tmp_path):
+    time = ramp_time(260e-6, 0.5e-6)
+    write_table(tmp_path / "loadstep.txt", ["time", "v(vout)", "v(pg)", "v(vdig)"], [time, [1.8] * len(time)] + [[1.8] * len(time)] * 2)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["loadstep", "--table", "loadstep.txt", "--edges", "100e-6", "160e-6", "--stop", "260e-6"]) == 1
+
+
+def test_pulses_count_assertions_in_a_window():
+    time = ramp_time(10e-6, 1e-6)
+    flags = [True, True, False, True, False, False, True, True, False, True, False]
+    assert measure.pulses(time, flags, 0, 10e-6) == 4
+    assert measure.pulses(time, flags, 1e-6, 10e-6) == 4
+    assert measure.pulses(time, flags, 2e-6, 5e-6) == 1
+    assert measure.pulses(time, [False] * len(time), 0, 10e-6) == 0
+
+
+def test_first_move_counts_a_transient_swing():
+    # the value swings 200 mV down and settles 100 mV down: 10% is 20 mV
+    time = ramp_time(20e-6, 0.01e-6)
+    value = piecewise(time, [(0, 2.0), (10e-6, 2.0), (11e-6, 1.8), (12e-6, 1.9), (20e-6, 1.9)])
+    assert measure.first_move(time, value, 10e-6, 20e-6, 5e-6, 0.1) == pytest.approx(0.1e-6, abs=0.011e-6)
+    rising = piecewise(time, [(0, 2.0), (10e-6, 2.0), (10.5e-6, 2.4), (20e-6, 2.4)])
+    assert measure.first_move(time, rising, 10e-6, 20e-6, 5e-6, 0.1) == pytest.approx(0.05e-6, abs=0.011e-6)
+
+
+def test_first_move_fails_on_a_flat_value():
+    time = ramp_time(20e-6, 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, [2.0] * len(time), 10e-6, 20e-6, 5e-6, 0.1)
 
 
 def test_regulate_worst_error(tmp_path, capsys):
@@ -129,6 +210,31 @@ def test_regulate_worst_error(tmp_path, capsys):
     assert measure.main(["regulate", "--table", "regulate.txt", "--windows", "10e-6:20e-6", "30e-6:40e-6", "50e-6:60e-6"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vout_error_pct"]) == pytest.approx(1.5, abs=1e-6)
+
+
+def regulate_table(path, line_swing):
+    """Enable at 5 us to 1.8 V in 4 us, a load step at 60 us, a line step at 100 us."""
+    time = ramp_time(140e-6, 0.02e-6)
+    first, second = line_swing
+    vout = piecewise(time, [(0, 0.0), (5e-6, 0.0), (9e-6, 1.8), (60e-6, 1.8), (60.2e-6, 1.787), (62e-6, 1.797),
+                            (80e-6, 1.797), (80.2e-6, 1.806), (82e-6, 1.8), (100e-6, 1.8),
+                            (100.2e-6, 1.8 + first), (100.6e-6, 1.8 + second), (103e-6, 1.8), (150e-6, 1.8)])
+    write_table(path, ["time", "v(vout)"], [time, vout])
+
+
+@pytest.mark.parametrize("line_swing, excursion", [((0.003, -0.005), 5.0), ((-0.005, 0.003), 5.0),
+                                                   ((0.004, -0.002), 4.0), ((-0.02, 0.003), 20.0)])
+def test_regulate_event_figures(tmp_path, capsys, line_swing, excursion):
+    regulate_table(tmp_path / "regulate.txt", line_swing)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["regulate", "--table", "regulate.txt", "--windows", "50e-6:60e-6", "--enable", "5e-6",
+                         "--load-edges", "60e-6", "80e-6", "--line-edge", "100e-6", "--stop", "139e-6"]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    # inside 2% of 1.8 V from 1.764 V, 0.98 of the 4 us ramp
+    assert printed["startup_us"] == pytest.approx(3.92, abs=0.03)
+    assert printed["step_dip_mv"] == pytest.approx(13, abs=0.01)
+    assert printed["step_rise_mv"] == pytest.approx(9, abs=0.01)
+    assert printed["line_excursion_mv"] == pytest.approx(excursion, abs=0.01)
 
 
 # ------------------------------------------------------------------------------

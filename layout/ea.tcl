@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------------------
+# ea.tcl  error amplifier layout from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Coordinates are in um with the cell origin at the lower left. Rows from the
+# top: vin rail, folding sources, metal1 tracks, input pair and PMOS cascodes,
+# metal1 tracks, NMOS mirrors and the load resistor, gnd rail. Source and drain
+# strips leave their devices on metal2 risers, tracks run on metal1, and the
+# MIM array sits over everything on metal3 and metal4.
+
+namespace eval ea_layout {
+
+    # --------------------------------------------------------------------------
+    # Drawing helpers
+    # --------------------------------------------------------------------------
+
+    proc um {value} {
+        return [format %.3fum $value]
+    }
+
+    proc rect {layer x1 y1 x2 y2} {
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        paint $layer
+    }
+
+    proc centred {layer x y dx dy} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+
+    # via1 with its metal1 pad stretched along y (strips) or x (bars, tracks)
+    proc via1 {x y {dir v}} {
+        if {$dir eq "v"} {
+            centred metal1 $x $y 0.13 0.16
+        } else {
+            centred metal1 $x $y 0.16 0.13
+        }
+        centred metal2 $x $y 0.13 0.16
+        centred via1   $x $y 0.13 0.13
+    }
+
+    proc via2 {x y} {
+        centred metal2 $x $y 0.2 0.2
+        centred metal3 $x $y 0.25 0.25
+        centred via2   $x $y 0.14 0.14
+    }
+
+    proc via3 {x y} {
+        centred metal3 $x $y 0.25 0.25
+        centred metal4 $x $y 0.25 0.25
+        centred via3   $x $y 0.16 0.16
+    }
+
+    # metal2 riser between two heights
+    proc riser {x y1 y2} {
+        if {$y1 > $y2} {
+            lassign [list $y2 $y1] y1 y2
+        }
+        rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.16}] [expr {$x + 0.15}] [expr {$y2 + 0.16}]
+    }
+
+    # metal1 track between two x positions
+    proc track {y x1 x2} {
+        rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
+    }
+
+    # strip at x with a via at ys, a riser and a via on the track at yt
+    proc drop {x ys yt} {
+        via1 $x $ys v
+        riser $x $ys $yt
+        via1 $x $yt h
+    }
+
+    # gate bar at x, yg with a via, a riser and a via on the track at yt
+    proc gatedrop {x yg yt} {
+        via1 $x $yg h
+        riser $x $yg $yt
+        via1 $x $yt h
+    }
+
+    proc pin {name layer x1 y1 x2 y2 index} {
+        rect $layer $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make $index
+    }
+
+    # Cells are drawn straight from the kit's draw procedures under an ea_
+    # name, so no other block's gencell of the same size is taken over.
+    proc device {name type args} {
+        set cell ea_$name
+        set params [dict merge [sky130::${type}_defaults] $args]
+        catch {set params [sky130::${type}_check $params]}
+        cellname create $cell
+        pushstack $cell
+        sky130::${type}_draw $params
+        property library sky130
+        property gencell $type
+        property parameters $params
+        popstack
+    }
+
+    proc place {name instance x y} {
+        box values 0 0 0 0
+        getcell ea_$name child 0 0 parent [um $x] [um $y]
+        identify $instance
+    }
+
+    # --------------------------------------------------------------------------
+    # Cell and devices
+    # --------------------------------------------------------------------------
+
+    set outdir build/layout
+    file mkdir $outdir
+
+    load ea
+    select top cell
+    select area
+    delete
+    foreach old {fold casc level pcdiode pair bias bias2 mirror tail segment cap} {
+        if {[cellname list exists ea_$old] ne "0"} {
+            cellname delete ea_$old
+        }
+    }
+
+    # NMOS rows are drawn at 0.1 um more than the ring pitch, their rings
+    # overlapping without contacts on the right side. Rings that coincide put
+    # the n+ tip implants of neighbours 0.68 um apart, under hvntm.2.
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+
+    device fold    $pfet w 4  l 4   topc 0 botc 1 viagt 100
+    device casc    $pfet w 8  l 1   topc 0 botc 1 viagt 100
+    device level   $pfet w 10 l 0.5 topc 0 botc 1 viagt 100
+    device pcdiode $pfet w 1  l 10  topc 0 botc 1 viagt 100
+    device pair    $nfet w 15 l 2   topc 0 botc 1 viagb 100 grc 0
+    device bias    $nfet w 2  l 4   topc 1 botc 0 viagb 100 grc 0
+    device bias2   $nfet w 2  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
+    device mirror  $nfet w 8  l 4   topc 1 botc 0 viagb 100 grc 0
+    device tail    $nfet w 8  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
+    device segment sky130_fd_pr__res_xhigh_po_0p35 l 10 viagb 100
+    device cap     sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 4 ny 4
+
+    load ea
+
+    # --------------------------------------------------------------------------
+    # Outline, rails and tracks
+    # --------------------------------------------------------------------------
+
+    set width  88.0
+    set height 76.0
+
+    # metal1 track heights
+    array set track_y {
+        fold1     65.0
+        fold2     64.0
+        pb        63.0
+        vin       62.0
+        vfb       28.0
+        vref      27.0
+        tail      26.0
+        mir       25.0
+        out       24.0
+        pc        23.0
+        lev       22.0
+        ib        21.0
+        pb_lower  20.0
+    }
+
+    pin gnd metal1 0 0 $width 2.0 2
+    pin vin metal1 0 [expr {$height - 2.0}] $width $height 1
+
+    track $track_y(fold1)       7.835  79.625
+    track $track_y(fold2)      11.565  73.995
+    track $track_y(pb)         38.900  45.845
+    track $track_y(vin)         2.145  80.965
+    track $track_y(vfb)         6.690  83.000
+    track $track_y(vref)       10.420  84.000
+    track $track_y(tail)        5.545  31.655
+    track $track_y(mir)        16.125  42.535
+    track $track_y(out)        21.855  85.000
+    track $track_y(pc)         40.565  65.825
+    track $track_y(lev)        46.295  80.065
+    track $track_y(ib)          3.000  86.000
+    track $track_y(pb_lower)   34.835  38.900
+
+    # --------------------------------------------------------------------------
+    # Folding sources and reference diode
+    # --------------------------------------------------------------------------
+
+    # XM4 units (A) and XM5 units (B) alternate about the diode XMB3 (M), with
+    # a shorted dummy (D) at each end. Sources are the left strips.
+    set fold_y     69.5
+    set fold_order {D A B A B A B M B A B A B A D}
+    array set fold_net {A fold1 B fold2 M pb}
+
+    set gate_y1 [expr {$fold_y - 2.255}]
+    set gate_y2 [expr {$fold_y - 2.025}]
+    set strip_y1 [expr {$fold_y - 1.82}]
+    set strip_y2 [expr {$fold_y + 2.18}]
+    set ring_y [expr {$fold_y + 2.72}]
+
+    set index 0
+    foreach role $fold_order {
+        set x [expr {4.29 + 5.63 * $index}]
+        place fold fold$index $x $fold_y
+        set source [expr {$x - 2.145}]
+        set drain  [expr {$x + 2.145}]
+        rect metal1 [expr {$source - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$source + 0.115}] [expr {$ring_y + 0.1}]
+        switch $role {
+            D {
+                rect metal1 [expr {$drain - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$drain + 0.115}] [expr {$ring_y + 0.1}]
+                rect metal1 [expr {$x - 2.26}] $gate_y1 [expr {$x + 2.26}] [expr {$strip_y1 + 0.12}]
+            }
+            M {
+                rect metal1 [expr {$drain - 0.245}] $gate_y1 [expr {$drain + 0.13}] [expr {$fold_y - 1.3}]
+                drop $drain [expr {$fold_y - 1.5}] $track_y($fold_net($role))
+            }
+            default {
+                drop $drain [expr {$fold_y - 1.5}] $track_y($fold_net($role))
+            }
+        }
+        incr index
+    }
+
+    # common gate, the vin sheet over the ring, and the rail down to the tracks
+    rect metal1 7.94 $gate_y1 79.46 $gate_y2
+    rect metal1 1.5 $ring_y 85.9 [expr {$height - 2.0}]
+    foreach x {2.145 80.965} {
+        via1 $x [expr {$height - 1.5}] v
+        riser $x $track_y(vin) [expr {$height - 1.5}]
+        via1 $x $track_y(vin) h
+    }
+
+    # --------------------------------------------------------------------------
+    # Input pair
+    # --------------------------------------------------------------------------
+
+    # XM1 units (A) and XM2 units (B) in a common centroid, shorted dummies (D)
+    # at the ends. Sources are the left strips, gates at the bottom.
+    set pair_y     38.455
+    set pair_order {D A B B A B A A B D}
+    array set pair_drain {A fold1 B fold2}
+    array set pair_gate  {A vfb B vref}
+
+    set index 0
+    foreach role $pair_order {
+        set x [expr {2.96 + 3.73 * $index}]
+        place pair pair$index $x $pair_y
+        if {$role eq "D"} {
+            rect metal1 [expr {$x - 1.26}] [expr {$pair_y - 8.425}] [expr {$x + 1.26}] [expr {$pair_y - 7.2}]
+        } else {
+            drop [expr {$x + 1.145}] [expr {$pair_y + 7.35}] $track_y($pair_drain($role))
+            drop [expr {$x - 1.145}] [expr {$pair_y - 7.05}] $track_y(tail)
+            gatedrop $x [expr {$pair_y - 7.62}] $track_y($pair_gate($role))
+        }
+        incr index
+    }
+    rect metal1 1.17 [expr {$pair_y - 8.425}] 38.32 [expr {$pair_y - 8.195}]
+
+    # --------------------------------------------------------------------------
+    # Cascodes, cascode bias diode and output level diode
+    # --------------------------------------------------------------------------
+
+    set casc_y 35.31
+    place casc xm6 41.89 $casc_y
+    place casc xm7 44.52 $casc_y
+    rect metal1 40.6 [expr {$casc_y + 4.72}] 45.81 [expr {$casc_y + 4.95}]
+    rect metal1 41.41 [expr {$casc_y - 4.255}] 45.0 [expr {$casc_y - 4.025}]
+    drop 41.245 [expr {$casc_y + 3.89}] $track_y(fold1)
+    drop 42.535 [expr {$casc_y - 3.51}] $track_y(mir)
+    drop 43.875 [expr {$casc_y + 3.89}] $track_y(fold2)
+    drop 45.165 [expr {$casc_y - 3.51}] $track_y(out)
+    gatedrop 43.2 [expr {$casc_y - 4.14}] $track_y(pc)
+    gatedrop 44.52 [expr {$casc_y + 4.835}] $track_y(vin)
+
+    set level_y 36.31
+    place level xm10 50.35 $level_y
+    rect metal1 49.84 [expr {$level_y + 5.1}] 50.07 [expr {$level_y + 5.8}]
+    rect metal1 49.84 [expr {$level_y + 5.64}] 50.51 [expr {$level_y + 5.95}]
+    rect metal1 50.5 [expr {$level_y - 5.255}] 50.86 [expr {$level_y - 4.7}]
+    drop 50.745 [expr {$level_y - 4.31}] $track_y(lev)
+    gatedrop 50.35 [expr {$level_y + 5.835}] $track_y(vin)
+
+    set pcdiode_y 31.81
+    place pcdiode xmb5 60.68 $pcdiode_y
+    rect metal1 55.42 [expr {$pcdiode_y + 0.6}] 55.65 [expr {$pcdiode_y + 1.3}]
+    rect metal1 65.5 [expr {$pcdiode_y - 0.755}] 65.94 [expr {$pcdiode_y - 0.2}]
+    drop 65.825 [expr {$pcdiode_y + 0.29}] $track_y(pc)
+    gatedrop 60.68 [expr {$pcdiode_y + 1.335}] $track_y(vin)
+
+    # --------------------------------------------------------------------------
+    # Tail source and output mirror
+    # --------------------------------------------------------------------------
+
+    # XM8 and XM9 sit side by side in the same orientation, drains on the right.
+    set mirror_y 7.955
+    place tail   xm3 6.105 $mirror_y
+    place mirror xm8 13.98 $mirror_y
+    place mirror xm9 19.71 $mirror_y
+    foreach x {1.815 10.395 11.835 17.565} {
+        rect metal1 [expr {$x - 0.115}] 3.2 [expr {$x + 0.115}] [expr {$mirror_y - 4.05}]
+    }
+    rect metal1 1.98 [expr {$mirror_y + 4.005}] 10.23 [expr {$mirror_y + 4.235}]
+    rect metal1 12.0 [expr {$mirror_y + 4.005}] 21.69 [expr {$mirror_y + 4.235}]
+    rect metal1 15.9 [expr {$mirror_y + 3.75}] 16.24 [expr {$mirror_y + 4.235}]
+    drop 6.105  [expr {$mirror_y + 3.45}] $track_y(tail)
+    drop 16.125 [expr {$mirror_y + 3.45}] $track_y(mir)
+    drop 21.855 [expr {$mirror_y + 3.45}] $track_y(out)
+    gatedrop 3.0 [expr {$mirror_y + 4.12}] $track_y(ib)
+    rect metal1 1.17 2.0 22.5 [expr {$mirror_y - 4.695}]
+
+    # --------------------------------------------------------------------------
+    # Bias mirrors
+    # --------------------------------------------------------------------------
+
+    set bias_y 4.955
+    place bias  xmb1 26.96  $bias_y
+    place bias2 xmb2 34.835 $bias_y
+    place bias  xmb4 42.71  $bias_y
+    place bias  xmb6 48.44  $bias_y
+    foreach x {29.105 30.545 39.125 44.855 50.585} {
+        rect metal1 [expr {$x - 0.115}] 3.2 [expr {$x + 0.115}] [expr {$bias_y - 1.05}]
+    }
+    rect metal1 24.98 [expr {$bias_y + 1.005}] 50.42 [expr {$bias_y + 1.235}]
+    rect metal1 24.7 [expr {$bias_y + 0.75}] 25.06 [expr {$bias_y + 1.235}]
+    drop 24.815 [expr {$bias_y + 0.445}] $track_y(ib)
+    drop 34.835 [expr {$bias_y + 0.445}] $track_y(pb_lower)
+    drop 40.565 [expr {$bias_y + 0.445}] $track_y(pc)
+    drop 46.295 [expr {$bias_y + 0.445}] $track_y(lev)
+    rect metal1 24.17 2.0 51.23 [expr {$bias_y - 1.695}]
+
+    # pb climbs to the folding row between the pair and the cascodes
+    riser 38.9 $track_y(pb_lower) $track_y(pb)
+    via1 38.9 $track_y(pb_lower) h
+    via1 38.9 $track_y(pb) h
+
+    # --------------------------------------------------------------------------
+    # Load resistor
+    # --------------------------------------------------------------------------
+
+    # XR1 is segments 0 to 5 and XR2 segments 6 to 18, 10 um each, joined in a
+    # meander. out enters at the bottom of segment 0, lag is the bottom link
+    # of segments 5 and 6, lev leaves at the top of segment 18.
+    set segment_y 10.73
+    for {set index 0} {$index < 19} {incr index} {
+        place segment r$index [expr {53.425 + 1.48 * $index}] $segment_y
+    }
+    for {set index 0} {$index < 18} {incr index} {
+        set x1 [expr {53.3 + 1.48 * $index}]
+        set x2 [expr {$x1 + 1.73}]
+        if {$index % 2 == 0} {
+            rect metal1 $x1 [expr {$segment_y + 6.27}] $x2 [expr {$segment_y + 6.77}]
+        } else {
+            rect metal1 $x1 [expr {$segment_y - 6.73}] $x2 [expr {$segment_y - 6.23}]
+        }
+    }
+    rect metal1 52.71 2.0 80.78 [expr {$segment_y - 7.53}]
+    drop 53.425 [expr {$segment_y - 5.93}] $track_y(out)
+    drop 80.065 [expr {$segment_y + 6.47}] $track_y(lev)
+
+    # --------------------------------------------------------------------------
+    # Lag capacitor
+    # --------------------------------------------------------------------------
+
+    # 16 units of 16 x 16 um. Each column of the array has its own top and
+    # bottom plate stubs, which are joined below it: lev on a metal3 strap,
+    # lag on a metal4 strap further down.
+    set cap_x 44.0
+    set cap_y 38.6
+    place cap xc1 $cap_x $cap_y
+
+    rect metal4 14.42 0.2 72.12 1.0
+    foreach x {14.42 33.48 52.54 71.6} {
+        rect metal4 $x 0.2 [expr {$x + 0.52}] [expr {$cap_y - 35.1}]
+    }
+    rect metal3 23.82 2.0 81.52 2.8
+    foreach x {23.82 42.88 61.94 81.0} {
+        rect metal4 $x 2.0 [expr {$x + 0.52}] [expr {$cap_y - 35.1}]
+        via3 [expr {$x + 0.26}] 2.4
+    }
+
+    # lev from the metal3 strap up to segment 18
+    via2 80.065 2.4
+    riser 80.065 2.4 [expr {$segment_y + 6.47}]
+
+    # lag from the segment 5 to 6 link down to the metal4 strap
+    via1 61.565 [expr {$segment_y - 6.48}] h
+    riser 61.565 0.6 [expr {$segment_y - 6.48}]
+    via2 61.565 0.6
+    rect metal3 61.3 0.35 62.8 0.85
+    via3 62.5 0.6
+
+    # --------------------------------------------------------------------------
+    # Signal ports on the right edge
+    # --------------------------------------------------------------------------
+
+    via1 86.0 $track_y(ib) h
+    rect metal2 85.85 20.5 87.0 21.5
+    pin ib metal2 87.0 20.5 $width 21.5 5
+
+    via1 85.0 $track_y(out) h
+    riser 85.0 $track_y(out) 25.0
+    rect metal2 84.85 24.5 87.0 25.5
+    pin out metal2 87.0 24.5 $width 25.5 6
+
+    via1 84.0 $track_y(vref) h
+    riser 84.0 $track_y(vref) 29.0
+    rect metal2 83.85 28.5 87.0 29.5
+    pin vref metal2 87.0 28.5 $width 29.5 3
+
+    via1 83.0 $track_y(vfb) h
+    riser 83.0 $track_y(vfb) 33.0
+    rect metal2 82.85 32.5 87.0 33.5
+    pin vfb metal2 87.0 32.5 $width 33.5 4
+
+    # --------------------------------------------------------------------------
+    # Save
+    # --------------------------------------------------------------------------
+
+    select clear
+    set cells [concat ea [cellname list children ea]]
+    foreach cell $cells {
+        cellname filepath $cell $outdir
+    }
+    writeall force {*}$cells
+    gds write $outdir/ea.gds
+}

@@ -1,0 +1,574 @@
+# ------------------------------------------------------------------------------
+# ffwd.tcl  feed-forward sensor layout from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Coordinates are in um with the cell origin at the lower left. Rows from the
+# bottom: gnd rail, NMOS mirrors, NMOS logic, PMOS logic with the sense device
+# in its own well, PMOS reference fingers under the vin rail. Every row has a
+# channel of metal2 tracks below it for sources and drains and one above it for
+# gates, reached by metal1 risers. Nets that leave a channel climb on metal1
+# lanes at the left edge. The coupling and delay MIM arrays sit over everything
+# on metal3 and metal4, so no signal is routed on metal3 under them.
+
+namespace eval ffwd_layout {
+
+    variable dev
+    variable kind
+    variable trackX
+    variable trackY
+    variable laneX
+
+    # --------------------------------------------------------------------------
+    # Drawing helpers
+    # --------------------------------------------------------------------------
+
+    proc um {value} {
+        return [format %.3fum $value]
+    }
+
+    proc rect {layer x1 y1 x2 y2} {
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        paint $layer
+    }
+
+    proc centred {layer x y dx dy} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+
+    proc via1 {x y} {
+        centred metal1 $x $y 0.13 0.16
+        centred metal2 $x $y 0.16 0.13
+        centred via1   $x $y 0.13 0.13
+    }
+
+    proc via2 {x y} {
+        centred metal2 $x $y 0.2 0.2
+        centred metal3 $x $y 0.25 0.25
+        centred via2   $x $y 0.14 0.14
+    }
+
+    proc via3 {x y} {
+        centred metal3 $x $y 0.25 0.25
+        centred metal4 $x $y 0.25 0.25
+        centred via3   $x $y 0.16 0.16
+    }
+
+    # tap ring of width 0.41 with contacts and local interconnect on every
+    # side, outer edges given; metal1 only where mcon is added
+    proc ring {x1 y1 x2 y2 diff contact} {
+        set w 0.41
+        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
+                                $x1 [expr {$y2 - $w}] $x2 $y2 \
+                                $x1 $y1 [expr {$x1 + $w}] $y2 \
+                                [expr {$x2 - $w}] $y1 $x2 $y2] {
+            rect $diff $a $b $c $d
+        }
+        set i 0.12
+        foreach {a b c d} [list [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y1 + $w - $i}] \
+                                [expr {$x1 + $i}] [expr {$y2 - $w + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}] \
+                                [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x1 + $w - $i}] [expr {$y2 - $i}] \
+                                [expr {$x2 - $w + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]] {
+            rect $contact $a $b $c $d
+        }
+        set i 0.04
+        set o [expr {$w - 0.12}]
+        foreach {a b c d} [list [expr {$x1 + $i}] [expr {$y1 + 0.12}] [expr {$x2 - $i}] [expr {$y1 + $o}] \
+                                [expr {$x1 + $i}] [expr {$y2 - $o}] [expr {$x2 - $i}] [expr {$y2 - 0.12}] \
+                                [expr {$x1 + 0.12}] [expr {$y1 + $i}] [expr {$x1 + $o}] [expr {$y2 - $i}] \
+                                [expr {$x2 - $o}] [expr {$y1 + $i}] [expr {$x2 - 0.12}] [expr {$y2 - $i}]] {
+            rect locali $a $b $c $d
+        }
+    }
+
+    proc pin {name layer x1 y1 x2 y2} {
+        rect $layer $x1 $y1 $x2 $y2
+        label $name c $layer
+    }
+
+    # --------------------------------------------------------------------------
+    # Cells
+    # --------------------------------------------------------------------------
+
+    # Cells are drawn straight from the kit's draw procedures under an ffwd_
+    # name, so no other block's gencell of the same size is taken over.
+    proc generate {name type args} {
+        set cell ffwd_$name
+        set params [dict merge [sky130::${type}_defaults] $args]
+        catch {set params [sky130::${type}_check $params]}
+        cellname create $cell
+        pushstack $cell
+        sky130::${type}_draw $params
+        property library sky130
+        property gencell $type
+        property parameters $params
+        popstack
+    }
+
+    proc transistor {name polarity w l nf} {
+        variable kind
+        generate $name sky130_fd_pr__${polarity}fet_g5v0d10v5 \
+            w $w l $l nf $nf guard 0 topc 1 botc 0
+        set kind($name) [list $polarity $w $l $nf]
+    }
+
+    # --------------------------------------------------------------------------
+    # Devices and routing
+    # --------------------------------------------------------------------------
+
+    # A transistor is placed by the left edge of its diffusion and its top
+    # edge, so that rows are top aligned and the gate bars line up.
+    proc device {inst cell left top} {
+        variable dev
+        variable kind
+        lassign $kind($cell) polarity w l nf
+        if {$polarity eq "n"} {
+            set shift -0.155
+            set barlow 0.16
+        } else {
+            set shift -0.18
+            set barlow 0.205
+        }
+        set pitch [expr {$l + 0.29}]
+        set width [expr {$nf * $pitch + 0.29}]
+        set xc [expr {$left + $width / 2.0}]
+        set yc [expr {$top - $w / 2.0 - $shift}]
+        box values 0 0 0 0
+        getcell ffwd_$cell child 0 0 parent [um $xc] [um $yc]
+        identify $inst
+        set dev($inst,left)   $left
+        set dev($inst,right)  [expr {$left + $width}]
+        set dev($inst,centre) $xc
+        set dev($inst,bottom) [expr {$top - $w}]
+        set dev($inst,top)    $top
+        set dev($inst,pitch)  $pitch
+        set dev($inst,nf)     $nf
+        set dev($inst,pad)    [expr {$l / 2.0 - 0.02}]
+        set dev($inst,bar1)   [expr {$top + $barlow}]
+        set dev($inst,bar2)   [expr {$top + $barlow + 0.23}]
+        return [expr {$left + $width}]
+    }
+
+    proc sx {inst i} {
+        variable dev
+        return [expr {$dev($inst,left) + 0.145 + $i * $dev($inst,pitch)}]
+    }
+
+    # connection at x on the track of net in a channel
+    proc tap {channel net x} {
+        variable trackX
+        variable trackY
+        lappend trackX($channel,$net) $x
+        via1 $x $trackY($channel,$net)
+    }
+
+    # strip i down to its track
+    proc strip {inst i channel net} {
+        variable dev
+        variable trackY
+        set x [sx $inst $i]
+        rect metal1 [expr {$x - 0.115}] [expr {$trackY($channel,$net) - 0.16}] \
+            [expr {$x + 0.115}] [expr {$dev($inst,bottom) + 0.1}]
+        tap $channel $net $x
+    }
+
+    # strip i down to the gnd rail, no via
+    proc ground {inst i} {
+        variable dev
+        set x [sx $inst $i]
+        rect metal1 [expr {$x - 0.115}] 1.0 [expr {$x + 0.115}] [expr {$dev($inst,bottom) + 0.1}]
+    }
+
+    # mcon where a strip crosses the bottom side of its ring
+    proc tie {inst i ringBottom} {
+        set x [sx $inst $i]
+        rect mcon [expr {$x - 0.085}] [expr {$ringBottom + 0.12}] [expr {$x + 0.085}] [expr {$ringBottom + 0.29}]
+    }
+
+    # metal1 bar over the gate contacts of every finger
+    proc bar {inst {x2 {}}} {
+        variable dev
+        set first [expr {[sx $inst 0] + $dev($inst,pitch) / 2.0 - $dev($inst,pad)}]
+        set last  [expr {[sx $inst [expr {$dev($inst,nf) - 1}]] + $dev($inst,pitch) / 2.0 + $dev($inst,pad)}]
+        if {$x2 ne {} && $x2 > $last} { set last $x2 }
+        rect metal1 $first $dev($inst,bar1) $last $dev($inst,bar2)
+    }
+
+    # gate bar up to its track
+    proc gate {inst channel net} {
+        variable dev
+        variable trackY
+        set x $dev($inst,centre)
+        rect metal1 [expr {$x - 0.13}] $dev($inst,bar1) [expr {$x + 0.13}] [expr {$trackY($channel,$net) + 0.16}]
+        tap $channel $net $x
+    }
+
+    # strip i tied up to the gate bar
+    proc diode {inst i} {
+        variable dev
+        set x [sx $inst $i]
+        rect metal1 [expr {$x - 0.115}] [expr {$dev($inst,top) - 0.1}] [expr {$x + 0.115}] $dev($inst,bar2)
+        bar $inst [expr {$x + 0.115}]
+    }
+
+    # Places a row of transistors from the left, each given as instance,
+    # cell, gap before it, the nets of its strips and its gate net. Strips on
+    # the ring's net are tied to the ring, and on the rail net run down to it.
+    proc row {devices left top below above ringNet ringBottom {railNet {}}} {
+        set x $left
+        foreach entry $devices {
+            lassign $entry inst cell gap strips gateNet
+            set x [expr {$x + $gap}]
+            set x [device $inst $cell $x $top]
+            set i 0
+            set tied 0
+            foreach net $strips {
+                if {$net eq $gateNet} {
+                    diode $inst $i
+                    set tied 1
+                } elseif {$net eq $railNet} {
+                    ground $inst $i
+                } else {
+                    strip $inst $i $below $net
+                }
+                if {$net eq $ringNet} {
+                    tie $inst $i $ringBottom
+                }
+                incr i
+            }
+            if {!$tied} {
+                bar $inst
+            }
+            gate $inst $above $gateNet
+        }
+        return $x
+    }
+
+    # ordered nets of a channel from its lowest track
+    proc channel {name base nets} {
+        variable trackY
+        set y $base
+        foreach net $nets {
+            set trackY($name,$net) $y
+            set y [expr {$y + 0.6}]
+        }
+        return [expr {$y - 0.6}]
+    }
+
+    # --------------------------------------------------------------------------
+    # Cell and devices
+    # --------------------------------------------------------------------------
+
+    set outdir build/layout
+    file mkdir $outdir
+
+    load ffwd
+    select top cell
+    select area
+    delete
+    foreach old {n1 n2 nlong nbias nmirror ncasc nclamp ndetect p1 p2 plong pweak sense ref couple relax} {
+        if {[cellname list exists ffwd_$old] ne "0"} {
+            cellname delete ffwd_$old
+        }
+    }
+
+    transistor n1      n 1 0.5 1
+    transistor n2      n 2 0.5 1
+    transistor nlong   n 1 4   1
+    transistor nbias   n 2 4   1
+    transistor nmirror n 5 8   2
+    transistor ncasc   n 4 0.5 2
+    transistor nclamp  n 4 6   1
+    transistor ndetect n 4 6   2
+    transistor p1      p 1 0.5 1
+    transistor p2      p 2 0.5 1
+    transistor plong   p 1 4   1
+    transistor pweak   p 1 8   1
+    transistor sense   p 2 1   10
+    generate ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
+    generate couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4
+    generate relax  sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 1 ny 4
+
+    load ffwd
+
+    # --------------------------------------------------------------------------
+    # Outline and channels
+    # --------------------------------------------------------------------------
+
+    set width  134.0
+    set height 115.0
+    set rowLeft 16.5
+
+    set mirrorTop 15.71
+    set logicTop  34.11
+    set pmosTop   57.31
+
+    channel b1 4.0 {pref xdnc xup xdn upa dnx sen}
+    channel t1 17.9 {ib sense xup xdn enhb}
+    channel b2 21.0 {gnd dip xdn upa dna dns dn upb ups uvl trkb trk clr clr2 arm relaxc limb}
+    channel t2 36.3 {dnx enhb dip arm dna upa uv trk trkb uvl enh relaxc}
+    channel b3 43.8 {vin pref dnx dip dna dn upb arm trkb trk uvs uvl rlxs relaxc limb sen sense}
+    channel t3 59.6 {enh dnx dip arm dna upa trk trkb pref enhb relaxc gnd}
+    channel p  90.6 {upa dnx xup xdn sen pref}
+
+    # left lanes, port nets outermost
+    set index 0
+    foreach net {enhb enh pref sense xup xdn upa dnx sen gnd dip dna arm uvl trkb trk relaxc vin} {
+        set laneX($net) [expr {2.5 + 0.6 * $index}]
+        incr index
+    }
+    # right lanes up to the driver outputs
+    set laneX(dn)   132.2
+    set laneX(upb)  132.8
+    set laneX(limb) 133.4
+
+    # --------------------------------------------------------------------------
+    # NMOS mirrors
+    # --------------------------------------------------------------------------
+
+    # XM6, XM7 and XM9 sit side by side in one orientation, as do the clamp
+    # XM48 and the rise detector XM49.
+    set mirrorRing 9.5
+    set mirrorRight [row {
+        {xmb1 nbias   0   {gnd ib}             ib}
+        {xmb3 nbias   1.0 {gnd pref}           ib}
+        {xm6  nmirror 1.2 {gnd sense gnd}      sense}
+        {xm7  nmirror 1.0 {gnd xdnc gnd}       sense}
+        {xm9  nmirror 1.0 {gnd xup gnd}        sense}
+        {xm7c ncasc   1.2 {xdnc xdn xdnc}      ib}
+        {xm48 nclamp  1.2 {gnd xup}            xup}
+        {xm49 ndetect 1.0 {gnd upa gnd}        xup}
+        {xm17 n2      1.2 {gnd dnx}            xdn}
+        {xm3  n1      1.2 {gnd sen}            enhb}
+    } $rowLeft $mirrorTop b1 t1 gnd $mirrorRing gnd]
+    ring [expr {$rowLeft - 1.21}] $mirrorRing [expr {$mirrorRight + 1.21}] [expr {$mirrorTop + 1.45}] \
+        mvpsubdiff mvpsubdiffcont
+
+    # --------------------------------------------------------------------------
+    # NMOS logic
+    # --------------------------------------------------------------------------
+
+    set logicRing 30.9
+    set logicRight [row {
+        {xm46 n1    0   {dip gnd}     dnx}
+        {xm37 n1    1.2 {xdn gnd}     enhb}
+        {xm51 n1    1.2 {upa gnd}     enhb}
+        {xm13 n1    1.2 {dna dns}     dip}
+        {xm14 n1    1.2 {dns gnd}     arm}
+        {xm16 n1    1.2 {dn gnd}      dna}
+        {xm21 n2    1.2 {upb ups}     upa}
+        {xm22 n2    1.2 {ups gnd}     arm}
+        {xm23 n1    1.2 {uvl gnd}     uv}
+        {xm27 nlong 1.2 {trkb gnd}    trk}
+        {xm29 nlong 1.2 {trk gnd}     trkb}
+        {xm30 n2    1.2 {trkb gnd}    enhb}
+        {xm31 n2    1.2 {trk clr}     uvl}
+        {xm32 n2    1.2 {clr clr2}    enh}
+        {xm47 n2    1.2 {clr2 gnd}    dnx}
+        {xm34 n1    1.2 {arm gnd}     trk}
+        {xm39 n1    1.2 {relaxc gnd}  uv}
+        {xm40 n1    1.2 {relaxc gnd}  enhb}
+        {xm44 n1    1.2 {limb gnd}    relaxc}
+    } $rowLeft $logicTop b2 t2 gnd $logicRing]
+    ring [expr {$rowLeft - 1.21}] $logicRing [expr {$logicRight + 1.21}] [expr {$logicTop + 1.45}] \
+        mvpsubdiff mvpsubdiffcont
+
+    # --------------------------------------------------------------------------
+    # PMOS logic and sense device
+    # --------------------------------------------------------------------------
+
+    set pmosRing 54.1
+    set pmosRight [row {
+        {xmb5 p1    0   {pref vin}     enh}
+        {xm50 p1    1.2 {dnx vin}      enh}
+        {xm45 p1    1.2 {dip vin}      dnx}
+        {xm11 p1    1.2 {dna vin}      dip}
+        {xm12 p1    1.2 {dna vin}      arm}
+        {xm15 p2    1.2 {dn vin}       dna}
+        {xm19 p1    1.2 {upb vin}      upa}
+        {xm20 p1    1.2 {upb vin}      arm}
+        {xm33 p1    1.2 {arm vin}      trk}
+        {xm26 plong 1.2 {trkb vin}     trk}
+        {xm28 plong 1.2 {trk vin}      trkb}
+        {xm25 pweak 1.2 {uvs vin}      pref}
+        {xm24 p1    1.2 {uvl uvs}      enhb}
+        {xm41 pweak 1.2 {rlxs vin}     pref}
+        {xm42 p1    1.2 {relaxc rlxs}  enhb}
+        {xm43 p1    1.2 {limb vin}     relaxc}
+    } $rowLeft $pmosTop b3 t3 vin $pmosRing]
+    set pmosRingTop [expr {$pmosTop + 1.5}]
+    set pmosRingRight [expr {$pmosRight + 1.21}]
+    ring [expr {$rowLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$rowLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$pmosRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
+
+    # XM5 has its body on its own source, so its well and ring are on sen and
+    # are kept 2.5 um clear of the vin well.
+    set senseLeft [expr {$pmosRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
+    set senseRight [row {
+        {xm5 sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
+    } $senseLeft $pmosTop b3 t3 sen $pmosRing]
+    set senseRingRight [expr {$senseRight + 1.21}]
+    ring [expr {$senseLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$senseLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$senseRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
+
+    # --------------------------------------------------------------------------
+    # PMOS reference fingers
+    # --------------------------------------------------------------------------
+
+    # 36 single fingers turned upright, so that the 16 um gates share one row
+    # in one orientation: XMB4 (A) among XMS (S), XM8 (D), XM10 (U), XM18 (T)
+    # and XM52 (R). Sources are on top under the vin rail.
+    set refOrder {U S A D R U S A D U S T U A D S U R A D U S A D U S U A D S R U A D S U}
+    array set refNet {A pref S sen D xdn U xup T dnx R upa}
+    set refY 104.1
+    set refLeft 17.5
+    set refPitch 3.0
+
+    set index 0
+    foreach role $refOrder {
+        set x [expr {$refLeft + $refPitch * $index}]
+        box values 0 0 0 0
+        getcell ffwd_ref 90 child 0 0 parent [um $x] [um $refY]
+        identify ref$index
+        rect metal1 [expr {$x - 1.18}] [expr {$refY + 8.03}] [expr {$x + 0.82}] 113.5
+        rect metal1 [expr {$x - 0.295}] [expr {$trackY(p,$refNet($role)) - 0.16}] [expr {$x - 0.065}] [expr {$refY - 8.03}]
+        tap p $refNet($role) [expr {$x - 0.18}]
+        rect metal1 [expr {$x + 1.025}] [expr {$trackY(p,pref) - 0.16}] [expr {$x + 1.255}] [expr {$refY - 7.9}]
+        tap p pref [expr {$x + 1.14}]
+        incr index
+    }
+    set refRight [expr {$x + 1.305}]
+    ring [expr {$refLeft - 1.98 - 0.41}] 94.6 [expr {$refRight + 1.0}] 113.61 mvnsubdiff mvnsubdiffcont
+    rect mcon [expr {$refLeft - 2.27}] 113.32 [expr {$refRight + 0.88}] 113.49
+    rect nwell [expr {$refLeft - 2.72}] 94.27 [expr {$refRight + 1.33}] 113.94
+
+    # --------------------------------------------------------------------------
+    # MIM arrays
+    # --------------------------------------------------------------------------
+
+    # Each column of the coupling array has its own plate stubs. Top plates
+    # (vout) are joined by a metal4 strap above the array, bottom plates (sen)
+    # by a metal3 strap below it.
+    set coupleX 57.0
+    set coupleY 56.6
+    box values 0 0 0 0
+    getcell ffwd_couple child 0 0 parent [um $coupleX] [um $coupleY]
+    identify xcc
+
+    for {set column 0} {$column < 4} {incr column} {
+        set top [expr {$coupleX - 42.82 + 28.06 * $column}]
+        set bottom [expr {$coupleX - 28.92 + 28.06 * $column}]
+        rect metal4 [expr {$top - 0.26}] 109.7 [expr {$top + 0.26}] 110.7
+        rect metal4 [expr {$bottom - 0.26}] 1.9 [expr {$bottom + 0.26}] 3.5
+        via3 $bottom 2.3
+    }
+    rect metal4 0 110.2 [expr {$top + 0.26}] 111.2
+    rect metal3 [expr {$laneX(sen) - 0.3}] 1.9 [expr {$bottom + 0.3}] 2.7
+    via2 $laneX(sen) 2.3
+    rect metal2 [expr {$laneX(sen) - 0.16}] 2.1 [expr {$laneX(sen) + 0.16}] 3.06
+    via1 $laneX(sen) 2.9
+
+    # delay capacitor, relaxc on top, bottom plates on the gnd rail
+    set relaxX 123.0
+    set relaxY 37.6
+    box values 0 0 0 0
+    getcell ffwd_relax child 0 0 parent [um $relaxX] [um $relaxY]
+    identify xc2
+
+    set top [expr {$relaxX - 0.73}]
+    set relaxStack 74.0
+    rect metal4 [expr {$top - 0.26}] 72.7 [expr {$top + 0.26}] [expr {$relaxStack + 0.25}]
+    via3 $top $relaxStack
+    via2 $top $relaxStack
+    via1 $top $relaxStack
+    rect metal1 [expr {$top - 0.15}] $trackY(t3,relaxc) [expr {$top + 0.15}] $relaxStack
+    tap t3 relaxc $top
+
+    set bottom [expr {$relaxX + 8.67}]
+    rect metal4 [expr {$bottom - 0.26}] 0.75 [expr {$bottom + 0.26}] 2.5
+    via3 $bottom 1.0
+    via2 $bottom 1.0
+    via1 $bottom 1.0
+
+    # --------------------------------------------------------------------------
+    # Lanes, tracks and rails
+    # --------------------------------------------------------------------------
+
+    set laneEnd(vin)  114.0
+    set laneEnd(gnd)  1.0
+    set laneEnd(sen)  2.9
+    set laneEnd(enhb) 75.0
+    set laneEnd(enh)  77.0
+    set laneEnd(dn)   82.0
+    set laneEnd(upb)  84.0
+    set laneEnd(limb) 86.0
+
+    foreach key [array names trackX] {
+        lassign [split $key ,] channel net
+        if {[info exists laneX($net)]} {
+            tap $channel $net $laneX($net)
+            lappend laneY($net) $trackY($key)
+        }
+    }
+    foreach net [array names laneY] {
+        set ys $laneY($net)
+        if {[info exists laneEnd($net)]} {
+            lappend ys $laneEnd($net)
+        }
+        set ys [lsort -real $ys]
+        rect metal1 [expr {$laneX($net) - 0.15}] [expr {[lindex $ys 0] - 0.16}] \
+            [expr {$laneX($net) + 0.15}] [expr {[lindex $ys end] + 0.16}]
+    }
+
+    # ib and uv stay in one channel each, so their tracks run to the edge
+    lappend trackX(t1,ib) 0.2
+    lappend trackX(t2,uv) 0.2
+
+    foreach key [array names trackX] {
+        set xs [lsort -real $trackX($key)]
+        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$trackY($key) - 0.16}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$trackY($key) + 0.16}]
+    }
+
+    rect metal1 0 0 $width 2.0
+    rect metal1 0 [expr {$height - 2.0}] $width $height
+
+    # --------------------------------------------------------------------------
+    # Ports
+    # --------------------------------------------------------------------------
+
+    box values 0um 0um [um $width] 2.0um
+    label gnd c metal1
+    box values 0um [um [expr {$height - 2.0}]] [um $width] [um $height]
+    label vin c metal1
+
+    box values 0um 110.2um 1.0um 111.2um
+    label vout c metal4
+
+    foreach {net y} [list ib $trackY(t1,ib) uv $trackY(t2,uv)] {
+        pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
+    }
+    foreach net {enhb enh} {
+        set y $laneEnd($net)
+        via1 $laneX($net) $y
+        rect metal2 0 [expr {$y - 0.4}] [expr {$laneX($net) + 0.15}] [expr {$y + 0.4}]
+        pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
+    }
+    foreach net {dn upb limb} {
+        set y $laneEnd($net)
+        via1 $laneX($net) $y
+        rect metal2 [expr {$laneX($net) - 0.15}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+        pin $net metal2 [expr {$width - 0.8}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+    }
+
+    # --------------------------------------------------------------------------
+    # Save
+    # --------------------------------------------------------------------------
+
+    select clear
+    set cells [concat ffwd [cellname list children ffwd]]
+    foreach cell $cells {
+        cellname filepath $cell $outdir
+    }
+    writeall force {*}$cells
+    gds write $outdir/ffwd.gds
+}
