@@ -183,10 +183,15 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
     return figures
 
 
-def startup(table, enable, stop):
+def startup(table, enable, stop, quiet=40e-6):
     time, vout = column(table, "time"), column(table, "v(vout)")
     final = level(time, vout, stop - 10e-6, stop)
-    return {"settle_us": 1e6 * settle_time(time, vout, enable, stop, final, band=0.02 * final)}
+    figures = {"settle_us": 1e6 * settle_time(time, vout, enable, stop, final, band=0.02 * final)}
+    if quiet is not None:
+        vin, dn, upb = (column(table, name) for name in ("v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"))
+        either = [down > 0.5 * supply or up < 0.5 * supply for down, up, supply in zip(dn, upb, vin)]
+        figures["rest_boosts"] = pulses(time, either, enable + quiet, stop)
+    return figures
 
 
 def regulate(table, windows, nominal, enable=None, load_edges=(), line_edge=None, stop=None):
@@ -197,7 +202,7 @@ def regulate(table, windows, nominal, enable=None, load_edges=(), line_edge=None
     end = stop if stop is not None else time[-1]
     if enable is not None:
         first = events[0] if events else end
-        figures["startup_us"] = startup(table, enable, first)["settle_us"]
+        figures["startup_us"] = startup(table, enable, first, quiet=None)["settle_us"]
     if load_edges:
         later = [event for event in events if event > max(load_edges)]
         dip, rise = excursions(time, vout, sorted(load_edges), later[0] if later else end, before=5e-6)

@@ -31,11 +31,11 @@ iload vout 0 {iout}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vsup)
+save v(vout) i(vsup) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb)
 
 * start-up with 1 mA
 tran 10n 200u
-wrdata startup.txt v(vout)
+wrdata startup.txt v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb)
 meas tran v_final avg v(vout) from=80u to=90u
 meas tran v_peak max v(vout) from=5u to=90u
 meas tran i_peak min i(vsup) from=5u to=90u

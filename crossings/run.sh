@@ -12,10 +12,11 @@ mkdir -p "$out"
 runs=(
     "biasstart slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_dropout"
     "dropout   slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_dropout"
-    "loop      slow_cold_rlow fast_hot_lowvin fast_hot_rhigh"
-    "loadstep  slow_cold_rlow fast_hot_lowvin fast_hot_rhigh"
-    "startup   slow_cold_rlow fast_hot_lowvin fast_hot_rhigh"
-    "window    slow_cold_rlow fast_hot_lowvin fast_hot_rhigh"
+    "loop      slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_highvin"
+    "loadstep  slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_highvin"
+    "startup   slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_highvin"
+    "window    slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_highvin"
+    "short     slow_cold_rlow fast_hot_lowvin fast_hot_rhigh slow_cold_highvin"
 )
 
 status=0

@@ -133,3 +133,58 @@ The table lists every finding.
      - Both figures are taken over the whole record: each edge is held to the
        level before it, so a rebound counts as overshoot.
      - loadstep bench, with its measurement tested in tests/test_measure.py
+
+2. Review of the first circuit
+------------------------------
+
+The first transistor-level circuit was reviewed by reading its netlists and
+the waveforms of its sign-off run, and by running further cases at nine
+corners. Every row had been met on the schematic. The table lists the findings
+with the repair and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - 0.1 to 10 mA step with 100 ns edges, every corner and both ESR ends.
+       The error amplifier and the driver alone hold the dip to 13 to 22 mV,
+       under the 25 mV thresholds, so the feed-forward path never fired.
+     - high
+     - The sense device's replica and filter were replaced by a capacitor
+       from VOUT to the sense source, which a fixed current feeds, and the
+       thresholds now sit near 7/8 and 1.06 of the rest current. The boost
+       fires on both edges. It fires a few hundred ns into the edge, after
+       the error amplifier's output has made a tenth of its move, so it does
+       not move the pass gate ahead of the error amplifier (section 4).
+     - loadstep bench (boost counts and delays), own rows ffwd_boost,
+       ffwd_rest, undershoot_mismatch and overshoot_mismatch;
+       studies/ffwd_removed.sh for the figures without the path
+   * - C2
+     - 1 Ohm short on VOUT after regulating. The output current is 43 to
+       80 mA against the plan's 25 mA ±30%, and the start-up inrush peaks at
+       64 to 108 mA.
+     - medium
+     - No row holds the limit, so the repair comes with the soft-start and
+       current-limit work. The README states both figures.
+     - short bench (printed figures, no row), startup bench
+   * - C3
+     - A deck that starts from the DC operating point with a current-source
+       load converges on VOUT = 3.55 V (enabled, fast and 85 C) or -0.8 V
+       (disabled), where the divider's model voids the run.
+     - low
+     - The README tells an integrator how to start the macro in simulation.
+     - README, section on simulation
+   * - C4
+     - make typ on a fresh clone printed one figure for a run that holds a
+       start-up, a load step and a line step.
+     - low
+     - The regulate bench's post step also prints the start-up time, the dip
+       and rise of the load step and the line-step excursion, and make typ
+       writes a plot of VOUT into build/.
+     - make typ; tests/test_measure.py

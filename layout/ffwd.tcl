@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 # Coordinates are in um with the cell origin at the lower left. Rows from the
-# bottom: gnd rail, NMOS mirrors, NMOS logic, PMOS logic with the sense device
-# in its own well, PMOS reference fingers under the vin rail. Every row has a
-# channel of metal2 tracks below it for sources and drains and one above it for
-# gates, reached by metal1 risers. Nets that leave a channel climb on metal1
-# lanes at the left edge. The coupling and delay MIM arrays sit over everything
-# on metal3 and metal4, so no signal is routed on metal3 under them.
+# bottom: gnd rail, NMOS bias, NMOS logic, the sense device in its own well
+# beside the PMOS logic, NMOS mirror copies and detectors, PMOS reference
+# fingers under the vin rail. Every row has a channel of metal2 tracks below it
+# for sources and drains and one above it for gates, reached by metal1 risers.
+# Nets that leave a channel climb on metal1 lanes at the left edge, except the
+# high-impedance comparison and detector nets, which stay local to the fingers
+# that drive them. The coupling and delay MIM arrays sit over everything on
+# metal3 to metal5, so no signal is routed on metal3 under them.
 
 namespace eval ffwd_layout {
 
@@ -17,6 +19,7 @@ namespace eval ffwd_layout {
     variable trackX
     variable trackY
     variable laneX
+    variable trackLayer
 
     # --------------------------------------------------------------------------
     # Drawing helpers
@@ -157,8 +160,11 @@ namespace eval ffwd_layout {
     proc tap {channel net x} {
         variable trackX
         variable trackY
+        variable trackLayer
         lappend trackX($channel,$net) $x
-        via1 $x $trackY($channel,$net)
+        if {![info exists trackLayer($channel,$net)]} {
+            via1 $x $trackY($channel,$net)
+        }
     }
 
     # strip i down to its track
@@ -211,12 +217,13 @@ namespace eval ffwd_layout {
     }
 
     # Places a row of transistors from the left, each given as instance,
-    # cell, gap before it, the nets of its strips and its gate net. Strips on
+    # cell, gap before it, the nets of its strips, its gate net and, if its
+    # gate bar is joined in the row instead, 0 for no gate riser. Strips on
     # the ring's net are tied to the ring, and on the rail net run down to it.
     proc row {devices left top below above ringNet ringBottom {railNet {}}} {
         set x $left
         foreach entry $devices {
-            lassign $entry inst cell gap strips gateNet
+            lassign $entry inst cell gap strips gateNet riser
             set x [expr {$x + $gap}]
             set x [device $inst $cell $x $top]
             set i 0
@@ -238,20 +245,43 @@ namespace eval ffwd_layout {
             if {!$tied} {
                 bar $inst
             }
-            gate $inst $above $gateNet
+            if {$riser ne "0"} {
+                gate $inst $above $gateNet
+            }
         }
         return $x
     }
 
-    # ordered nets of a channel from its lowest track
+    # ordered nets of a channel from its lowest track, "-" for an empty track
     proc channel {name base nets} {
         variable trackY
         set y $base
         foreach net $nets {
-            set trackY($name,$net) $y
+            if {$net ne "-"} {
+                set trackY($name,$net) $y
+            }
             set y [expr {$y + 0.6}]
         }
         return [expr {$y - 0.6}]
+    }
+
+    # metal1 at gate bar height from x1 to x2
+    proc jumper {inst x1 x2} {
+        variable dev
+        rect metal1 $x1 $dev($inst,bar1) $x2 $dev($inst,bar2)
+    }
+
+    # metal1 riser at x joining the tracks of net in several channels
+    proc link {net x channels} {
+        variable trackY
+        set ys {}
+        foreach channel $channels {
+            tap $channel $net $x
+            lappend ys $trackY($channel,$net)
+        }
+        set ys [lsort -real $ys]
+        rect metal1 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] \
+            [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
     }
 
     # --------------------------------------------------------------------------
@@ -265,11 +295,15 @@ namespace eval ffwd_layout {
     select top cell
     select area
     delete
-    foreach old {n1 n2 nlong nbias nmirror ncasc nclamp ndetect p1 p2 plong pweak sense ref couple relax} {
+    foreach old {n1 n2 nlong nbias nmirror ncasc nclamp ndetect p1 p2 plong pweak precharge sense ref couple relax} {
         if {[cellname list exists ffwd_$old] ne "0"} {
             cellname delete ffwd_$old
         }
     }
+
+    # The wider end spacing keeps the bottom plate strips of the lower array
+    # 1.34 um from the upper capacitor (cap2m.11).
+    set coupleEnd 1.45
 
     transistor n1      n 1 0.5 1
     transistor n2      n 2 0.5 1
@@ -283,9 +317,10 @@ namespace eval ffwd_layout {
     transistor p2      p 2 0.5 1
     transistor plong   p 1 4   1
     transistor pweak   p 1 8   1
+    transistor precharge p 2 1   5
     transistor sense   p 2 1   10
     generate ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
-    generate couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4
+    generate couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4 end_spacing $coupleEnd
     generate relax  sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 1 ny 4
 
     load ffwd
@@ -302,17 +337,36 @@ namespace eval ffwd_layout {
     set logicTop  34.11
     set pmosTop   57.31
 
-    channel b1 4.0 {pref xdnc xup xdn upa dnx sen}
-    channel t1 17.9 {ib sense xup xdn enhb}
-    channel b2 21.0 {gnd dip xdn upa dna dns dn upb ups uvl trkb trk clr clr2 arm relaxc limb}
-    channel t2 36.3 {dnx enhb dip arm dna upa uv trk trkb uvl enh relaxc}
-    channel b3 43.8 {vin pref dnx dip dna dn upb arm trkb trk uvs uvl rlxs relaxc limb sen sense}
+    set bandRing 74.3
+    set bandTop  80.51
+
+    # The comparison and detector nets get empty tracks beside them to keep
+    # their coupling down. The empty first track of t2 keeps the uv pad at
+    # y 39.9, where the core reaches it.
+    channel b1 4.0  {pref sen}
+    channel t1 17.9 {ib enhb}
+    channel b2 21.0 {gnd dna dns dn upb ups uvl trkb trk clr clr2 arm relaxc limb upn}
+    channel t2 36.3 {- enhb dip arm dna upa uv trk trkb uvl enh relaxc}
+    channel b3 43.8 {vin pref dip dna dn upb arm trkb trk uvs uvl rlxs relaxc limb sen sense preq prer}
     channel t3 59.6 {enh dnx dip arm dna upa trk trkb pref enhb relaxc gnd}
-    channel p  90.6 {upa dnx xup xdn sen pref}
+    channel b4 67.0 {gnd dip clr2 xdnc clr3 xdn clr4 dnx - upa - xup}
+    channel t4 82.5 {sense ib enhb upn relaxc}
+    channel p  90.6 {sen - dnx - - xup pref}
+
+    # Under the groups of XM52, XM8 and XM10 only their own strips come down
+    # this far, so their tracks are metal1, which is further from the MIM plate.
+    # The three groups do not overlap and share one track height.
+    foreach net {upa xdn xup} {
+        set trackY(p,$net) $trackY(p,xup)
+        set trackLayer(p,$net) metal1
+    }
+
+    # upn and prer are far apart in x and share a track
+    set trackY(b3,upn) $trackY(b3,prer)
 
     # left lanes, port nets outermost
     set index 0
-    foreach net {enhb enh pref sense xup xdn upa dnx sen gnd dip dna arm uvl trkb trk relaxc vin} {
+    foreach net {enhb enh pref sense ib clr2 upn sen gnd dip dna arm uvl trkb trk relaxc vin} {
         set laneX($net) [expr {2.5 + 0.6 * $index}]
         incr index
     }
@@ -322,22 +376,13 @@ namespace eval ffwd_layout {
     set laneX(limb) 133.4
 
     # --------------------------------------------------------------------------
-    # NMOS mirrors
+    # NMOS bias
     # --------------------------------------------------------------------------
 
-    # XM6, XM7 and XM9 sit side by side in one orientation, as do the clamp
-    # XM48 and the rise detector XM49.
     set mirrorRing 9.5
     set mirrorRight [row {
         {xmb1 nbias   0   {gnd ib}             ib}
         {xmb3 nbias   1.0 {gnd pref}           ib}
-        {xm6  nmirror 1.2 {gnd sense gnd}      sense}
-        {xm7  nmirror 1.0 {gnd xdnc gnd}       sense}
-        {xm9  nmirror 1.0 {gnd xup gnd}        sense}
-        {xm7c ncasc   1.2 {xdnc xdn xdnc}      ib}
-        {xm48 nclamp  1.2 {gnd xup}            xup}
-        {xm49 ndetect 1.0 {gnd upa gnd}        xup}
-        {xm17 n2      1.2 {gnd dnx}            xdn}
         {xm3  n1      1.2 {gnd sen}            enhb}
     } $rowLeft $mirrorTop b1 t1 gnd $mirrorRing gnd]
     ring [expr {$rowLeft - 1.21}] $mirrorRing [expr {$mirrorRight + 1.21}] [expr {$mirrorTop + 1.45}] \
@@ -349,21 +394,19 @@ namespace eval ffwd_layout {
 
     set logicRing 30.9
     set logicRight [row {
-        {xm46 n1    0   {dip gnd}     dnx}
-        {xm37 n1    1.2 {xdn gnd}     enhb}
-        {xm51 n1    1.2 {upa gnd}     enhb}
-        {xm13 n1    1.2 {dna dns}     dip}
+        {xm13 n1    0   {dna dns}     dip}
         {xm14 n1    1.2 {dns gnd}     arm}
         {xm16 n1    1.2 {dn gnd}      dna}
-        {xm21 n2    1.2 {upb ups}     upa}
-        {xm22 n2    1.2 {ups gnd}     arm}
         {xm23 n1    1.2 {uvl gnd}     uv}
         {xm27 nlong 1.2 {trkb gnd}    trk}
+        {xm21 n2    1.74 {upb ups}    upa}
+        {xm60 n1    1.2 {upn gnd}     upa}
+        {xm22 n2    1.2 {ups gnd}     arm}
         {xm29 nlong 1.2 {trk gnd}     trkb}
         {xm30 n2    1.2 {trkb gnd}    enhb}
+        {xm56 n2    1.2 {trkb gnd}    uv}
         {xm31 n2    1.2 {trk clr}     uvl}
         {xm32 n2    1.2 {clr clr2}    enh}
-        {xm47 n2    1.2 {clr2 gnd}    dnx}
         {xm34 n1    1.2 {arm gnd}     trk}
         {xm39 n1    1.2 {relaxc gnd}  uv}
         {xm40 n1    1.2 {relaxc gnd}  enhb}
@@ -376,15 +419,26 @@ namespace eval ffwd_layout {
     # PMOS logic and sense device
     # --------------------------------------------------------------------------
 
+    # XM5 has its body on its own source, so its well and ring are on sen and
+    # are kept 2.5 um clear of the vin well. The gap between the wells carries
+    # the upa riser.
     set pmosRing 54.1
+    set pmosRingTop [expr {$pmosTop + 1.5}]
+    set senseRight [row {
+        {xm5 sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
+    } $rowLeft $pmosTop b3 t3 sen $pmosRing]
+    set senseRingRight [expr {$senseRight + 1.21}]
+    ring [expr {$rowLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$rowLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$senseRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
+
+    set pmosLeft [expr {$senseRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
     set pmosRight [row {
-        {xmb5 p1    0   {pref vin}     enh}
-        {xm50 p1    1.2 {dnx vin}      enh}
-        {xm45 p1    1.2 {dip vin}      dnx}
+        {xm19 p1    0   {upb vin}      upa}
+        {xm59 p1    1.2 {upn vin}      upa}
+        {xmb5 p1    1.2 {pref vin}     enh}
         {xm11 p1    1.2 {dna vin}      dip}
         {xm12 p1    1.2 {dna vin}      arm}
         {xm15 p2    1.2 {dn vin}       dna}
-        {xm19 p1    1.2 {upb vin}      upa}
         {xm20 p1    1.2 {upb vin}      arm}
         {xm33 p1    1.2 {arm vin}      trk}
         {xm26 plong 1.2 {trkb vin}     trk}
@@ -394,30 +448,64 @@ namespace eval ffwd_layout {
         {xm41 pweak 1.2 {rlxs vin}     pref}
         {xm42 p1    1.2 {relaxc rlxs}  enhb}
         {xm43 p1    1.2 {limb vin}     relaxc}
-    } $rowLeft $pmosTop b3 t3 vin $pmosRing]
-    set pmosRingTop [expr {$pmosTop + 1.5}]
+        {xm53 precharge 1.2 {preq vin preq vin preq vin} pref}
+        {xm54 p2    1.2 {preq prer}    arm}
+        {xm55 p2    1.2 {prer sen}     dnx}
+        {xm45 p1    1.2 {dip vin}      dnx}
+    } $pmosLeft $pmosTop b3 t3 vin $pmosRing]
     set pmosRingRight [expr {$pmosRight + 1.21}]
-    ring [expr {$rowLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
-    rect nwell [expr {$rowLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$pmosRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
+    ring [expr {$pmosLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$pmosLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$pmosRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
 
-    # XM5 has its body on its own source, so its well and ring are on sen and
-    # are kept 2.5 um clear of the vin well.
-    set senseLeft [expr {$pmosRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
-    set senseRight [row {
-        {xm5 sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
-    } $senseLeft $pmosTop b3 t3 sen $pmosRing]
-    set senseRingRight [expr {$senseRight + 1.21}]
-    ring [expr {$senseLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
-    rect nwell [expr {$senseLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$senseRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
+    # --------------------------------------------------------------------------
+    # NMOS detectors
+    # --------------------------------------------------------------------------
+
+    # The mirror copies, cascode, clamp and detectors sit in the band under
+    # the reference fingers that feed them. XM9, XM6 and XM7 stay side by
+    # side in one orientation.
+    set bandRight [row {
+        {xm51 n1      0   {upa gnd}         enhb}
+        {xm49 ndetect 1.2 {gnd upa gnd}     xup   0}
+        {xm48 nclamp  1.2 {gnd xup}         xup   0}
+        {xm9  nmirror 1.2 {gnd xup gnd}     sense}
+        {xm6  nmirror 1.0 {gnd sense gnd}   sense}
+        {xm7  nmirror 1.0 {gnd xdnc gnd}    sense}
+        {xm7c ncasc   1.2 {xdnc xdn xdnc}   ib}
+        {xm37 n1      1.2 {xdn gnd}         enhb}
+        {xm17 n2      1.2 {gnd dnx}         xdn   0}
+        {xm50 n1      1.2 {gnd dnx}         enhb}
+        {xm46 n1      1.2 {dip gnd}         dnx   0}
+        {xm47 n2      1.2 {clr2 clr3}       dnx   0}
+        {xm58 n2      1.2 {clr3 clr4}       upn}
+        {xm73 n2      1.2 {clr4 gnd}        relaxc}
+    } $rowLeft $bandTop b4 t4 gnd $bandRing]
+    ring [expr {$rowLeft - 1.21}] $bandRing [expr {$bandRight + 1.21}] [expr {$bandTop + 1.45}] \
+        mvpsubdiff mvpsubdiffcont
+
+    # risers of the comparison and detector nets
+    # Each one sits in a gap of the band row and, in the reference channel,
+    # clear of the finger strips. The gates on these nets are joined to the
+    # risers at bar height, so none of them has a track above the row. XM21
+    # sits under the gap between the wells.
+    link upa  18.0   {p b4}
+    link upa  $dev(xm21,centre) {b4 t3 t2}
+    link xup  40.2   {p b4}
+    link xdn  99.0   {p b4}
+    link dnx  103.65 {p b4 t3}
+    jumper xm49 $dev(xm49,centre) 40.33
+    jumper xm17 98.87 $dev(xm17,centre)
+    jumper xm46 103.52 $dev(xm47,centre)
 
     # --------------------------------------------------------------------------
     # PMOS reference fingers
     # --------------------------------------------------------------------------
 
     # 36 single fingers turned upright, so that the 16 um gates share one row
-    # in one orientation: XMB4 (A) among XMS (S), XM8 (D), XM10 (U), XM18 (T)
-    # and XM52 (R). Sources are on top under the vin rail.
-    set refOrder {U S A D R U S A D U S T U A D S U R A D U S A D U S U A D S R U A D S U}
+    # in one orientation. The fingers of XM52 (R), XM10 (U), XM8 (D) and XM18
+    # (T) are grouped over the devices they feed, with XMB4 (A) and XMS (S)
+    # around and between them. Sources are on top under the vin rail.
+    set refOrder {S R R R U U U U U U U U U U A S A S A S A S D D D D D D D T A S A S A S}
     array set refNet {A pref S sen D xdn U xup T dnx R upa}
     set refY 104.1
     set refLeft 17.5
@@ -448,27 +536,52 @@ namespace eval ffwd_layout {
     # Each column of the coupling array has its own plate stubs. Top plates
     # (vout) are joined by a metal4 strap above the array, bottom plates (sen)
     # by a metal3 strap below it.
-    set coupleX 57.0
-    set coupleY 56.6
+    set coupleX 56.6
+    set coupleY 56.4
     box values 0 0 0 0
     getcell ffwd_couple child 0 0 parent [um $coupleX] [um $coupleY]
     identify xcc
 
+    set extra     [expr {$coupleEnd - 1.2}]
+    set pitchX    [expr {28.06 + 2 * $extra}]
+    set pitchY    26.6
+    set firstX    [expr {$coupleX - 42.82 - 3.5 * $extra}]
+    set firstY    [expr {$coupleY - 39.9}]
+    set contactDX [expr {13.9 + $extra}]
+
     for {set column 0} {$column < 4} {incr column} {
-        set top [expr {$coupleX - 42.82 + 28.06 * $column}]
-        set bottom [expr {$coupleX - 28.92 + 28.06 * $column}]
-        rect metal4 [expr {$top - 0.26}] 109.7 [expr {$top + 0.26}] 110.7
-        rect metal4 [expr {$bottom - 0.26}] 1.9 [expr {$bottom + 0.26}] 3.5
-        via3 $bottom 2.3
+        set top [expr {$firstX + $pitchX * $column}]
+        set bottom [expr {$top + $contactDX}]
+        rect metal4 [expr {$top - 0.26}] 109.4 [expr {$top + 0.26}] 110.7
+        rect metal4 [expr {$bottom - 0.26}] 1.7 [expr {$bottom + 0.26}] 3.3
+        via3 $bottom 2.1
     }
     rect metal4 0 110.2 [expr {$top + 0.26}] 111.2
-    rect metal3 [expr {$laneX(sen) - 0.3}] 1.9 [expr {$bottom + 0.3}] 2.7
-    via2 $laneX(sen) 2.3
-    rect metal2 [expr {$laneX(sen) - 0.16}] 2.1 [expr {$laneX(sen) + 0.16}] 3.06
+    rect metal3 [expr {$laneX(sen) - 0.3}] 1.7 [expr {$bottom + 0.3}] 2.5
+    via2 $laneX(sen) 2.1
+    rect metal2 [expr {$laneX(sen) - 0.16}] 1.9 [expr {$laneX(sen) + 0.16}] 3.06
     via1 $laneX(sen) 2.9
 
+    # upper MIM units
+    # Each unit sits on the lower unit's vout plate, widened to enclose it.
+    # The metal5 top plates are one sheet on sen, tied through via4 at the
+    # foot of every bottom plate strip.
+    for {set column 0} {$column < 4} {incr column} {
+        set x [expr {$firstX + $pitchX * $column}]
+        for {set unit 0} {$unit < 4} {incr unit} {
+            set y [expr {$firstY + $pitchY * $unit}]
+            centred metal4  $x $y 12.64 12.64
+            centred mimcap2 $x $y 12.5  12.5
+            centred mim2cc  $x $y 12.3  12.3
+        }
+        set foot [expr {$x + $contactDX + 0.3}]
+        centred metal4 $foot 2.0 0.6 0.6
+        centred via4   $foot 2.0 0.59 0.59
+    }
+    rect metal5 [expr {$firstX - 12.5}] 1.2 [expr {$foot + 0.75}] [expr {$firstY + 3 * $pitchY + 12.5}]
+
     # delay capacitor, relaxc on top, bottom plates on the gnd rail
-    set relaxX 123.0
+    set relaxX 123.5
     set relaxY 37.6
     box values 0 0 0 0
     getcell ffwd_relax child 0 0 parent [um $relaxX] [um $relaxY]
@@ -525,7 +638,11 @@ namespace eval ffwd_layout {
 
     foreach key [array names trackX] {
         set xs [lsort -real $trackX($key)]
-        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$trackY($key) - 0.16}] \
+        set layer metal2
+        if {[info exists trackLayer($key)]} {
+            set layer $trackLayer($key)
+        }
+        rect $layer [expr {[lindex $xs 0] - 0.2}] [expr {$trackY($key) - 0.16}] \
             [expr {[lindex $xs end] + 0.2}] [expr {$trackY($key) + 0.16}]
     }
 

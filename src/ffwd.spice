@@ -17,7 +17,8 @@ XMB5 pref enh  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 
 * The sense gm over 40 pF gives a high-pass of about 2 us, which passes a load
 * edge and follows slow moves of VOUT. The capacitor is 16 units of each MIM
 * stacked in one area, because 20 pF missed the slow rise after the falling
-* edge at 85 C. The sense well is on its own source.
+* edge at 85 C. The upper unit has its top plate on the sense source, so the two
+* share the metal4 plate on VOUT. The sense well is on its own source.
 XCCa vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCb vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCc vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -34,22 +35,22 @@ XCCm vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCn vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCo vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCp vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCDa vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDb vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDc vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDd vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDe vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDf vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDg vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDh vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDi vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDj vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDk vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDl vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDm vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDn vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDo vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDp vout sen sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDa sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDb sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDc sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDd sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDe sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDf sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDg sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDh sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDi sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDj sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDk sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDl sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDm sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDn sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDo sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDp sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XMS  sen   pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=8 ad=4.64 as=4.64 pd=20.6 ps=20.6 $ eight fingers, 1.14 uA
 XM5  sense gnd  sen  sen sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1  ad=5.8  as=5.8  pd=40.6 ps=40.6 $ weak inversion, 2% per mV at typical
 XM3  sen   enhb gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sleep level
@@ -102,12 +103,15 @@ XM21 upb upa ups gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XM22 ups arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
 
 * arm latch
-* Set while EN is low or UV is high, cleared when UV falls with EN high and the
-* sense current above its dip threshold. The dip flag reads as a dip in sleep,
-* so the latch cannot clear before the sense has settled after enable. UV
-* rising disarms the stage, so it cannot hold back the recovery from a short.
-* UV is a VDIG-level signal, so it is read by an NMOS against a weak source that
-* only runs while enabled.
+* Set while EN is low or UV is high. Cleared once UV has been low for some
+* 20 us with EN high and the sense current between its thresholds, so the stage
+* never arms on the enable ramp or on the coasting after a start-up overshoot.
+* Armed on a ramp, the rise side fought a 10 mA start-up at slow and -40 C,
+* and armed on the coasting at 1 mA and 3.6 V it held the boosts in a limit
+* cycle. The dip flag reads as a dip in sleep, so the latch cannot clear before
+* the sense has settled after enable. UV rising disarms the stage, so it cannot
+* hold back the recovery from a short. UV is a VDIG-level signal, so it is read
+* by an NMOS against a weak source that only runs while enabled.
 XM23 uvl uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ UV high pulls uvl low
 XM24 uvl enhb uvs vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source only while enabled
 XM25 uvs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.1 uA
@@ -119,7 +123,11 @@ XM30 trkb enhb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XM56 trkb uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and while UV is high
 XM31 trk uvl clr gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear when UV is low
 XM32 clr enh clr2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and enabled
-XM47 clr2 dnx gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the sense settled
+XM47 clr2 dnx clr3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the sense current above its dip threshold
+XM58 clr3 upn clr4 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and under its rise threshold
+XM73 clr4 relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and UV low for some 20 us
+XM59 upn upa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
+XM60 upn upa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 XM33 arm trk vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 XM34 arm trk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 

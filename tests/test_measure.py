@@ -264,3 +264,39 @@ def test_window_outside_record_fails(tmp_path):
     write_table(tmp_path / "regulate.txt", ["time", "v(vout)"], [time, [1.8] * len(time)])
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     assert measure.main(["regulate", "--table", "regulate.txt", "--windows", "5e-6:20e-6"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup_table(path, upb_pulses, columns=True):
+    """Enable at 5 us, VOUT to 1.8 V in 4 us, pull-up pulses given as (start, stop)."""
+    time = ramp_time(90e-6, 0.01e-6)
+    vout = piecewise(time, [(0, 0.0), (5e-6, 0.0), (9e-6, 1.8), (100e-6, 1.8)])
+    names, values = ["time", "v(vout)"], [time, vout]
+    if columns:
+        upb = [0.0 if any(start <= t < stop for start, stop in upb_pulses) else 3.3 for t in time]
+        names += ["v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"]
+        values += [[3.3] * len(time), [0.0] * len(time), upb]
+    write_table(path, names, values)
+
+
+def run_startup(tmp_path, capsys):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["startup", "--table", "startup.txt", "--enable", "5e-6", "--stop", "90e-6"]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_startup_settling_and_quiet_boosts(tmp_path, capsys):
+    # a pull-up pulse during the ramp does not count, two after 45 us do
+    startup_table(tmp_path / "startup.txt", [(8e-6, 8.5e-6), (50e-6, 50.2e-6), (60e-6, 60.2e-6)])
+    printed = run_startup(tmp_path, capsys)
+    assert printed["settle_us"] == pytest.approx(3.92, abs=0.03)
+    assert printed["rest_boosts"] == 2
+
+
+def test_startup_needs_the_boost_columns(tmp_path):
+    startup_table(tmp_path / "startup.txt", [], columns=False)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["startup", "--table", "startup.txt", "--enable", "5e-6", "--stop", "90e-6"]) == 1
