@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 VENV    := .venv
@@ -15,7 +16,7 @@ TYPRUN  := build/signoff/guestrail.sim.regulate/spec/regulate/tt
 # them too.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ corners layout pex crossings model testmode datasheet test deps pytest clean
+.PHONY: typ corners layout layout-png pex crossings model testmode datasheet test deps pytest clean
 
 # tools
 deps: $(VENV)/installed
@@ -41,6 +42,10 @@ layout:
 	    BLOCK=$$block $(MAGIC) -dnull -noconsole -rcfile $(RC) layout/build.tcl </dev/null >build/layout_$$block.log 2>&1 || exit 1; \
 	    test -s build/layout/$$block.gds || { echo "layout: no GDS for $$block, see build/layout_$$block.log" >&2; exit 1; }; \
 	done
+
+# picture of the drawn core for the documents, with KLayout's Python
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 # extracted core, then the transient and start-up benches on it
 pex: deps layout

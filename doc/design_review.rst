@@ -188,3 +188,65 @@ with the repair and the run that covers each.
        and rise of the load step and the line-step excursion, and make typ
        writes a plot of VOUT into build/.
      - make typ; tests/test_measure.py
+
+3. Review of the feed-forward change
+------------------------------------
+
+The repair of C1 changes the plan's feed-forward section, so it was reviewed
+by a reviewer who had no part in it and had the specification, the plan and
+the change. The reviewer worked the cases of mismatch at rest, the end of the
+boost against the high-pass, start-up and re-enable, and others it chose, in
+simulation on the schematic. The table lists its findings as it showed them,
+with the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Re-enable after 40 us of sleep with no load: the stage armed during
+       the bias start with the sense current at zero, and the pull-down boost
+       drove VOUT 394 to 467 mV high at the three corners.
+     - high
+     - The dip flag reads as a dip in sleep, and a precharge brings the
+       sense source up before the stage may arm.
+     - own row reenable_overshoot_noload (startup bench), every corner
+   * - F2
+     - 1 Ohm short, then release: the stage stayed armed and the pull-up
+       boost held VOUT 536 mV low 60 us after the release.
+     - high
+     - UV rising disarms the stage.
+     - own row short_recovery (short bench), every corner
+   * - F3
+     - Slow, -40 C, 3.6 V, 1 mA, at rest: the boosts alternated in a limit
+       cycle of 13.7 mV peak to peak. At 10 mA the boosts fought the end of the
+       start-up ramp.
+     - high
+     - The stage arms only after UV has been low for some 20 us and with the
+       sense current between its thresholds.
+     - own row ffwd_rest_startup (startup bench), every corner; the crossing
+       run at slow, -40 C and 3.6 V
+   * - F4
+     - Falling load edge: the pull-up boost did not fire at the fast corner,
+       and missed in 7 of 30 mismatch samples at typical.
+     - medium
+     - The coupling capacitor was doubled to 40 pF by a second MIM layer in
+       the same area.
+     - own row ffwd_boost, every corner and both ESR ends
+   * - F5
+     - A supply step of 0.4 to 1.4 V in 1 us fires a boost of 0.2 to 0.7 us
+       with no load edge, because the PMOS references lag VIN. VOUT moved by
+       4 to 11 mV.
+     - low
+     - Not fixed: no row holds a line transient this fast, and the regulate
+       bench's 1 us line step of 0.4 V showed no boost in the review.
+     - regulate bench (line step)
+
+The reviewer found no boost at rest over 300 mismatch samples of the block at
+each of the three corners, with the rise side 3.0 to 3.1 sigma and the dip side
+4 sigma or more from firing. The fixes above left the thresholds as reviewed.

@@ -189,3 +189,79 @@ The sense device's current moves by about 2% per mV at typical but 1.7% at
 85 C, and the overshoot at the fast corner rises slowly, so the pull-up boost
 never fired there with the detector at 2.25 clamps. At two clamps wide it fires
 on the falling edge at every corner, and no mismatch sample of 30 fires at rest.
+
+20. Preset output discharged by the iq bench
+--------------------------------------------
+
+The iq bench preset both ends of the output capacitor to 1.8 V, which leaves
+no charge on it, so the output started from 0 V and the bench read a start-up.
+On the extracted core the start-up overshoot then coasted for longer than the
+bench's settled window and voided the run. The ESR node is now preset to 0 V.
+
+21. Boost held on at re-enable
+------------------------------
+
+With the coupled sense, re-enabling after 40 us of sleep with no load drove
+VOUT 0.39 to 0.47 V high (design review F1). In sleep the dip flag read "no
+dip", so the arm latch cleared as soon as UV fell, while the sense source was
+still at ground and the sense current at zero, and the pull-down boost stayed
+on for about 11 us. The dip flag now reads as a dip in sleep, and a precharge
+brings the sense source up before the stage may arm.
+
+22. Recovery from a short held back
+-----------------------------------
+
+After a 1 Ohm short the stage stayed armed, and the pull-up boost fired again
+every few us while VOUT climbed back, so VOUT was still 0.54 V low 60 us after
+the release (design review F2). UV rising now disarms the stage.
+
+23. Boosts in a limit cycle at light load
+-----------------------------------------
+
+At slow, -40 C and 3.6 V the boosts alternated at rest with 1 mA (21 mV
+peak to peak), and at 10 mA the rise side fought the end of the start-up ramp
+(design review F3). With the pass device off after a start-up overshoot, VOUT
+coasts down at 10 mV/us at 1 mA, which the high-pass reads as a dip. The stage
+now arms only after UV has been low for some 20 us and with the sense current
+between its thresholds, so it never arms on a ramp or on the coasting. A hold-off
+of each boost by the other was tried first and left a limit cycle of the
+pull-down boost alone.
+
+24. Pull-up boost missing at the fast corner
+--------------------------------------------
+
+With 20 pF of coupling the pull-up boost did not fire on the falling edge at
+85 C, and missed in 7 of 30 mismatch samples at typical (design review F4). The
+overshoot there rises over about 1 us, which the 1 us high-pass attenuated. A
+second MIM layer stacked on the first doubles the coupling to 40 pF in the same
+area.
+
+25. Resistors lost their implant in the core's GDS
+---------------------------------------------------
+
+Drawn in one Magic session with the core, the error amplifier's xhigh_po
+segments came out of the core's GDS without their urpm layer, so LVS saw generic
+poly and KLayout reported urpm width errors. Each block is now drawn in a Magic
+of its own, and the core reads their GDS read-only.
+
+26. Boosts silent on the extracted core
+---------------------------------------
+
+The first extraction gave 80 to 105 fF on each of the four comparison and
+detector nodes, from tracks that spanned the whole reference row, and no boost
+fired at typical. The reference fingers of each device are now grouped, the
+detectors sit under them and each node has one short riser, which brought the
+nodes to 13 to 31 fF. The boosts fire on both edges at every corner.
+
+27. Runaway of the error amplifier's load resistors
+---------------------------------------------------
+
+On the extracted core, one accuracy sample at -40 C and the re-enable at the
+fast corner drove VOUT to VIN. At a load or enable edge the error amplifier's
+output was kicked below ground, and within a few hundred ns the lag node
+between its two res_xhigh_po resistors ran to hundreds of volts, where the
+model's voltage coefficient turns the body resistance negative. The same decks
+run with Gear integration kept every node in range and gave normal figures
+(0.28% error, 53 mV re-enable rise), so every simulation now uses
+`method=gear`. The kick below ground comes from the extracted wiring and is
+not yet traced to one aggressor.

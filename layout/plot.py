@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # plot.py  PNG of the drawn core for the documents
 # ------------------------------------------------------------------------------
-"""Writes doc/core_layout.png from build/layout/core.gds (run by make layout-plot)."""
+"""Writes a PNG of the drawn core from its GDS (make layout-png writes doc/core_layout.png)."""
 
 import sys
 
