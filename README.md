@@ -5,10 +5,10 @@ duty-cycled sensor chips. It runs from VIN = 2.2 to 3.6 V over -40 to 85 C,
 regulates against a 1.2 V bench reference and drives an external 100 nF
 capacitor (ESR 10 to 200 mOhm). The loop is compensated by the output pole on
 that capacitor. A feed-forward path senses VOUT with a common-gate PMOS and
-drives the class-AB boost of the gate driver directly, so a fast load edge moves
-the pass gate before the error amplifier has responded. A window comparator
-flags VOUT outside ±7%, and a switched 10 mA test load serves the production
-test. Every device is a 5 V device of the kit (pfet_g5v0d10v5, nfet_g5v0d10v5).
+drives the class-AB boost of the gate driver directly, past the error
+amplifier. A window comparator flags VOUT outside ±7%, and a switched 10 mA test
+load serves the production test. Every device is a 5 V device of the kit
+(pfet_g5v0d10v5, nfet_g5v0d10v5).
 
 ## 1 Block diagram
 
@@ -19,22 +19,22 @@ test. Every device is a 5 V device of the kit (pfet_g5v0d10v5, nfet_g5v0d10v5).
        │ bgood    ▲ vfb       ▲ upb ▲ dn ▲ replica  │ vfb │                    │
  VREF ─┼─────────►│ vref      │     │    └──────────┤     │                  100 nF
        │          └───────────┼─────┼───────────────┘     │                  + ESR
-       │                      └─ ffwd ◄── sense ─────────┤
+       │                      └─ ffwd ◄── 40 pF ──────────┤
        ├─ib────────────────────►─┘ (armed by uv)         ├──► window ──► PG UV OV
        │                                                 │
  LOAD_ON ───────────────────────────────────────► testload
 ```
 
 The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
-(`ea`, `ffwd` and `driver`).
+(`ea`, `ffwd` and `driver`), laid out by the Magic scripts in layout/.
 
 | Cell | File | Role |
 |---|---|---|
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
-| ffwd | src/ffwd.spice | common-gate sense on VOUT, 3 us replica filter, ±25 mV thresholds, track latch |
-| driver | src/driver.spice | replica-diode gate driver, current limit, class-AB boost (100 uA down, 300 uA up) |
-| core | src/core.spice | ea, ffwd and driver, with estimated wire loads |
+| ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
+| driver | src/driver.spice | replica-diode gate driver, current limit, class-AB boost (20 uA down, 210 uA up) |
+| core | src/core.spice | ea, ffwd and driver, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, 360 kOhm res_xhigh_po divider, 1 pF MIM |
 | window | src/window.spice | res_high_po ladder, two comparators against VREF, VDIG outputs forced safe |
 | testload | src/testload.spice | slew-limited 10 mA NMOS sink with poly degeneration |
@@ -55,84 +55,221 @@ The macro's ports, in the subcircuit's order, are listed below.
 | uv | output | VDIG | VOUT below 93%, high while disabled |
 | ov | output | VDIG | VOUT above 107%, low while disabled |
 
+### 1.1 Feed-forward path
+
+VOUT reaches the source of the sense PMOS through 40 pF (two stacked MIM
+layers), and a fixed current feeds that source. Charge balance on the
+capacitor sets the sense current to the fixed current at rest, so the
+thresholds are current ratios that only the mirrors of the comparisons have to
+match. A dip of VOUT cuts the sense current, and below 7/8 of its rest value the
+pull-down boost sinks 20 uA from the pass gate (3 mA more in the pass device).
+A rise above about 1.06 of the rest value fires the pull-up boost (210 uA into
+the gate). The sense gm over 40 pF is a high-pass of about 2 us, which ends a
+boost once VOUT stops moving. The stage is armed only once UV has been low for
+some 20 us with the sense current between its thresholds, and UV rising
+disarms it, so it stays out of start-up, re-enable and recovery from a short.
+
 ## 2 Results
 
-Every figure below is from the transistor-level schematic (ngspice on the
-kit's combined models, junction areas and estimated wire loads), as printed in
-build/signoff/guestrail/spec/table.md by the CI run of `signoff run signoff/guestrail.toml` on this
-commit. No layout exists yet, so the rows that the specification holds on the
-extracted core (undershoot, overshoot, startup) are schematic figures too, and
-the model rows are not measured. The corners are tt (3.3 V, 27 C), slow_cold
-(ss, 2.2 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V,
-85 C, low). The run ends SIGNOFF OPEN: every row that is not measured stands in
-signoff/pending.
+The figures below are printed in build/signoff/guestrail/spec/table.md by the
+`signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
+28375f8. Every bench simulated the extracted core (ea, ffwd and driver, with
+Magic's wiring capacitance) together with the schematics of bias, pass, window
+and testload, on the kit's combined models with junction areas. signoff's
+table words each status as "on the schematic" because those four cells are not
+drawn. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
+resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run
+ends SIGNOFF OPEN: every row that is not measured stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| dropout | at most 200 | 86.371 | mV | slow_cold temp=85 | met on the schematic |
-| undershoot | at most 60 | 21.988 | mV | fast_hot esr=0.01 | met on the schematic |
-| overshoot | at most 60 | 15.568 | mV | fast_hot esr=0.01 | met on the schematic |
-| pg_transient | at most 0 | 0 |  | tt esr=0.01 | met on the schematic |
-| phase_margin | at least 45 | 57.891 | deg | tt esr=0.01 iload=0.0001 | met on the schematic |
-| startup | at most 30 | 11.964 | us | slow_cold | met on the schematic |
-| accuracy_high | at least -2, at most 2 | 1.1072 | % | tt temp=85, 3sigma of 30 samples | met on the schematic |
-| accuracy_low | at least -2, at most 2 | -0.88586 | % | tt temp=-40, 3sigma of 30 samples | met on the schematic |
-| pg_low_threshold | at least -9, at most -5 | -8.0788 | % | tt, 3sigma of 30 samples | met on the schematic |
-| pg_high_threshold | at least 5, at most 9 | 8.1516 | % | tt, 3sigma of 30 samples | met on the schematic |
-| psrr | at least 45 | 46.191 | dB | slow_cold | met on the schematic |
-| quiescent | at most 60 | 53.532 | uA | tt | met on the schematic |
-| regulation_typ | at least -2, at most 2 | 0.22055 | % | tt | met on the schematic |
-| regulation | at least -2, at most 2 | 0.71733 | % | fast_hot | met on the schematic |
-| bias_start | at least 1 | 1 |  | tt | met on the schematic |
+| dropout | at most 200 | 83.97 | mV | slow_cold temp=85 | met |
+| undershoot | at most 60 | 25.05 | mV | fast_hot esr=0.01 | met, extracted core |
+| overshoot | at most 60 | 14.30 | mV | fast_hot esr=0.01 | met, extracted core |
+| pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
+| phase_margin | at least 45 | 57.57 | deg | tt esr=0.01 iload=0.1 mA | met |
+| startup | at most 30 | 13.28 | us | slow_cold | met, extracted core |
+| accuracy_high | at least -2, at most 2 | 1.091 | % | tt temp=85, 3 sigma of 30 samples | met |
+| accuracy_low | at least -2, at most 2 | -0.832 | % | tt temp=-40, 3 sigma of 30 samples | met |
+| pg_low_threshold | at least -9, at most -5 | -8.077 | % | tt, 3 sigma of 30 samples | met |
+| pg_high_threshold | at least 5, at most 9 | 8.151 | % | tt, 3 sigma of 30 samples | met |
+| psrr | at least 45 | 46.47 | dB | slow_cold | met |
+| quiescent | at most 60 | 51.30 | uA | tt | met |
+| regulation_typ | at least -2, at most 2 | 0.230 | % | tt | met |
+| regulation | at least -2, at most 2 | 0.812 | % | fast_hot | met |
+| bias_start | at least 1 | 1 |  | tt | met |
 | testmode | at least 1 | - |  | - | not measured |
 | model_agreement | at least -20, at most 20 | - | % | - | not measured |
-| sequencer_bench | at most 0 | - |  | - | not measured |
-| sequencer_reset | at most 0 | - |  | - | not measured |
-| sequencer_setup_slow | at least 0 | - | ns | - | not measured |
-| sequencer_hold_slow | at least 0 | - | ns | - | not measured |
-| sequencer_setup_fast | at least 0 | - | ns | - | not measured |
-| sequencer_hold_fast | at least 0 | - | ns | - | not measured |
-| sequencer_routing | at most 0 | - |  | - | not measured |
-| shutdown (stretch) | at most 1 | 0.0046096 | uA | fast_hot | met on the schematic (stretch) |
-| noise (stretch) | at most 60 | - | uV | - | not measured (stretch) |
-| reenable_overshoot_noload (own) | at most 60 | 48.65 | mV | fast_hot | met on the schematic |
-| reenable_overshoot_1ma (own) | at most 86 | 17.97 | mV | fast_hot | met on the schematic |
+| sequencer_bench, sequencer_reset | at most 0 | - |  | - | not measured |
+| five sequencer timing and routing rows | see signoff/pending | - |  | - | not measured |
+| shutdown (stretch) | at most 1 | 0.0053 | uA | fast_hot | met |
+| noise (stretch) | at most 60 | - | uV | - | not measured |
+| reenable_overshoot_noload (own) | at most 60 | 53.17 | mV | fast_hot | met |
+| reenable_overshoot_1ma (own) | at most 86 | 19.25 | mV | fast_hot | met |
+| ffwd_boost (own) | at least 1 | 1 |  | every corner and ESR | met |
+| ffwd_rest (own) | at most 0 | 0 |  | tt, 30 samples | met |
+| ffwd_rest_startup (own) | at most 0 | 0 |  | every corner | met |
+| undershoot_mismatch (own) | at most 60 | 15.66 | mV | tt, 30 samples | met |
+| overshoot_mismatch (own) | at most 60 | 11.82 | mV | tt, 30 samples | met |
+| short_recovery (own) | at least -36, at most 36 | -0.003 | mV | slow_cold | met |
 
-The rows marked own are the project's own, added for the re-enable case of the
-second design review. The benches print further figures that no row holds.
-They are listed below from the same run, as worst case over the corners.
+signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
+decks, an LVS match, and the own row ea_gain met on the extracted core. The
+planted faults of both configurations were caught (section 5).
+
+### 2.1 The feed-forward path on the load step
+
+The loadstep bench prints, for each edge, the number of boost pulses, the time
+from the load edge to the first boost and the time to the error amplifier's
+first tenth of its move. The table gives them from the same run, on the
+extracted core.
+
+| Corner, ESR | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge |
+|---|---|---|---|---|
+| tt, 10 mOhm | 431 ns | 85 ns | 720 ns | 85 ns |
+| tt, 200 mOhm | 428 ns | 65 ns | 754 ns | 65 ns |
+| slow_cold, 10 mOhm | 406 ns | 85 ns | 600 ns | 85 ns |
+| slow_cold, 200 mOhm | 398 ns | 65 ns | 610 ns | 65 ns |
+| fast_hot, 10 mOhm | 380 ns | 125 ns | 890 ns | 85 ns |
+| fast_hot, 200 mOhm | 366 ns | 100 ns | 951 ns | 75 ns |
+
+One boost fires on each edge at every corner and ESR end, and none in the
+30 us of rest before either edge over 30 mismatch samples. The boost does not
+move the pass gate ahead of the error amplifier: the amplifier's output has
+made a tenth of its move 65 to 125 ns after the edge, while the comparators,
+which run on about 1 uA each, fire 0.37 to 0.95 us after it. The dip has
+turned before the boost fires, so the boost shortens the settling tail after
+the edge rather than the first dip.
+
+The figures with and without the path come from studies/ffwd_removed.sh, which
+ties the driver's boost inputs off in a copy and runs the load step on the
+schematic, outside CI. Both columns are schematic figures, because the patch
+cannot reach the extracted core. The study ran on commit 28375f8.
+
+| Corner, ESR | Undershoot with / without | Overshoot with / without | Settling after the falling edge with / without |
+|---|---|---|---|
+| tt, 10 mOhm | 12.81 / 12.85 mV | 9.80 / 10.99 mV | 0 / 3.79 us |
+| tt, 200 mOhm | 12.67 / 12.77 mV | 9.62 / 10.87 mV | 0 / 3.70 us |
+| slow_cold, 10 mOhm | 12.76 / 13.12 mV | 10.24 / 11.34 mV | 0.64 / 3.78 us |
+| slow_cold, 200 mOhm | 12.46 / 13.05 mV | 10.08 / 11.26 mV | 0.00 / 3.74 us |
+| fast_hot, 10 mOhm | 21.41 / 21.42 mV | 12.92 / 15.54 mV | 0.18 / 0.18 us |
+| fast_hot, 200 mOhm | 20.57 / 21.13 mV | 12.98 / 15.42 mV | 0.19 / 0.19 us |
+
+The path leaves the dip almost as it is, trims the overshoot by 1 to 2.6 mV and
+ends the slow settling after the falling edge at tt and slow_cold. (The
+boost figures of the run without the path are the stage's own outputs, which
+no longer reach the driver.)
+
+### 2.2 Figures without a row
+
+The benches print further figures that no row holds. They are listed below
+from the same run, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
-| start-up overshoot, 1 mA | startup | 35 mV | fast_hot |
-| start-up peak above 1.8 V, no load | startup | 45 mV | fast_hot |
-| peak VIN current during start-up | startup | 108 mA | fast_hot |
-| settling within 5 mV after the rising load edge | loadstep | 2.2 us | slow_cold |
-| settling within 5 mV after the falling load edge | loadstep | 3.8 us | tt |
+| output current into a 1 Ohm short, settled | short | 50.9 mA (18.1 at slow_cold, 35.5 at tt) | fast_hot |
+| peak VIN current as the short is applied | short | 242 mA | fast_hot |
+| VOUT rise on release of the short | short | 51 mV | fast_hot |
+| start-up overshoot, 1 mA | startup | 45 mV | fast_hot |
+| start-up peak above 1.8 V, no load | startup | 55 mV | fast_hot |
+| peak VIN current during start-up | startup | 104 mA (72 mA at tt) | fast_hot |
+| settling within 5 mV after the rising load edge | loadstep | 2.2 us | tt |
+| settling within 5 mV after the falling load edge | loadstep | 1.7 us | slow_cold |
 
-The peak start-up current is a short spike as the limit loop engages, and it
-exceeds the current-limit budget of 25 mA ±30% (guestrail architecture,
-section 4) at typical (64 mA) and at fast_hot.
-The limit itself follows the constant-gm bias current, 17 to 47 mA over the
-corners.
+The short-circuit current and the start-up inrush miss the plan's current-limit
+budget of 25 mA ±30% (guestrail architecture, section 4): the limit follows the
+constant-gm bias current and the replica's channel-length modulation, so it is
+18 to 51 mA into a short, and the start-up inrush peaks at 24 to 104 mA. No row
+of the specification holds them. Their repair comes with the soft-start.
 
-## 3 Running it
+## 3 Crossings
+
+doc/crossings.rst records the runs of `make crossings`, which runs each
+block's shortest bench at the crossing corners outside CI, with the result of
+each row there.
+
+## 4 Layout
+
+The core is drawn by layout/ea.tcl, layout/ffwd.tcl and layout/driver.tcl,
+one Magic script a block, from the kit's device generators, and placed and
+wired by layout/core.tcl. `make layout` draws each block in a Magic of its own
+and the core from their GDS, into build/layout/. The core is 34,362 um²
+(283 x 121 um), against the plan's target of 200 x 150 um. The feed-forward
+block is the widest part, because its 40 pF of coupling is 16 units of each
+MIM layer.
+
+![Drawn core: ffwd, ea and driver from left to right](doc/core_layout.png)
+
+The picture is written by layout/plot.py (`make layout-png`). The matching
+that the circuit needs is drawn as follows.
+
+- The error amplifier's input pair is common-centroid (D A B B A B A A B D)
+  with shorted dummies, its folding sources are interdigitated with their
+  reference diode in one row, and its output mirror sits side by side.
+- The feed-forward reference fingers (2/16 um each) share one row and one
+  orientation, grouped by device with the diode's fingers among the others.
+  The sense mirror and each clamp and detector pair sit side by side, and the
+  sense device has its own well on its source.
+- The driver's bias mirrors share one row and gate bar, the limit reference is
+  one finger of the clamp's row, and the pull-up reference is one finger of the
+  pull-up array.
+- Every device group has a guard ring.
+
+signoff/core.toml holds the core alone: zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match, and the own row ea_gain, the
+error amplifier's gain through the extracted core at 300 kHz (31 to 33 dB).
+Its bench feeds the core from the bias block and loads it with the pass
+device, both as schematics.
+
+## 5 Running it
 
 `make typ` runs the whole regulator at the typical corner through the regulate
-bench (enable start-up, a 0.1 to 10 mA load step and a line step) and prints its
-figures. `make corners` runs every bench at every corner with the mismatch
-samples, which is the whole sign-off run. `make test` is what CI runs: the whole
-`signoff run signoff/guestrail.toml`, the list of open items in signoff/pending,
-and the pytest tests of the project's own measurement code (benches/measure.py).
-Both `make typ` and `make test` create what they need (a Python virtual
-environment with the packages in requirements.txt) on a fresh machine.
+bench (enable start-up, 0.1, 10 and 1 mA load steps and a line step), prints
+its figures (the settled error, the start-up time, the dip and rise of the load
+steps and the line-step excursion) and writes a plot of VOUT to
+build/typ_vout.png, which any image viewer opens. `make corners` draws the core
+and runs every bench at every corner with the mismatch samples, which is the
+whole sign-off run. `make layout` draws the core, and `make pex` extracts it
+and reruns the load-step and start-up benches on it at every corner.
+`make crossings` runs each block's shortest bench at the crossing corners
+(section 3). `make test` is what CI runs: `make layout`,
+`signoff run signoff/core.toml`, `signoff run signoff/guestrail.toml`, the list
+of open items in signoff/pending, and the pytest tests of the project's own
+measurement code (benches/measure.py). `make typ` and `make test` create what
+they need (a Python virtual environment with the packages in
+requirements.txt) on a fresh machine. `make model`, `make testmode` and
+`make datasheet` are not built yet and fail with that message.
+
+Two faults are planted as patches that signoff applies to a copy:
+tests/faults/sense_gate_on_pref.patch (the sense device's gate on the wrong
+track, in the netlist and the layout) must fail the row ffwd_boost, and
+tests/faults/eaout_via_missing.patch (a missing via on the error amplifier's
+output in the core) must fail the core's LVS. Both were caught.
 
 The benches are plain ngspice decks in benches/, one per figure group, and each
 prints its figures as `name = value`. The loadstep, startup and regulate benches
 write their waveform into their run folder, and benches/measure.py reads it as
 the bench's post step.
 
-## 4 Tools
+## 6 Simulating the macro
+
+These notes are for simulating guestrail inside a larger design.
+
+- Start the transient from a discharged output: `.ic v(vout)=0` on the output
+  node and 0 V on the capacitor's ESR node, with EN low at first. The enable
+  start-up then takes the circuit to its operating point.
+- For an AC analysis, take the operating point from a power-up transient
+  (`optran 0 0 0 100n 400u 0` before `op`, as benches/loop.sp does) with the
+  load as a resistor.
+- Do not start from a plain DC operating point with a current-source load.
+  With EN high at the fast corner and 85 C, ngspice settles on VOUT = 3.55 V.
+  With EN low, the forced load current pulls VOUT to -0.8 V, where the
+  divider's res_xhigh_po model reports a range error at the slow corner and
+  voids the run. A resistive load converges correctly at every corner.
+- To preset VOUT to 1.8 V (as benches/iq.sp does), set the output node to
+  1.8 V and the ESR node to 0 V, so that the capacitor holds the charge.
+
+## 7 Tools
 
 The project needs these tools on the machine:
 
@@ -140,15 +277,18 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. |
 | ngspice | every bench |
-| SKY130 PDK under $PDK_ROOT | device models (libs.tech/combined) |
-| Python 3 with venv | measurement code and its tests (pytest) |
+| Magic | the core's layout (make layout) |
+| SKY130 PDK under $PDK_ROOT | device models (libs.tech/combined) and Magic's technology |
+| Python 3 with venv | measurement code and its tests (pytest), the typical plot (matplotlib) |
 | GNU make | the targets above |
 
 .ci/run installs make and Python's venv from Debian's packages and checks that
-signoff, ngspice and the PDK are present. It fails when one is missing.
+signoff, ngspice, Magic and the PDK are present. It fails when one is missing.
 
-## 5 Documents
+## 8 Documents
 
-doc/design_review.rst holds the review of the plan, with the case, fix and
-covering test of each finding. doc/failures.rst records each design failure met
-while building the circuit, with its cause and fix.
+doc/design_review.rst holds the review of the plan, the review of the first
+circuit (C1 to C4) and the review of the feed-forward change, with the case,
+fix and covering test of each finding. doc/failures.rst records each design
+failure met while building the circuit, with its cause and fix.
+doc/crossings.rst records the crossing runs.
