@@ -153,10 +153,17 @@ def worst(values):
 # Benches
 # ------------------------------------------------------------------------------
 
+def boost_flags(table):
+    """Pull-down and pull-up boost asserted at each point: dn high, upb low, at VIN level."""
+    vin, dn, upb = (column(table, name) for name in ("v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"))
+    pulldown = [volts > 0.5 * supply for volts, supply in zip(dn, vin)]
+    pullup = [volts < 0.5 * supply for volts, supply in zip(upb, vin)]
+    return pulldown, pullup
+
+
 def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
-    names = ("time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)",
-             "v(xdut.xcore.eaout)")
-    time, vout, pg, vdig, vin, dn, upb, eaout = (column(table, name) for name in names)
+    names = ("time", "v(vout)", "v(pg)", "v(vdig)", "v(xdut.xcore.eaout)")
+    time, vout, pg, vdig, eaout = (column(table, name) for name in names)
     dip, rise = excursions(time, vout, edges, stop, before=5e-6)
     figures = {"undershoot_mv": 1000 * dip, "overshoot_mv": 1000 * rise,
                "pg_drops": falls(time, pg, 0.5 * vdig[0], start=edges[0] - 10e-6)}
@@ -164,9 +171,7 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
         final = level(time, vout, until - 5e-6, until)
         figures[name] = 1e6 * settle_time(time, vout, edge, until, final, band=5e-3)
 
-    # boosts: dn is active high, upb active low, both at VIN level
-    pulldown = [volts > 0.5 * supply for volts, supply in zip(dn, vin)]
-    pullup = [volts < 0.5 * supply for volts, supply in zip(upb, vin)]
+    pulldown, pullup = boost_flags(table)
     either = [down or up for down, up in zip(pulldown, pullup)]
     counts = []
     figures["rest_boosts"] = 0
@@ -188,8 +193,7 @@ def startup(table, enable, stop, quiet=40e-6):
     final = level(time, vout, stop - 10e-6, stop)
     figures = {"settle_us": 1e6 * settle_time(time, vout, enable, stop, final, band=0.02 * final)}
     if quiet is not None:
-        vin, dn, upb = (column(table, name) for name in ("v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"))
-        either = [down > 0.5 * supply or up < 0.5 * supply for down, up, supply in zip(dn, upb, vin)]
+        either = [down or up for down, up in zip(*boost_flags(table))]
         figures["rest_boosts"] = pulses(time, either, enable + quiet, stop)
     return figures
 
