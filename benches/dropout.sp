@@ -36,5 +36,10 @@ meas tran v_in find v(vin) at=t_drop
 meas tran v_out find v(vout) at=t_drop
 let dropout_mv = 1000*(v_in - v_out)
 echo "dropout_mv = $&dropout_mv"
+
+* VIN sweep for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata dropout.txt v(vin) v(vout)
 .endc
 .end

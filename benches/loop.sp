@@ -65,5 +65,10 @@ let phase_margin_deg = 180 + phase_cross
 echo "dc_gain_db = $&dc_gain_db"
 echo "crossover_hz = $&crossover_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* loop gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain_db phase_deg
 .endc
 .end

@@ -36,5 +36,10 @@ let rejection = -db(v(vout)/v(vin))
 meas ac psrr_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
 echo "psrr_db = $&psrr_db"
+
+* rejection curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

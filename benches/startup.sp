@@ -36,6 +36,7 @@ save v(vout) i(vsup) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb)
 * start-up with 1 mA
 tran 10n 200u
 wrdata startup.txt v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb)
+wrdata supply.txt v(vout) i(vsup)
 meas tran v_final avg v(vout) from=80u to=90u
 meas tran v_peak max v(vout) from=5u to=90u
 meas tran i_peak min i(vsup) from=5u to=90u

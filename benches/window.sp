@@ -73,5 +73,10 @@ end
 echo "uv_threshold_pct = $&uv_threshold_pct"
 echo "ov_threshold_pct = $&ov_threshold_pct"
 echo "en_low_forced = $&forced_ok"
+
+* window sweep for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(vsense) v(pg) v(uv) v(ov)
 .endc
 .end

@@ -265,3 +265,51 @@ run with Gear integration kept every node in range and gave normal figures
 (0.28% error, 53 mV re-enable rise), so every simulation now uses
 `method=gear`. The kick below ground comes from the extracted wiring and is
 not yet traced to one aggressor.
+
+28. Test load held on for 49 cycles
+-----------------------------------
+
+The first sequencer loaded each wait counter with 47 and then spent one more
+cycle in the sample state, so LOAD_ON stayed high for 49 cycles and each sample
+came a cycle late. The self-checking bench counts the cycles that LOAD_ON is
+high and caught it. Both counters are now loaded with 46. The same slip is kept
+as the planted logic fault.
+
+29. Sequencer gates silent in the co-simulation
+-----------------------------------------------
+
+The first testmode deck ran the gates through d_cosim and nothing moved. Two
+causes were found. A netlist without a timescale runs in Icarus with a unit of
+1 s, so the analog time never advanced the Verilog. And d_cosim binds the first
+node of its list to the top bit of the Verilog port vector. The wrapper module
+now sets 1 ns / 1 ps and maps the vector with clk on its top bit.
+
+30. The production test passes a part on a low reference
+---------------------------------------------------------
+
+With VREF at 1.10 V, VOUT sits 8% low (1.62 to 1.70 V over the test) and the production
+test still reads pass at every corner. The window compares its ladder taps with
+VREF, so its thresholds fall with the reference and VOUT stays inside them. The
+macro has no reference other than VREF, so no change of the window can see
+this case. The run stays in as the own row testmode_low_reference, listed as a
+miss in signoff/pending. The window does catch an output that is low against
+VREF: with VIN at 1.65 V the pass device is in dropout, VOUT is about 8% low
+and the test reads fail (testmode_low_supply).
+
+31. Model fitted with the start-up limit in place
+-------------------------------------------------
+
+The first model bench stepped the forced VOUT with UV held high, to keep the
+feed-forward stage out of the fit. UV high also keeps the driver's start-up
+current limit in force, which clipped the slow corner's steps at 12 mA, and
+the prediction there came out 27% above the extracted load step. The steps now
+run with UV low, as in regulation, so the stage is armed and the limit
+bypassed. Each record is read up to 30 ns before its boost fired, and the
+boost's extra current is taken from the smallest step that fired.
+
+32. Model fit stuck at its first delay
+--------------------------------------
+
+The path's delay moves the simulated answer in whole 1 ns steps, so the
+fitter's default finite differences saw no change and returned its starting
+40 ns. The fit now steps each parameter by 5%.

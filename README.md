@@ -23,6 +23,7 @@ load serves the production test. Every device is a 5 V device of the kit
        ├─ib────────────────────►─┘ (armed by uv)         ├──► window ──► PG UV OV
        │                                                 │
  LOAD_ON ───────────────────────────────────────► testload
+ CLK TEST RST_N ──► sequencer ──► LOAD_ON SO BUSY      (PG UV OV in)
 ```
 
 The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
@@ -39,6 +40,8 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 | window | src/window.spice | res_high_po ladder, two comparators against VREF, VDIG outputs forced safe |
 | testload | src/testload.spice | slew-limited 10 mA NMOS sink with poly degeneration |
 | guestrail | src/guestrail.spice | the macro |
+| guestrail_seq | rtl/guestrail_seq.sv | production-test sequencer, a separate block on sky130_fd_sc_hd |
+| guestrail_behav | rtl/guestrail_behav.sv | behavioural model of the macro's PG, UV and OV response to EN and LOAD_ON |
 
 The macro's ports, in the subcircuit's order, are listed below.
 
@@ -182,13 +185,49 @@ constant-gm bias current and the replica's channel-length modulation, so it is
 18 to 51 mA into a short, and the start-up inrush peaks at 24 to 104 mA. No row
 of the specification holds them. Their repair comes with the soft-start.
 
-## 3 Crossings
+## 3 Production test
+
+The sequencer (rtl/guestrail_seq.sv) runs from the 1 MHz bench clock. PG, UV,
+OV and TEST enter through two-flop synchronisers, and RST_N resets it
+asynchronously and is released through two flops. On a rising TEST it samples
+the window with the test load off, raises LOAD_ON for 48 cycles and samples,
+lowers it for 48 cycles and samples again. It then shifts the frame below out
+on SO, one bit a cycle and most significant first, and lowers BUSY.
+
+| Bit | 0 | 1 to 3 | 4 to 6 | 7 to 9 | 10 |
+|---|---|---|---|---|---|
+| Content | start, 1 | PG UV OV, load off | PG UV OV, 48 cycles after the load turned on | PG UV OV, 48 cycles after it turned off | pass |
+
+A good part reads 1 100 100 100 1. The pass bit is set when every sample reads
+PG = 1, UV = 0 and OV = 0. A TEST that is already high when RST_N is released
+counts as a rising edge and starts a frame.
+
+The following benches cover the logic and the test.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| sequencer | benches/seq_tb.sv in Icarus: the RTL around rtl/guestrail_behav.sv, with a good part, a dead bias, a part stuck in UV, one stuck in OV, one that sags out of the window under the load and one that overshoots past OV when the load turns off, two frames each, with the protocol checked cycle by cycle; benches/seq_reset_tb.sv counts LOAD_ON, SO and BUSY left at X or Z after reset | failures, reset_unknowns |
+| flow | flow/run.sh: the stock OpenROAD flow on sky130hd at 1 MHz, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, routed; slack and violations read from the flow's own reports | setup and hold slack at each corner, route violations |
+| testmode | benches/testmode.sp: the macro on transistors (core extracted) with the routed gate netlist of the flow in Icarus through d_cosim, enable at 5 us, TEST at 40 us; SO decoded from its start bit | pass |
+
+`make flow` runs the flow into build/flow and compiles the routed gates with
+the kit's cell models for the testmode bench, which CI does before sign-off.
+The testmode bench also runs at typical with VREF at 1.10 V and with VIN at
+1.65 V, each with VOUT about 8% low. The low supply puts the pass device in
+dropout and the test reads fail (row testmode_low_supply). The low reference
+reads pass at every corner, because the window compares its ladder with VREF
+and its thresholds fall with it. The macro has no other reference, so the
+window cannot see this case, and a tester must check VOUT against its own
+standard. The row testmode_low_reference stays as a listed miss in
+signoff/pending.
+
+## 4 Crossings
 
 doc/crossings.rst records the runs of `make crossings`, which runs each
 block's shortest bench at the crossing corners outside CI, with the result of
 each row there.
 
-## 4 Layout
+## 5 Layout
 
 The core is drawn by layout/ea.tcl, layout/ffwd.tcl and layout/driver.tcl,
 one Magic script a block, from the kit's device generators, and placed and
@@ -221,7 +260,7 @@ error amplifier's gain through the extracted core at 300 kHz (31 to 33 dB).
 Its bench feeds the core from the bias block and loads it with the pass
 device, both as schematics.
 
-## 5 Running it
+## 6 Running it
 
 `make typ` runs the whole regulator at the typical corner through the regulate
 bench (enable start-up, 0.1, 10 and 1 mA load steps and a line step), prints
@@ -232,13 +271,19 @@ and runs every bench at every corner with the mismatch samples, which is the
 whole sign-off run. `make layout` draws the core, and `make pex` extracts it
 and reruns the load-step and start-up benches on it at every corner.
 `make crossings` runs each block's shortest bench at the crossing corners
-(section 3). `make test` is what CI runs: `make layout`,
+(section 4). `make flow` takes the sequencer through the OpenROAD flow and
+compiles its routed gates, `make testmode` runs the production test of a good
+part, a low reference and a low supply at typical and prints each SO frame with
+its verdict, and `make model` runs the model bench at every corner (section
+2.3). `make datasheet` reruns the benches behind the datasheet's curves at
+typical, with the feed-forward study, and rewrites doc/datasheet.md and its
+plots from the tables of the last sign-off run (name the run with
+`RUN_NAME=...`). `make test` is what CI runs: `make layout`, `make flow`,
 `signoff run signoff/core.toml`, `signoff run signoff/guestrail.toml`, the list
 of open items in signoff/pending, and the pytest tests of the project's own
-measurement code (benches/measure.py). `make typ` and `make test` create what
-they need (a Python virtual environment with the packages in
-requirements.txt) on a fresh machine. `make model`, `make testmode` and
-`make datasheet` are not built yet and fail with that message.
+measurement and model code. `make typ` and `make test` create what they need (a
+Python virtual environment with the packages in requirements.txt) on a fresh
+machine.
 
 Two faults are planted as patches that signoff applies to a copy:
 tests/faults/sense_gate_on_pref.patch (the sense device's gate on the wrong
@@ -251,7 +296,7 @@ prints its figures as `name = value`. The loadstep, startup and regulate benches
 write their waveform into their run folder, and benches/measure.py reads it as
 the bench's post step.
 
-## 6 Simulating the macro
+## 7 Simulating the macro
 
 These notes are for simulating guestrail inside a larger design.
 
@@ -269,7 +314,7 @@ These notes are for simulating guestrail inside a larger design.
 - To preset VOUT to 1.8 V (as benches/iq.sp does), set the output node to
   1.8 V and the ESR node to 0 V, so that the capacitor holds the charge.
 
-## 7 Tools
+## 8 Tools
 
 The project needs these tools on the machine:
 
@@ -279,13 +324,16 @@ The project needs these tools on the machine:
 | ngspice | every bench |
 | Magic | the core's layout (make layout) |
 | SKY130 PDK under $PDK_ROOT | device models (libs.tech/combined) and Magic's technology |
-| Python 3 with venv | measurement code and its tests (pytest), the typical plot (matplotlib) |
+| Icarus Verilog (iverilog, vvp) | the sequencer's benches, and its gates in the testmode bench through ngspice's d_cosim |
+| Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME | the sequencer's synthesis, place and route on sky130_fd_sc_hd (make flow) |
+| Python 3 with venv | measurement code, the model (numpy, scipy) and their tests (pytest), the plots (matplotlib) |
 | GNU make | the targets above |
 
 .ci/run installs make and Python's venv from Debian's packages and checks that
-signoff, ngspice, Magic and the PDK are present. It fails when one is missing.
+signoff, ngspice, Magic, Icarus, Yosys, OpenROAD, the flow scripts and the PDK
+are present. It fails when one is missing.
 
-## 8 Documents
+## 9 Documents
 
 doc/design_review.rst holds the review of the plan, the review of the first
 circuit (C1 to C4) and the review of the feed-forward change, with the case,
