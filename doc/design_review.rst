@@ -92,7 +92,8 @@ The table lists every finding.
      - medium
      - The window's output stage forces PG = 0, UV = 1 and OV = 0 while EN
        or bias-good is low.
-     - window bench with EN low
+     - window bench with EN low; the sequencer bench's dead-bias part; the
+       testmode bench
    * - 10
      - iq bench read shortly after enable. After a start-up overshoot the pass
        device is off while the capacitor feeds the internal load, so the current
@@ -105,9 +106,12 @@ The table lists every finding.
      - Model agreement at any corner. A purely small-signal model misses the
        large-signal undershoot by -80 to +270%.
      - high
-     - The model predicts the undershoot by a charge balance of threshold,
-       delay and slew, fitted to its own block benches.
-     - open: the model is not built yet
+     - The model bench settles the regulator, steps the forced VOUT and fits
+       the path from error to pass current (delay, lag, settled current of
+       each step, slow part), then predicts the undershoot by the charge
+       balance on the output capacitor, with the boost as it fires.
+     - model bench, every corner, against the extracted-core load step
+       (@MODEL_RANGE@ in @RUN@)
    * - 12
      - The whole sign-off run. The plan gave no CPU estimate, and its claim
        that the mismatch rows run at every corner was wrong.

@@ -185,6 +185,38 @@ constant-gm bias current and the replica's channel-length modulation, so it is
 18 to 51 mA into a short, and the start-up inrush peaks at 24 to 104 mA. No row
 of the specification holds them. Their repair comes with the soft-start.
 
+### 2.3 Model
+
+model/guestrail_model.py holds the model and model/bench.py its command bench,
+which runs at each corner on the extracted core. The bench first settles the
+regulator in closed loop at 0.1 mA and 10 mA, and at 1 mA with VIN at 2.2 and
+3.6 V, which gives the load and line regulation and the balance point of the
+error budget. It then forces VOUT with a source at the 0.1 mA level and steps
+it down by 5, 10, 15, 20 and 30 mV in 100 ns, with UV low as in regulation,
+and records the regulator's current. The path from the error to the pass
+current is fitted to those records as a delay, a first-order lag towards the
+settled current of each step, and a slow part that integrates the error (the
+EA's lag section). The boost's extra current is the part of the smallest
+firing step that the path does not explain, from the time the boost fired.
+The undershoot then follows from the charge balance on the output capacitor,
+
+    C dVc/dt = I_path + I_boost - I_load(t),   VOUT = Vc + ESR (I_path + I_boost - I_load),
+
+for the 0.1 to 10 mA step with a 100 ns edge, and the bench runs the same
+step on the extracted macro for the comparison. The output noise is the
+loop's noise at the pass gate from .noise, referred to VOUT at the 10 mA
+point, shaped by the closed loop of the fitted path and integrated from 10 Hz
+to 100 kHz. It is an estimate from .noise. The random parts of the error
+budget (EA offset 6 mV and divider mismatch 0.3%, both 3 sigma) are the sizes
+the input pair and the divider units were drawn for, not a simulation.
+
+@MODEL_TABLE@
+
+tests/test_model.py checks the model's code on known answers (a first-order
+dip, the charge lost in a delay, a flat noise density, a loop that cuts the
+noise above its crossover, a fit that finds a known delay) and on missing or
+garbled input.
+
 ## 3 Production test
 
 The sequencer (rtl/guestrail_seq.sv) runs from the 1 MHz bench clock. PG, UV,
@@ -285,11 +317,15 @@ measurement and model code. `make typ` and `make test` create what they need (a
 Python virtual environment with the packages in requirements.txt) on a fresh
 machine.
 
-Two faults are planted as patches that signoff applies to a copy:
-tests/faults/sense_gate_on_pref.patch (the sense device's gate on the wrong
-track, in the netlist and the layout) must fail the row ffwd_boost, and
-tests/faults/eaout_via_missing.patch (a missing via on the error amplifier's
-output in the core) must fail the core's LVS. Both were caught.
+Four faults are planted as patches that signoff applies to a copy, each with
+the row that must catch it.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| tests/faults/sense_gate_on_pref.patch | the sense device's gate on the wrong track, in the netlist and the layout | ffwd_boost |
+| tests/faults/eaout_via_missing.patch | a missing via on the error amplifier's output in the core | the core's LVS |
+| tests/faults/divider_unit_short.patch | the top divider unit 64 um long in place of 84 um, VOUT about 4% low; it moves the model's balance point and error budget | regulation_typ |
+| tests/faults/seq_load_wait_long.patch | the sequencer's load-on wait loaded one cycle long | sequencer_bench |
 
 The benches are plain ngspice decks in benches/, one per figure group, and each
 prints its figures as `name = value`. The loadstep, startup and regulate benches
@@ -335,7 +371,8 @@ are present. It fails when one is missing.
 
 ## 9 Documents
 
-doc/design_review.rst holds the review of the plan, the review of the first
+doc/datasheet.md is the datasheet, written by doc/datasheet.py from a sign-off
+run's tables and the benches' waveforms (`make datasheet`). doc/design_review.rst holds the review of the plan, the review of the first
 circuit (C1 to C4) and the review of the feed-forward change, with the case,
 fix and covering test of each finding. doc/failures.rst records each design
 failure met while building the circuit, with its cause and fix.
