@@ -111,7 +111,7 @@ The table lists every finding.
        each step, slow part), then predicts the undershoot by the charge
        balance on the output capacitor, with the boost as it fires.
      - model bench, every corner, against the extracted-core load step
-       (@MODEL_RANGE@ in @RUN@)
+       (-1.6 to +4.6% in the CI run of commit 71ecf15)
    * - 12
      - The whole sign-off run. The plan gave no CPU estimate, and its claim
        that the mismatch rows run at every corner was wrong.

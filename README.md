@@ -76,55 +76,73 @@ disarms it, so it stays out of start-up, re-enable and recovery from a short.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-28375f8. Every bench simulated the extracted core (ea, ffwd and driver, with
-Magic's wiring capacitance) together with the schematics of bias, pass, window
-and testload, on the kit's combined models with junction areas. signoff's
-table words each status as "on the schematic" because those four cells are not
-drawn. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
-resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run
-ends SIGNOFF OPEN: every row that is not measured stands in signoff/pending.
+71ecf15. Every transistor bench simulated the extracted core (ea, ffwd and
+driver, with Magic's wiring capacitance) together with the schematics of bias,
+pass, window and testload, on the kit's combined models with junction areas.
+signoff's table words each status as "on the schematic" because those four
+cells are not drawn. The model rows come from the model bench (section 2.3),
+and the sequencer rows from Icarus and the OpenROAD flow (section 3). The
+corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C, resistors and
+capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run ends SIGNOFF
+OPEN, because the own row testmode_low_reference is missed and listed in
+signoff/pending (section 3). Every other row is met.
+
+The whole of .ci/run took 39 minutes on 8 cores (the spec group of
+signoff/guestrail.toml 29 minutes, its faults 6 minutes), which misses the
+30-minute aim. The previous landing's run took 20 minutes. The model bench
+(about 4 CPU minutes a corner), the five testmode runs, the flow (twice, once
+for the testmode gates and once as a bench) and the two new faults added the
+other 19.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| dropout | at most 200 | 83.97 | mV | slow_cold temp=85 | met |
-| undershoot | at most 60 | 25.05 | mV | fast_hot esr=0.01 | met, extracted core |
-| overshoot | at most 60 | 14.30 | mV | fast_hot esr=0.01 | met, extracted core |
+| dropout | at most 200 | 83.965 | mV | slow_cold temp=85 | met |
+| undershoot | at most 60 | 25.052 | mV | fast_hot esr=0.01 | met |
+| overshoot | at most 60 | 14.301 | mV | fast_hot esr=0.01 | met |
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
-| phase_margin | at least 45 | 57.57 | deg | tt esr=0.01 iload=0.1 mA | met |
-| startup | at most 30 | 13.28 | us | slow_cold | met, extracted core |
-| accuracy_high | at least -2, at most 2 | 1.091 | % | tt temp=85, 3 sigma of 30 samples | met |
-| accuracy_low | at least -2, at most 2 | -0.832 | % | tt temp=-40, 3 sigma of 30 samples | met |
-| pg_low_threshold | at least -9, at most -5 | -8.077 | % | tt, 3 sigma of 30 samples | met |
-| pg_high_threshold | at least 5, at most 9 | 8.151 | % | tt, 3 sigma of 30 samples | met |
-| psrr | at least 45 | 46.47 | dB | slow_cold | met |
-| quiescent | at most 60 | 51.30 | uA | tt | met |
-| regulation_typ | at least -2, at most 2 | 0.230 | % | tt | met |
+| phase_margin | at least 45 | 57.571 | deg | tt esr=0.01 iload=0.0001 | met |
+| startup | at most 30 | 13.276 | us | slow_cold | met |
+| accuracy_high | at least -2, at most 2 | 1.0911 | % | tt temp=85, 3sigma of 30 samples | met |
+| accuracy_low | at least -2, at most 2 | -0.83196 | % | tt temp=-40, 3sigma of 30 samples | met |
+| pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
+| pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
+| psrr | at least 45 | 46.473 | dB | slow_cold | met |
+| quiescent | at most 60 | 51.298 | uA | tt | met |
+| regulation_typ | at least -2, at most 2 | 0.22958 | % | tt | met |
 | regulation | at least -2, at most 2 | 0.812 | % | fast_hot | met |
 | bias_start | at least 1 | 1 |  | tt | met |
-| testmode | at least 1 | - |  | - | not measured |
-| model_agreement | at least -20, at most 20 | - | % | - | not measured |
-| sequencer_bench, sequencer_reset | at most 0 | - |  | - | not measured |
-| five sequencer timing and routing rows | see signoff/pending | - |  | - | not measured |
-| shutdown (stretch) | at most 1 | 0.0053 | uA | fast_hot | met |
-| noise (stretch) | at most 60 | - | uV | - | not measured |
-| reenable_overshoot_noload (own) | at most 60 | 53.17 | mV | fast_hot | met |
-| reenable_overshoot_1ma (own) | at most 86 | 19.25 | mV | fast_hot | met |
-| ffwd_boost (own) | at least 1 | 1 |  | every corner and ESR | met |
-| ffwd_rest (own) | at most 0 | 0 |  | tt, 30 samples | met |
-| ffwd_rest_startup (own) | at most 0 | 0 |  | every corner | met |
-| undershoot_mismatch (own) | at most 60 | 15.66 | mV | tt, 30 samples | met |
-| overshoot_mismatch (own) | at most 60 | 11.82 | mV | tt, 30 samples | met |
+| testmode | at least 1 | 1 |  | tt | met |
+| model_agreement | at least -20, at most 20 | 4.589 | % | slow_cold | met |
+| sequencer_bench | at most 0 | 0 |  | tt | met |
+| sequencer_reset | at most 0 | 0 |  | tt | met |
+| sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met |
+| sequencer_hold_slow | at least 0 | 0.3956 | ns | tt | met |
+| sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met |
+| sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met |
+| sequencer_routing | at most 0 | 0 |  | tt | met |
+| shutdown (stretch) | at most 1 | 0.0053182 | uA | fast_hot | met |
+| noise (stretch) | at most 60 | 36.818 | uV | fast_hot | met |
+| reenable_overshoot_noload (own) | at most 60 | 53.168 | mV | fast_hot | met |
+| reenable_overshoot_1ma (own) | at most 86 | 19.254 | mV | fast_hot | met |
+| ffwd_boost (own) | at least 1 | 1 |  | tt esr=0.01 | met |
+| ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met |
+| ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met |
+| undershoot_mismatch (own) | at most 60 | 15.657 | mV | tt esr=0.01 sample 3 | met |
+| overshoot_mismatch (own) | at most 60 | 11.816 | mV | tt esr=0.01 sample 3 | met |
 | short_recovery (own) | at least -36, at most 36 | -0.003 | mV | slow_cold | met |
+| testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed |
+| testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met |
 
 signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
 decks, an LVS match, and the own row ea_gain met on the extracted core. The
-planted faults of both configurations were caught (section 5).
+planted faults of both configurations were caught (section 6).
 
 ### 2.1 The feed-forward path on the load step
 
 The loadstep bench prints, for each edge, the number of boost pulses, the time
 from the load edge to the first boost and the time to the error amplifier's
-first tenth of its move. The table gives them from the same run, on the
+first tenth of its move. The table gives them from the CI run of commit
+28375f8 (the circuit is unchanged since), on the
 extracted core.
 
 | Corner, ESR | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge |
@@ -166,7 +184,7 @@ no longer reach the driver.)
 ### 2.2 Figures without a row
 
 The benches print further figures that no row holds. They are listed below
-from the same run, as worst case over the corners.
+from the CI run of commit 28375f8, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
@@ -210,7 +228,18 @@ to 100 kHz. It is an estimate from .noise. The random parts of the error
 budget (EA offset 6 mV and divider mismatch 0.3%, both 3 sigma) are the sizes
 the input pair and the divider units were drawn for, not a simulation.
 
-@MODEL_TABLE@
+The bench's figures in the same CI run, on the extracted core, are listed
+below. The predicted and simulated undershoot are for ESR = 10 mOhm.
+
+| Corner | Predicted | Simulated | Model error | Path delay, lag | Boost fires after | Noise (estimate from .noise) | Error budget, worst case / RSS |
+|---|---|---|---|---|---|---|---|
+| tt | 14.49 mV | 14.73 mV | -1.6% | 31 ns, 12 ns | 569 ns | 34.7 uV | 1.17% / 0.95% |
+| slow_cold | 15.09 mV | 14.43 mV | +4.6% | 30 ns, 13 ns | 958 ns | 31.1 uV | 1.16% / 0.95% |
+| fast_hot | 25.42 mV | 25.29 mV | +0.5% | 36 ns, 86 ns | 508 ns | 36.8 uV | 1.86% / 1.64% |
+
+In the model the lowest point of the dip comes 250 to 345 ns after the edge,
+before the boost fires, which agrees with the boost delays of section 2.1. The
+model bench takes about 4 CPU minutes a corner.
 
 tests/test_model.py checks the model's code on known answers (a first-order
 dip, the charge lost in a delay, a flat noise density, a loop that cuts the
