@@ -313,3 +313,25 @@ boost's extra current is taken from the smallest step that fired.
 The path's delay moves the simulated answer in whole 1 ns steps, so the
 fitter's default finite differences saw no change and returned its starting
 40 ns. The fit now steps each parameter by 5%.
+
+33. Deeper load-step dip at fast and 85 C
+-----------------------------------------
+
+The 0.1 to 10 mA step dipped 25.1 mV at fast_hot against 14.7 mV at tt on the
+extracted core, and the model fitted a path lag of 86 ns there against 12 ns.
+The loadstep bench was rerun at both corners with the error amplifier's inner
+nodes saved (ESR 10 mOhm). At 0.1 mA the driver's input PMOS carries only
+about 90 nA (the replica's 0.7 uA over the pull-down mirror's gain of 8), and
+at ff and 85 C its threshold is so low that the EA output must sit 0.48 V
+below VIN to hold it there (0.70 V at tt). The EA output was 3.123 V with its
+output cascode's source at 3.207 V, so the cascode had only 84 mV across it
+(265 mV at tt) and ran in triode. The amplifier's gain collapsed at the light
+load, VOUT sat 14.6 mV high at 0.1 mA (4.1 mV at tt) and settled only 0.8 mV
+high at 10 mA, so the static load regulation alone was 13.8 mV against 5.1 mV
+at tt. After the edge the EA output first had to leave its compressed region:
+75 ns after the edge it had moved 74 mV against 185 mV at tt, and the gate
+started to fall some 50 ns later than at tt. Most of the extra dip is that
+static shift, and the rest is the slower start. The fix keeps the EA output
+inside its linear range at every corner at light load, by taking the fast
+path's drive into the gate ahead of the EA and by giving the driver's input an
+operating point that leaves the cascode its headroom at ff and 85 C.
