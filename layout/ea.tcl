@@ -8,118 +8,31 @@
 # strips leave their devices on metal2 risers, tracks run on metal1, and the
 # MIM array sits over everything on metal3 and metal4.
 
+source [file join [file dirname [info script]] lib.tcl]
+
 namespace eval ea_layout {
 
-    # --------------------------------------------------------------------------
-    # Drawing helpers
-    # --------------------------------------------------------------------------
-
-    proc um {value} {
-        return [format %.3fum $value]
-    }
-
-    proc rect {layer x1 y1 x2 y2} {
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        paint $layer
-    }
-
-    proc centred {layer x y dx dy} {
-        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-
-    # via1 with its metal1 pad stretched along y (strips) or x (bars, tracks)
-    proc via1 {x y {dir v}} {
-        if {$dir eq "v"} {
-            centred metal1 $x $y 0.13 0.16
-        } else {
-            centred metal1 $x $y 0.16 0.13
-        }
-        centred metal2 $x $y 0.13 0.16
-        centred via1   $x $y 0.13 0.13
-    }
-
-    proc via2 {x y} {
-        centred metal2 $x $y 0.2 0.2
-        centred metal3 $x $y 0.25 0.25
-        centred via2   $x $y 0.14 0.14
-    }
-
-    proc via3 {x y} {
-        centred metal3 $x $y 0.25 0.25
-        centred metal4 $x $y 0.25 0.25
-        centred via3   $x $y 0.16 0.16
-    }
-
-    # metal2 riser between two heights
-    proc riser {x y1 y2} {
-        if {$y1 > $y2} {
-            lassign [list $y2 $y1] y1 y2
-        }
-        rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.16}] [expr {$x + 0.15}] [expr {$y2 + 0.16}]
-    }
-
-    # metal1 track between two x positions
-    proc track {y x1 x2} {
-        rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
-    }
+    namespace path ::lay
 
     # strip at x with a via at ys, a riser and a via on the track at yt
     proc drop {x ys yt} {
-        via1 $x $ys v
-        riser $x $ys $yt
-        via1 $x $yt h
+        via1 $x $ys
+        upright metal2 $x $ys $yt 0.15 0.16
+        via1 $x $yt h v
     }
 
     # gate bar at x, yg with a via, a riser and a via on the track at yt
     proc gatedrop {x yg yt} {
-        via1 $x $yg h
-        riser $x $yg $yt
-        via1 $x $yt h
-    }
-
-    proc pin {name layer x1 y1 x2 y2 index} {
-        rect $layer $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make $index
-    }
-
-    # Cells are drawn straight from the kit's draw procedures under an ea_
-    # name, so no other block's gencell of the same size is taken over.
-    proc device {name type args} {
-        set cell ea_$name
-        set params [dict merge [sky130::${type}_defaults] $args]
-        catch {set params [sky130::${type}_check $params]}
-        cellname create $cell
-        pushstack $cell
-        sky130::${type}_draw $params
-        property library sky130
-        property gencell $type
-        property parameters $params
-        popstack
-    }
-
-    proc place {name instance x y} {
-        box values 0 0 0 0
-        getcell ea_$name child 0 0 parent [um $x] [um $y]
-        identify $instance
+        via1 $x $yg h v
+        upright metal2 $x $yg $yt 0.15 0.16
+        via1 $x $yt h v
     }
 
     # --------------------------------------------------------------------------
     # Cell and devices
     # --------------------------------------------------------------------------
 
-    set outdir build/layout
-    file mkdir $outdir
-
-    load ea
-    select top cell
-    select area
-    delete
-    foreach old {fold casc level pcdiode pair bias bias2 mirror tail segment cap} {
-        if {[cellname list exists ea_$old] ne "0"} {
-            cellname delete ea_$old
-        }
-    }
+    begin ea
 
     # NMOS rows are drawn at 0.1 um more than the ring pitch, their rings
     # overlapping without contacts on the right side. Rings that coincide put
@@ -127,17 +40,17 @@ namespace eval ea_layout {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set nfet sky130_fd_pr__nfet_g5v0d10v5
 
-    device fold    $pfet w 4  l 4   topc 0 botc 1 viagt 100
-    device casc    $pfet w 8  l 1   topc 0 botc 1 viagt 100
-    device level   $pfet w 10 l 0.5 topc 0 botc 1 viagt 100
-    device pcdiode $pfet w 1  l 10  topc 0 botc 1 viagt 100
-    device pair    $nfet w 15 l 2   topc 0 botc 1 viagb 100 grc 0
-    device bias    $nfet w 2  l 4   topc 1 botc 0 viagb 100 grc 0
-    device bias2   $nfet w 2  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
-    device mirror  $nfet w 8  l 4   topc 1 botc 0 viagb 100 grc 0
-    device tail    $nfet w 8  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
-    device segment sky130_fd_pr__res_xhigh_po_0p35 l 10 viagb 100
-    device cap     sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 4 ny 4
+    generate ea_fold    $pfet w 4  l 4   topc 0 botc 1 viagt 100
+    generate ea_casc    $pfet w 8  l 1   topc 0 botc 1 viagt 100
+    generate ea_level   $pfet w 10 l 0.5 topc 0 botc 1 viagt 100
+    generate ea_pcdiode $pfet w 1  l 10  topc 0 botc 1 viagt 100
+    generate ea_pair    $nfet w 15 l 2   topc 0 botc 1 viagb 100 grc 0
+    generate ea_bias    $nfet w 2  l 4   topc 1 botc 0 viagb 100 grc 0
+    generate ea_bias2   $nfet w 2  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
+    generate ea_mirror  $nfet w 8  l 4   topc 1 botc 0 viagb 100 grc 0
+    generate ea_tail    $nfet w 8  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
+    generate ea_segment sky130_fd_pr__res_xhigh_po_0p35 l 10 viagb 100
+    generate ea_cap     sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 4 ny 4
 
     load ea
 
@@ -148,39 +61,28 @@ namespace eval ea_layout {
     set width  88.0
     set height 76.0
 
-    # metal1 track heights
-    array set track_y {
-        fold1     65.0
-        fold2     64.0
-        pb        63.0
-        vin       62.0
-        vfb       28.0
-        vref      27.0
-        tail      26.0
-        mir       25.0
-        out       24.0
-        pc        23.0
-        lev       22.0
-        ib        21.0
-        pb_lower  20.0
-    }
-
     pin gnd metal1 0 0 $width 2.0 2
     pin vin metal1 0 [expr {$height - 2.0}] $width $height 1
 
-    track $track_y(fold1)       7.835  79.625
-    track $track_y(fold2)      11.565  73.995
-    track $track_y(pb)         38.900  45.845
-    track $track_y(vin)         2.145  80.965
-    track $track_y(vfb)         6.690  83.000
-    track $track_y(vref)       10.420  84.000
-    track $track_y(tail)        5.545  31.655
-    track $track_y(mir)        16.125  42.535
-    track $track_y(out)        21.855  85.000
-    track $track_y(pc)         40.565  65.825
-    track $track_y(lev)        46.295  80.065
-    track $track_y(ib)          3.000  86.000
-    track $track_y(pb_lower)   34.835  38.900
+    # metal1 tracks: height, left and right end
+    foreach {net y x1 x2} {
+        fold1     65.0   7.835  79.625
+        fold2     64.0  11.565  73.995
+        pb        63.0  38.900  45.845
+        vin       62.0   2.145  80.965
+        vfb       28.0   6.690  83.000
+        vref      27.0  10.420  84.000
+        tail      26.0   5.545  31.655
+        mir       25.0  16.125  42.535
+        out       24.0  21.855  85.000
+        pc        23.0  40.565  65.825
+        lev       22.0  46.295  80.065
+        ib        21.0   3.000  86.000
+        pb_lower  20.0  34.835  38.900
+    } {
+        set track_y($net) $y
+        level metal1 $y $x1 $x2 0.15 0.2
+    }
 
     # --------------------------------------------------------------------------
     # Folding sources and reference diode
@@ -201,7 +103,7 @@ namespace eval ea_layout {
     set index 0
     foreach role $fold_order {
         set x [expr {4.29 + 5.63 * $index}]
-        place fold fold$index $x $fold_y
+        place ea_fold fold$index $x $fold_y
         set source [expr {$x - 2.145}]
         set drain  [expr {$x + 2.145}]
         rect metal1 [expr {$source - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$source + 0.115}] [expr {$ring_y + 0.1}]
@@ -225,9 +127,9 @@ namespace eval ea_layout {
     rect metal1 7.94 $gate_y1 79.46 $gate_y2
     rect metal1 1.5 $ring_y 85.9 [expr {$height - 2.0}]
     foreach x {2.145 80.965} {
-        via1 $x [expr {$height - 1.5}] v
-        riser $x $track_y(vin) [expr {$height - 1.5}]
-        via1 $x $track_y(vin) h
+        via1 $x [expr {$height - 1.5}]
+        upright metal2 $x $track_y(vin) [expr {$height - 1.5}] 0.15 0.16
+        via1 $x $track_y(vin) h v
     }
 
     # --------------------------------------------------------------------------
@@ -244,7 +146,7 @@ namespace eval ea_layout {
     set index 0
     foreach role $pair_order {
         set x [expr {2.96 + 3.73 * $index}]
-        place pair pair$index $x $pair_y
+        place ea_pair pair$index $x $pair_y
         if {$role eq "D"} {
             rect metal1 [expr {$x - 1.26}] [expr {$pair_y - 8.425}] [expr {$x + 1.26}] [expr {$pair_y - 7.2}]
         } else {
@@ -261,8 +163,8 @@ namespace eval ea_layout {
     # --------------------------------------------------------------------------
 
     set casc_y 35.31
-    place casc xm6 41.89 $casc_y
-    place casc xm7 44.52 $casc_y
+    place ea_casc xm6 41.89 $casc_y
+    place ea_casc xm7 44.52 $casc_y
     rect metal1 40.6 [expr {$casc_y + 4.72}] 45.81 [expr {$casc_y + 4.95}]
     rect metal1 41.41 [expr {$casc_y - 4.255}] 45.0 [expr {$casc_y - 4.025}]
     drop 41.245 [expr {$casc_y + 3.89}] $track_y(fold1)
@@ -273,7 +175,7 @@ namespace eval ea_layout {
     gatedrop 44.52 [expr {$casc_y + 4.835}] $track_y(vin)
 
     set level_y 36.31
-    place level xm10 50.35 $level_y
+    place ea_level xm10 50.35 $level_y
     rect metal1 49.84 [expr {$level_y + 5.1}] 50.07 [expr {$level_y + 5.8}]
     rect metal1 49.84 [expr {$level_y + 5.64}] 50.51 [expr {$level_y + 5.95}]
     rect metal1 50.5 [expr {$level_y - 5.255}] 50.86 [expr {$level_y - 4.7}]
@@ -281,7 +183,7 @@ namespace eval ea_layout {
     gatedrop 50.35 [expr {$level_y + 5.835}] $track_y(vin)
 
     set pcdiode_y 31.81
-    place pcdiode xmb5 60.68 $pcdiode_y
+    place ea_pcdiode xmb5 60.68 $pcdiode_y
     rect metal1 55.42 [expr {$pcdiode_y + 0.6}] 55.65 [expr {$pcdiode_y + 1.3}]
     rect metal1 65.5 [expr {$pcdiode_y - 0.755}] 65.94 [expr {$pcdiode_y - 0.2}]
     drop 65.825 [expr {$pcdiode_y + 0.29}] $track_y(pc)
@@ -293,9 +195,9 @@ namespace eval ea_layout {
 
     # XM8 and XM9 sit side by side in the same orientation, drains on the right.
     set mirror_y 7.955
-    place tail   xm3 6.105 $mirror_y
-    place mirror xm8 13.98 $mirror_y
-    place mirror xm9 19.71 $mirror_y
+    place ea_tail   xm3 6.105 $mirror_y
+    place ea_mirror xm8 13.98 $mirror_y
+    place ea_mirror xm9 19.71 $mirror_y
     foreach x {1.815 10.395 11.835 17.565} {
         rect metal1 [expr {$x - 0.115}] 3.2 [expr {$x + 0.115}] [expr {$mirror_y - 4.05}]
     }
@@ -313,10 +215,10 @@ namespace eval ea_layout {
     # --------------------------------------------------------------------------
 
     set bias_y 4.955
-    place bias  xmb1 26.96  $bias_y
-    place bias2 xmb2 34.835 $bias_y
-    place bias  xmb4 42.71  $bias_y
-    place bias  xmb6 48.44  $bias_y
+    place ea_bias  xmb1 26.96  $bias_y
+    place ea_bias2 xmb2 34.835 $bias_y
+    place ea_bias  xmb4 42.71  $bias_y
+    place ea_bias  xmb6 48.44  $bias_y
     foreach x {29.105 30.545 39.125 44.855 50.585} {
         rect metal1 [expr {$x - 0.115}] 3.2 [expr {$x + 0.115}] [expr {$bias_y - 1.05}]
     }
@@ -329,9 +231,9 @@ namespace eval ea_layout {
     rect metal1 24.17 2.0 51.23 [expr {$bias_y - 1.695}]
 
     # pb climbs to the folding row between the pair and the cascodes
-    riser 38.9 $track_y(pb_lower) $track_y(pb)
-    via1 38.9 $track_y(pb_lower) h
-    via1 38.9 $track_y(pb) h
+    upright metal2 38.9 $track_y(pb_lower) $track_y(pb) 0.15 0.16
+    via1 38.9 $track_y(pb_lower) h v
+    via1 38.9 $track_y(pb) h v
 
     # --------------------------------------------------------------------------
     # Load resistor
@@ -342,7 +244,7 @@ namespace eval ea_layout {
     # of segments 5 and 6, lev leaves at the top of segment 18.
     set segment_y 10.73
     for {set index 0} {$index < 19} {incr index} {
-        place segment r$index [expr {53.425 + 1.48 * $index}] $segment_y
+        place ea_segment r$index [expr {53.425 + 1.48 * $index}] $segment_y
     }
     for {set index 0} {$index < 18} {incr index} {
         set x1 [expr {53.3 + 1.48 * $index}]
@@ -366,7 +268,7 @@ namespace eval ea_layout {
     # lag on a metal4 strap further down.
     set cap_x 44.0
     set cap_y 38.6
-    place cap xc1 $cap_x $cap_y
+    place ea_cap xc1 $cap_x $cap_y
 
     rect metal4 14.42 0.2 72.12 1.0
     foreach x {14.42 33.48 52.54 71.6} {
@@ -380,11 +282,11 @@ namespace eval ea_layout {
 
     # lev from the metal3 strap up to segment 18
     via2 80.065 2.4
-    riser 80.065 2.4 [expr {$segment_y + 6.47}]
+    upright metal2 80.065 2.4 [expr {$segment_y + 6.47}] 0.15 0.16
 
     # lag from the segment 5 to 6 link down to the metal4 strap
-    via1 61.565 [expr {$segment_y - 6.48}] h
-    riser 61.565 0.6 [expr {$segment_y - 6.48}]
+    via1 61.565 [expr {$segment_y - 6.48}] h v
+    upright metal2 61.565 0.6 [expr {$segment_y - 6.48}] 0.15 0.16
     via2 61.565 0.6
     rect metal3 61.3 0.35 62.8 0.85
     via3 62.5 0.6
@@ -393,22 +295,22 @@ namespace eval ea_layout {
     # Signal ports on the right edge
     # --------------------------------------------------------------------------
 
-    via1 86.0 $track_y(ib) h
+    via1 86.0 $track_y(ib) h v
     rect metal2 85.85 20.5 87.0 21.5
     pin ib metal2 87.0 20.5 $width 21.5 5
 
-    via1 85.0 $track_y(out) h
-    riser 85.0 $track_y(out) 25.0
+    via1 85.0 $track_y(out) h v
+    upright metal2 85.0 $track_y(out) 25.0 0.15 0.16
     rect metal2 84.85 24.5 87.0 25.5
     pin out metal2 87.0 24.5 $width 25.5 6
 
-    via1 84.0 $track_y(vref) h
-    riser 84.0 $track_y(vref) 29.0
+    via1 84.0 $track_y(vref) h v
+    upright metal2 84.0 $track_y(vref) 29.0 0.15 0.16
     rect metal2 83.85 28.5 87.0 29.5
     pin vref metal2 87.0 28.5 $width 29.5 3
 
-    via1 83.0 $track_y(vfb) h
-    riser 83.0 $track_y(vfb) 33.0
+    via1 83.0 $track_y(vfb) h v
+    upright metal2 83.0 $track_y(vfb) 33.0 0.15 0.16
     rect metal2 82.85 32.5 87.0 33.5
     pin vfb metal2 87.0 32.5 $width 33.5 4
 
@@ -416,11 +318,5 @@ namespace eval ea_layout {
     # Save
     # --------------------------------------------------------------------------
 
-    select clear
-    set cells [concat ea [cellname list children ea]]
-    foreach cell $cells {
-        cellname filepath $cell $outdir
-    }
-    writeall force {*}$cells
-    gds write $outdir/ea.gds
+    finish ea
 }

@@ -12,149 +12,20 @@
 # that drive them. The coupling and delay MIM arrays sit over everything on
 # metal3 to metal5, so no signal is routed on metal3 under them.
 
+source [file join [file dirname [info script]] lib.tcl]
+
 namespace eval ffwd_layout {
 
-    variable dev
-    variable kind
+    namespace path ::lay
+
     variable trackX
     variable trackY
     variable laneX
     variable trackLayer
 
     # --------------------------------------------------------------------------
-    # Drawing helpers
+    # Rows and channels
     # --------------------------------------------------------------------------
-
-    proc um {value} {
-        return [format %.3fum $value]
-    }
-
-    proc rect {layer x1 y1 x2 y2} {
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        paint $layer
-    }
-
-    proc centred {layer x y dx dy} {
-        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-
-    proc via1 {x y} {
-        centred metal1 $x $y 0.13 0.16
-        centred metal2 $x $y 0.16 0.13
-        centred via1   $x $y 0.13 0.13
-    }
-
-    proc via2 {x y} {
-        centred metal2 $x $y 0.2 0.2
-        centred metal3 $x $y 0.25 0.25
-        centred via2   $x $y 0.14 0.14
-    }
-
-    proc via3 {x y} {
-        centred metal3 $x $y 0.25 0.25
-        centred metal4 $x $y 0.25 0.25
-        centred via3   $x $y 0.16 0.16
-    }
-
-    # tap ring of width 0.41 with contacts and local interconnect on every
-    # side, outer edges given; metal1 only where mcon is added
-    proc ring {x1 y1 x2 y2 diff contact} {
-        set w 0.41
-        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
-                                $x1 [expr {$y2 - $w}] $x2 $y2 \
-                                $x1 $y1 [expr {$x1 + $w}] $y2 \
-                                [expr {$x2 - $w}] $y1 $x2 $y2] {
-            rect $diff $a $b $c $d
-        }
-        set i 0.12
-        foreach {a b c d} [list [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y1 + $w - $i}] \
-                                [expr {$x1 + $i}] [expr {$y2 - $w + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}] \
-                                [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x1 + $w - $i}] [expr {$y2 - $i}] \
-                                [expr {$x2 - $w + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]] {
-            rect $contact $a $b $c $d
-        }
-        set i 0.04
-        set o [expr {$w - 0.12}]
-        foreach {a b c d} [list [expr {$x1 + $i}] [expr {$y1 + 0.12}] [expr {$x2 - $i}] [expr {$y1 + $o}] \
-                                [expr {$x1 + $i}] [expr {$y2 - $o}] [expr {$x2 - $i}] [expr {$y2 - 0.12}] \
-                                [expr {$x1 + 0.12}] [expr {$y1 + $i}] [expr {$x1 + $o}] [expr {$y2 - $i}] \
-                                [expr {$x2 - $o}] [expr {$y1 + $i}] [expr {$x2 - 0.12}] [expr {$y2 - $i}]] {
-            rect locali $a $b $c $d
-        }
-    }
-
-    proc pin {name layer x1 y1 x2 y2} {
-        rect $layer $x1 $y1 $x2 $y2
-        label $name c $layer
-    }
-
-    # --------------------------------------------------------------------------
-    # Cells
-    # --------------------------------------------------------------------------
-
-    # Cells are drawn straight from the kit's draw procedures under an ffwd_
-    # name, so no other block's gencell of the same size is taken over.
-    proc generate {name type args} {
-        set cell ffwd_$name
-        set params [dict merge [sky130::${type}_defaults] $args]
-        catch {set params [sky130::${type}_check $params]}
-        cellname create $cell
-        pushstack $cell
-        sky130::${type}_draw $params
-        property library sky130
-        property gencell $type
-        property parameters $params
-        popstack
-    }
-
-    proc transistor {name polarity w l nf} {
-        variable kind
-        generate $name sky130_fd_pr__${polarity}fet_g5v0d10v5 \
-            w $w l $l nf $nf guard 0 topc 1 botc 0
-        set kind($name) [list $polarity $w $l $nf]
-    }
-
-    # --------------------------------------------------------------------------
-    # Devices and routing
-    # --------------------------------------------------------------------------
-
-    # A transistor is placed by the left edge of its diffusion and its top
-    # edge, so that rows are top aligned and the gate bars line up.
-    proc device {inst cell left top} {
-        variable dev
-        variable kind
-        lassign $kind($cell) polarity w l nf
-        if {$polarity eq "n"} {
-            set shift -0.155
-            set barlow 0.16
-        } else {
-            set shift -0.18
-            set barlow 0.205
-        }
-        set pitch [expr {$l + 0.29}]
-        set width [expr {$nf * $pitch + 0.29}]
-        set xc [expr {$left + $width / 2.0}]
-        set yc [expr {$top - $w / 2.0 - $shift}]
-        box values 0 0 0 0
-        getcell ffwd_$cell child 0 0 parent [um $xc] [um $yc]
-        identify $inst
-        set dev($inst,left)   $left
-        set dev($inst,right)  [expr {$left + $width}]
-        set dev($inst,centre) $xc
-        set dev($inst,bottom) [expr {$top - $w}]
-        set dev($inst,top)    $top
-        set dev($inst,pitch)  $pitch
-        set dev($inst,nf)     $nf
-        set dev($inst,pad)    [expr {$l / 2.0 - 0.02}]
-        set dev($inst,bar1)   [expr {$top + $barlow}]
-        set dev($inst,bar2)   [expr {$top + $barlow + 0.23}]
-        return [expr {$left + $width}]
-    }
-
-    proc sx {inst i} {
-        variable dev
-        return [expr {$dev($inst,left) + 0.145 + $i * $dev($inst,pitch)}]
-    }
 
     # connection at x on the track of net in a channel
     proc tap {channel net x} {
@@ -163,25 +34,8 @@ namespace eval ffwd_layout {
         variable trackLayer
         lappend trackX($channel,$net) $x
         if {![info exists trackLayer($channel,$net)]} {
-            via1 $x $trackY($channel,$net)
+            via1 $x $trackY($channel,$net) v h
         }
-    }
-
-    # strip i down to its track
-    proc strip {inst i channel net} {
-        variable dev
-        variable trackY
-        set x [sx $inst $i]
-        rect metal1 [expr {$x - 0.115}] [expr {$trackY($channel,$net) - 0.16}] \
-            [expr {$x + 0.115}] [expr {$dev($inst,bottom) + 0.1}]
-        tap $channel $net $x
-    }
-
-    # strip i down to the gnd rail, no via
-    proc ground {inst i} {
-        variable dev
-        set x [sx $inst $i]
-        rect metal1 [expr {$x - 0.115}] 1.0 [expr {$x + 0.115}] [expr {$dev($inst,bottom) + 0.1}]
     }
 
     # mcon where a strip crosses the bottom side of its ring
@@ -190,30 +44,13 @@ namespace eval ffwd_layout {
         rect mcon [expr {$x - 0.085}] [expr {$ringBottom + 0.12}] [expr {$x + 0.085}] [expr {$ringBottom + 0.29}]
     }
 
-    # metal1 bar over the gate contacts of every finger
-    proc bar {inst {x2 {}}} {
-        variable dev
-        set first [expr {[sx $inst 0] + $dev($inst,pitch) / 2.0 - $dev($inst,pad)}]
-        set last  [expr {[sx $inst [expr {$dev($inst,nf) - 1}]] + $dev($inst,pitch) / 2.0 + $dev($inst,pad)}]
-        if {$x2 ne {} && $x2 > $last} { set last $x2 }
-        rect metal1 $first $dev($inst,bar1) $last $dev($inst,bar2)
-    }
-
     # gate bar up to its track
     proc gate {inst channel net} {
-        variable dev
+        namespace upvar ::lay dev dev
         variable trackY
         set x $dev($inst,centre)
         rect metal1 [expr {$x - 0.13}] $dev($inst,bar1) [expr {$x + 0.13}] [expr {$trackY($channel,$net) + 0.16}]
         tap $channel $net $x
-    }
-
-    # strip i tied up to the gate bar
-    proc diode {inst i} {
-        variable dev
-        set x [sx $inst $i]
-        rect metal1 [expr {$x - 0.115}] [expr {$dev($inst,top) - 0.1}] [expr {$x + 0.115}] $dev($inst,bar2)
-        bar $inst [expr {$x + 0.115}]
     }
 
     # Places a row of transistors from the left, each given as instance,
@@ -221,6 +58,7 @@ namespace eval ffwd_layout {
     # gate bar is joined in the row instead, 0 for no gate riser. Strips on
     # the ring's net are tied to the ring, and on the rail net run down to it.
     proc row {devices left top below above ringNet ringBottom {railNet {}}} {
+        variable trackY
         set x $left
         foreach entry $devices {
             lassign $entry inst cell gap strips gateNet riser
@@ -235,7 +73,7 @@ namespace eval ffwd_layout {
                 } elseif {$net eq $railNet} {
                     ground $inst $i
                 } else {
-                    strip $inst $i $below $net
+                    tap $below $net [strip $inst $i $trackY($below,$net) {}]
                 }
                 if {$net eq $ringNet} {
                     tie $inst $i $ringBottom
@@ -267,7 +105,7 @@ namespace eval ffwd_layout {
 
     # metal1 at gate bar height from x1 to x2
     proc jumper {inst x1 x2} {
-        variable dev
+        namespace upvar ::lay dev dev
         rect metal1 $x1 $dev($inst,bar1) $x2 $dev($inst,bar2)
     }
 
@@ -288,40 +126,30 @@ namespace eval ffwd_layout {
     # Cell and devices
     # --------------------------------------------------------------------------
 
-    set outdir build/layout
-    file mkdir $outdir
-
-    load ffwd
-    select top cell
-    select area
-    delete
-    foreach old {n1 n2 nlong nbias nmirror ncasc nclamp ndetect p1 p2 plong pweak precharge sense ref couple relax} {
-        if {[cellname list exists ffwd_$old] ne "0"} {
-            cellname delete ffwd_$old
-        }
-    }
+    begin ffwd
+    namespace upvar ::lay dev dev
 
     # The wider end spacing keeps the bottom plate strips of the lower array
     # 1.34 um from the upper capacitor (cap2m.11).
     set coupleEnd 1.45
 
-    transistor n1      n 1 0.5 1
-    transistor n2      n 2 0.5 1
-    transistor nlong   n 1 4   1
-    transistor nbias   n 2 4   1
-    transistor nmirror n 5 8   2
-    transistor ncasc   n 4 0.5 2
-    transistor nclamp  n 4 6   1
-    transistor ndetect n 4 6   2
-    transistor p1      p 1 0.5 1
-    transistor p2      p 2 0.5 1
-    transistor plong   p 1 4   1
-    transistor pweak   p 1 8   1
-    transistor precharge p 2 1   5
-    transistor sense   p 2 1   10
-    generate ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
-    generate couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4 end_spacing $coupleEnd
-    generate relax  sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 1 ny 4
+    transistor ffwd_n1        n 1 0.5 1
+    transistor ffwd_n2        n 2 0.5 1
+    transistor ffwd_nlong     n 1 4   1
+    transistor ffwd_nbias     n 2 4   1
+    transistor ffwd_nmirror   n 5 8   2
+    transistor ffwd_ncasc     n 4 0.5 2
+    transistor ffwd_nclamp    n 4 6   1
+    transistor ffwd_ndetect   n 4 6   2
+    transistor ffwd_p1        p 1 0.5 1
+    transistor ffwd_p2        p 2 0.5 1
+    transistor ffwd_plong     p 1 4   1
+    transistor ffwd_pweak     p 1 8   1
+    transistor ffwd_precharge p 2 1   5
+    transistor ffwd_sense     p 2 1   10
+    generate ffwd_ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
+    generate ffwd_couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4 end_spacing $coupleEnd
+    generate ffwd_relax  sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 1 ny 4
 
     load ffwd
 
@@ -381,9 +209,9 @@ namespace eval ffwd_layout {
 
     set mirrorRing 9.5
     set mirrorRight [row {
-        {xmb1 nbias   0   {gnd ib}             ib}
-        {xmb3 nbias   1.0 {gnd pref}           ib}
-        {xm3  n1      1.2 {gnd sen}            enhb}
+        {xmb1 ffwd_nbias   0   {gnd ib}             ib}
+        {xmb3 ffwd_nbias   1.0 {gnd pref}           ib}
+        {xm3  ffwd_n1      1.2 {gnd sen}            enhb}
     } $rowLeft $mirrorTop b1 t1 gnd $mirrorRing gnd]
     ring [expr {$rowLeft - 1.21}] $mirrorRing [expr {$mirrorRight + 1.21}] [expr {$mirrorTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
@@ -394,23 +222,23 @@ namespace eval ffwd_layout {
 
     set logicRing 30.9
     set logicRight [row {
-        {xm13 n1    0   {dna dns}     dip}
-        {xm14 n1    1.2 {dns gnd}     arm}
-        {xm16 n1    1.2 {dn gnd}      dna}
-        {xm23 n1    1.2 {uvl gnd}     uv}
-        {xm27 nlong 1.2 {trkb gnd}    trk}
-        {xm21 n2    1.74 {upb ups}    upa}
-        {xm60 n1    1.2 {upn gnd}     upa}
-        {xm22 n2    1.2 {ups gnd}     arm}
-        {xm29 nlong 1.2 {trk gnd}     trkb}
-        {xm30 n2    1.2 {trkb gnd}    enhb}
-        {xm56 n2    1.2 {trkb gnd}    uv}
-        {xm31 n2    1.2 {trk clr}     uvl}
-        {xm32 n2    1.2 {clr clr2}    enh}
-        {xm34 n1    1.2 {arm gnd}     trk}
-        {xm39 n1    1.2 {relaxc gnd}  uv}
-        {xm40 n1    1.2 {relaxc gnd}  enhb}
-        {xm44 n1    1.2 {limb gnd}    relaxc}
+        {xm13 ffwd_n1    0   {dna dns}     dip}
+        {xm14 ffwd_n1    1.2 {dns gnd}     arm}
+        {xm16 ffwd_n1    1.2 {dn gnd}      dna}
+        {xm23 ffwd_n1    1.2 {uvl gnd}     uv}
+        {xm27 ffwd_nlong 1.2 {trkb gnd}    trk}
+        {xm21 ffwd_n2    1.74 {upb ups}    upa}
+        {xm60 ffwd_n1    1.2 {upn gnd}     upa}
+        {xm22 ffwd_n2    1.2 {ups gnd}     arm}
+        {xm29 ffwd_nlong 1.2 {trk gnd}     trkb}
+        {xm30 ffwd_n2    1.2 {trkb gnd}    enhb}
+        {xm56 ffwd_n2    1.2 {trkb gnd}    uv}
+        {xm31 ffwd_n2    1.2 {trk clr}     uvl}
+        {xm32 ffwd_n2    1.2 {clr clr2}    enh}
+        {xm34 ffwd_n1    1.2 {arm gnd}     trk}
+        {xm39 ffwd_n1    1.2 {relaxc gnd}  uv}
+        {xm40 ffwd_n1    1.2 {relaxc gnd}  enhb}
+        {xm44 ffwd_n1    1.2 {limb gnd}    relaxc}
     } $rowLeft $logicTop b2 t2 gnd $logicRing]
     ring [expr {$rowLeft - 1.21}] $logicRing [expr {$logicRight + 1.21}] [expr {$logicTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
@@ -425,7 +253,7 @@ namespace eval ffwd_layout {
     set pmosRing 54.1
     set pmosRingTop [expr {$pmosTop + 1.5}]
     set senseRight [row {
-        {xm5 sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
+        {xm5 ffwd_sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
     } $rowLeft $pmosTop b3 t3 sen $pmosRing]
     set senseRingRight [expr {$senseRight + 1.21}]
     ring [expr {$rowLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
@@ -433,25 +261,25 @@ namespace eval ffwd_layout {
 
     set pmosLeft [expr {$senseRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
     set pmosRight [row {
-        {xm19 p1    0   {upb vin}      upa}
-        {xm59 p1    1.2 {upn vin}      upa}
-        {xmb5 p1    1.2 {pref vin}     enh}
-        {xm11 p1    1.2 {dna vin}      dip}
-        {xm12 p1    1.2 {dna vin}      arm}
-        {xm15 p2    1.2 {dn vin}       dna}
-        {xm20 p1    1.2 {upb vin}      arm}
-        {xm33 p1    1.2 {arm vin}      trk}
-        {xm26 plong 1.2 {trkb vin}     trk}
-        {xm28 plong 1.2 {trk vin}      trkb}
-        {xm25 pweak 1.2 {uvs vin}      pref}
-        {xm24 p1    1.2 {uvl uvs}      enhb}
-        {xm41 pweak 1.2 {rlxs vin}     pref}
-        {xm42 p1    1.2 {relaxc rlxs}  enhb}
-        {xm43 p1    1.2 {limb vin}     relaxc}
-        {xm53 precharge 1.2 {preq vin preq vin preq vin} pref}
-        {xm54 p2    1.2 {preq prer}    arm}
-        {xm55 p2    1.2 {prer sen}     dnx}
-        {xm45 p1    1.2 {dip vin}      dnx}
+        {xm19 ffwd_p1    0   {upb vin}      upa}
+        {xm59 ffwd_p1    1.2 {upn vin}      upa}
+        {xmb5 ffwd_p1    1.2 {pref vin}     enh}
+        {xm11 ffwd_p1    1.2 {dna vin}      dip}
+        {xm12 ffwd_p1    1.2 {dna vin}      arm}
+        {xm15 ffwd_p2    1.2 {dn vin}       dna}
+        {xm20 ffwd_p1    1.2 {upb vin}      arm}
+        {xm33 ffwd_p1    1.2 {arm vin}      trk}
+        {xm26 ffwd_plong 1.2 {trkb vin}     trk}
+        {xm28 ffwd_plong 1.2 {trk vin}      trkb}
+        {xm25 ffwd_pweak 1.2 {uvs vin}      pref}
+        {xm24 ffwd_p1    1.2 {uvl uvs}      enhb}
+        {xm41 ffwd_pweak 1.2 {rlxs vin}     pref}
+        {xm42 ffwd_p1    1.2 {relaxc rlxs}  enhb}
+        {xm43 ffwd_p1    1.2 {limb vin}     relaxc}
+        {xm53 ffwd_precharge 1.2 {preq vin preq vin preq vin} pref}
+        {xm54 ffwd_p2    1.2 {preq prer}    arm}
+        {xm55 ffwd_p2    1.2 {prer sen}     dnx}
+        {xm45 ffwd_p1    1.2 {dip vin}      dnx}
     } $pmosLeft $pmosTop b3 t3 vin $pmosRing]
     set pmosRingRight [expr {$pmosRight + 1.21}]
     ring [expr {$pmosLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
@@ -465,20 +293,20 @@ namespace eval ffwd_layout {
     # the reference fingers that feed them. XM9, XM6 and XM7 stay side by
     # side in one orientation.
     set bandRight [row {
-        {xm51 n1      0   {upa gnd}         enhb}
-        {xm49 ndetect 1.2 {gnd upa gnd}     xup   0}
-        {xm48 nclamp  1.2 {gnd xup}         xup   0}
-        {xm9  nmirror 1.2 {gnd xup gnd}     sense}
-        {xm6  nmirror 1.0 {gnd sense gnd}   sense}
-        {xm7  nmirror 1.0 {gnd xdnc gnd}    sense}
-        {xm7c ncasc   1.2 {xdnc xdn xdnc}   ib}
-        {xm37 n1      1.2 {xdn gnd}         enhb}
-        {xm17 n2      1.2 {gnd dnx}         xdn   0}
-        {xm50 n1      1.2 {gnd dnx}         enhb}
-        {xm46 n1      1.2 {dip gnd}         dnx   0}
-        {xm47 n2      1.2 {clr2 clr3}       dnx   0}
-        {xm58 n2      1.2 {clr3 clr4}       upn}
-        {xm73 n2      1.2 {clr4 gnd}        relaxc}
+        {xm51 ffwd_n1      0   {upa gnd}         enhb}
+        {xm49 ffwd_ndetect 1.2 {gnd upa gnd}     xup   0}
+        {xm48 ffwd_nclamp  1.2 {gnd xup}         xup   0}
+        {xm9  ffwd_nmirror 1.2 {gnd xup gnd}     sense}
+        {xm6  ffwd_nmirror 1.0 {gnd sense gnd}   sense}
+        {xm7  ffwd_nmirror 1.0 {gnd xdnc gnd}    sense}
+        {xm7c ffwd_ncasc   1.2 {xdnc xdn xdnc}   ib}
+        {xm37 ffwd_n1      1.2 {xdn gnd}         enhb}
+        {xm17 ffwd_n2      1.2 {gnd dnx}         xdn   0}
+        {xm50 ffwd_n1      1.2 {gnd dnx}         enhb}
+        {xm46 ffwd_n1      1.2 {dip gnd}         dnx   0}
+        {xm47 ffwd_n2      1.2 {clr2 clr3}       dnx   0}
+        {xm58 ffwd_n2      1.2 {clr3 clr4}       upn}
+        {xm73 ffwd_n2      1.2 {clr4 gnd}        relaxc}
     } $rowLeft $bandTop b4 t4 gnd $bandRing]
     ring [expr {$rowLeft - 1.21}] $bandRing [expr {$bandRight + 1.21}] [expr {$bandTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
@@ -514,9 +342,7 @@ namespace eval ffwd_layout {
     set index 0
     foreach role $refOrder {
         set x [expr {$refLeft + $refPitch * $index}]
-        box values 0 0 0 0
-        getcell ffwd_ref 90 child 0 0 parent [um $x] [um $refY]
-        identify ref$index
+        place ffwd_ref ref$index $x $refY 90
         rect metal1 [expr {$x - 1.18}] [expr {$refY + 8.03}] [expr {$x + 0.82}] 113.5
         rect metal1 [expr {$x - 0.295}] [expr {$trackY(p,$refNet($role)) - 0.16}] [expr {$x - 0.065}] [expr {$refY - 8.03}]
         tap p $refNet($role) [expr {$x - 0.18}]
@@ -538,9 +364,7 @@ namespace eval ffwd_layout {
     # by a metal3 strap below it.
     set coupleX 56.6
     set coupleY 56.4
-    box values 0 0 0 0
-    getcell ffwd_couple child 0 0 parent [um $coupleX] [um $coupleY]
-    identify xcc
+    place ffwd_couple xcc $coupleX $coupleY
 
     set extra     [expr {$coupleEnd - 1.2}]
     set pitchX    [expr {28.06 + 2 * $extra}]
@@ -560,7 +384,7 @@ namespace eval ffwd_layout {
     rect metal3 [expr {$laneX(sen) - 0.3}] 1.7 [expr {$bottom + 0.3}] 2.5
     via2 $laneX(sen) 2.1
     rect metal2 [expr {$laneX(sen) - 0.16}] 1.9 [expr {$laneX(sen) + 0.16}] 3.06
-    via1 $laneX(sen) 2.9
+    via1 $laneX(sen) 2.9 v h
 
     # upper MIM units
     # Each unit sits on the lower unit's vout plate, widened to enclose it.
@@ -583,16 +407,14 @@ namespace eval ffwd_layout {
     # delay capacitor, relaxc on top, bottom plates on the gnd rail
     set relaxX 123.5
     set relaxY 37.6
-    box values 0 0 0 0
-    getcell ffwd_relax child 0 0 parent [um $relaxX] [um $relaxY]
-    identify xc2
+    place ffwd_relax xc2 $relaxX $relaxY
 
     set top [expr {$relaxX - 0.73}]
     set relaxStack 74.0
     rect metal4 [expr {$top - 0.26}] 72.7 [expr {$top + 0.26}] [expr {$relaxStack + 0.25}]
     via3 $top $relaxStack
     via2 $top $relaxStack
-    via1 $top $relaxStack
+    via1 $top $relaxStack v h
     rect metal1 [expr {$top - 0.15}] $trackY(t3,relaxc) [expr {$top + 0.15}] $relaxStack
     tap t3 relaxc $top
 
@@ -600,7 +422,7 @@ namespace eval ffwd_layout {
     rect metal4 [expr {$bottom - 0.26}] 0.75 [expr {$bottom + 0.26}] 2.5
     via3 $bottom 1.0
     via2 $bottom 1.0
-    via1 $bottom 1.0
+    via1 $bottom 1.0 v h
 
     # --------------------------------------------------------------------------
     # Lanes, tracks and rails
@@ -653,26 +475,22 @@ namespace eval ffwd_layout {
     # Ports
     # --------------------------------------------------------------------------
 
-    box values 0um 0um [um $width] 2.0um
-    label gnd c metal1
-    box values 0um [um [expr {$height - 2.0}]] [um $width] [um $height]
-    label vin c metal1
-
-    box values 0um 110.2um 1.0um 111.2um
-    label vout c metal4
+    caption gnd  metal1 0 0 $width 2.0
+    caption vin  metal1 0 [expr {$height - 2.0}] $width $height
+    caption vout metal4 0 110.2 1.0 111.2
 
     foreach {net y} [list ib $trackY(t1,ib) uv $trackY(t2,uv)] {
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
     foreach net {enhb enh} {
         set y $laneEnd($net)
-        via1 $laneX($net) $y
+        via1 $laneX($net) $y v h
         rect metal2 0 [expr {$y - 0.4}] [expr {$laneX($net) + 0.15}] [expr {$y + 0.4}]
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
     foreach net {dn upb limb} {
         set y $laneEnd($net)
-        via1 $laneX($net) $y
+        via1 $laneX($net) $y v h
         rect metal2 [expr {$laneX($net) - 0.15}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
         pin $net metal2 [expr {$width - 0.8}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
     }
@@ -681,11 +499,5 @@ namespace eval ffwd_layout {
     # Save
     # --------------------------------------------------------------------------
 
-    select clear
-    set cells [concat ffwd [cellname list children ffwd]]
-    foreach cell $cells {
-        cellname filepath $cell $outdir
-    }
-    writeall force {*}$cells
-    gds write $outdir/ffwd.gds
+    finish ffwd
 }

@@ -290,10 +290,12 @@ each row there.
 
 ## 5 Layout
 
-The core is drawn by layout/ea.tcl, layout/ffwd.tcl and layout/driver.tcl,
-one Magic script a block, from the kit's device generators, and placed and
-wired by layout/core.tcl. `make layout` draws each block in a Magic of its own
-and the core from their GDS, into build/layout/. The core is 34,362 um²
+The core is drawn by layout/ea.tcl, layout/ffwd.tcl and layout/driver.tcl, one
+Magic script a block, from the kit's device generators, and placed and wired
+by layout/core.tcl. The drawing helpers that they share (vias, wires, tap
+rings, labels and rows of transistors) are in layout/lib.tcl, which every
+script sources. `make layout` draws each block in a Magic of its own and the
+core from their GDS, into build/layout/. The core is 34,362 um²
 (283 x 121 um), against the plan's target of 200 x 150 um. The feed-forward
 block is the widest part, because its 40 pF of coupling is 16 units of each
 MIM layer.
