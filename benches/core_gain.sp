@@ -8,8 +8,8 @@ core_gain: error-amplifier gain through the drawn core
 * The bias block feeds the core, so the gain follows its resistor as in the
 * macro, and the pass device loads the gate. Both stay schematics here.
 xbias vin gnd vdig en enh enhb bgood iea iffwd idrv iwin bias
-xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate core
-xpass vin gnd gate vout vfb gate gate pass
+xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate ssen core
+xpass vin gnd gate vout vfb gate gate ssen pass
 XMW   iwin iwin gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * supplies, enable and reference

@@ -6,8 +6,8 @@ loop: phase margin by double injection at the pass-device gate
 * The blocks of the top level, with the probe between the driver's diode and
 * the pass device's gates. Every path of the regulator stays in place.
 xbias     vin gnd vdig en enh enhb bgood iea iffwd idrv iwin          bias
-xcore     vin gnd vout vref vfb enh enhb uv iea iffwd idrv gdrv       core
-xpass     vin gnd gpass vout vfb gdrv gdrv                            pass
+xcore     vin gnd vout vref vfb enh enhb uv iea iffwd idrv gdrv ssen       core
+xpass     vin gnd gpass vout vfb gdrv gdrv ssen                            pass
 xwindow   vin vout gnd vref vdig enh bgood iwin pg uv ov              window
 xtestload vin vout gnd vref vdig load_on                              testload
 vprobe gpass gdrv dc 0 ac 0

@@ -35,14 +35,17 @@ tran 20n 160u
 meas tran v_before avg v(vout) from=50u to=60u
 meas tran i_short avg i(vsense) from=80u to=90u
 meas tran i_peak min i(vsup) from=60u to=90u
+meas tran i_inrush min i(vsup) from=5u to=50u
 meas tran v_peak max v(vout) from=90u to=160u
 meas tran v_after avg v(vout) from=150u to=160u
 let short_ma = 1000*i_short
 let supply_peak_ma = -1000*i_peak
+let inrush_peak_ma = -1000*i_inrush
 let recovery_overshoot_mv = 1000*(v_peak - v_after)
 let recovery_error_mv = 1000*(v_after - v_before)
 echo "short_ma = $&short_ma"
 echo "supply_peak_ma = $&supply_peak_ma"
+echo "inrush_peak_ma = $&inrush_peak_ma"
 echo "recovery_overshoot_mv = $&recovery_overshoot_mv"
 echo "recovery_error_mv = $&recovery_error_mv"
 .endc

@@ -2,23 +2,17 @@
 * driver.spice  class-AB pass-gate driver with current limit
 * ------------------------------------------------------------------------------
 
-.subckt driver vin gnd enh ib ea upb dn limb gate
+.subckt driver vin gnd enh ib ea upb dn plim gate
 
 * bias mirrors
 XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
-XMB2 plim ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the limit reference
-XMB3 plim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit reference diode, one 10 um finger
 XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the pull-up reference
 XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up reference diode, one 4 um finger
 
 * current limit
-* Caps the input device near 25 uA at typical, 33 mA in the pass device (17 to
-* 47 mA over the corners, with the bias). Below the limit it sits in triode.
-* Narrow PMOS mirrors of this kit copy far below their width ratio (a 1 um diode
-* into 42 um gave 15x), so the reference is one finger of the clamp's 10 um.
-* limb, from the feed-forward stage, turns on the bypass once regulating.
-XM12 lim limb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ limit bypass once regulating
-XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ 10 fingers of the reference, 33 mA at typical
+* The limit block drives plim. Below the limit it holds plim at ground and this
+* device is a switch; above it, plim rises and starves the input device.
+XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ limit device, a switch below the limit
 
 * input device and ground-referenced pull-down
 * The input device is half the replica finger and the pull-down mirror gains 8,

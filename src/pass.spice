@@ -2,7 +2,7 @@
 * pass.spice  PMOS pass device, replica slice, feedback divider
 * ------------------------------------------------------------------------------
 
-.subckt pass vin gnd gate vout vfb sense isense
+.subckt pass vin gnd gate vout vfb sense isense ssen
 
 * pass device, 150 fingers of 20 um
 * 3000/0.5 gives 4 Ohm at gate 0.1 V (ss, 85 C) and gm x ro = 14 at 10 mA, VSD 0.4 V (ss, -40 C)
@@ -16,6 +16,13 @@ XM3 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=
 * The gate has its own port so that the loop bench can break the loop between
 * the driver's diode and the pass device.
 XM4 isense sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one pass finger
+
+* limit sense replica
+* One more finger with its drain on VOUT, so its share of the current holds in
+* saturation, in triode and into a short. Its source resistor gives the limit's
+* sense drop, some 30 mV at 25 mA.
+XM5 vout gate ssen ssen sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one pass finger, own well
+XRS vin ssen gnd sky130_fd_pr__res_high_po w=5.73 l=2.1 $ 170 Ohm sense resistor
 
 * feedback divider, VFB = 2/3 VOUT, 360 kOhm
 * Six 60 kOhm units of w = 2.85 um, two above the tap and four below, for matching.

@@ -5,8 +5,8 @@ noise: output-referred noise of the loop, VOUT forced at its 10 mA level
 .param vin_v=@VIN@ v_force=@VFORCE@
 
 xbias vin gnd vdig en enh enhb bgood iea iffwd idrv iwin   bias
-xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate core
-xpass vin gnd gate vout vfb gate gate                       pass
+xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate ssen core
+xpass vin gnd gate vout vfb gate gate ssen                       pass
 
 vsup  vin 0 {vin_v}
 vdigs vdig 0 {vdig}

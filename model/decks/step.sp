@@ -5,8 +5,8 @@ step: regulator current after a fast step of the forced VOUT
 .param vin_v=@VIN@ v_rest=@VREST@ v_step=@VSTEP@
 
 xbias vin gnd vdig en enh enhb bgood iea iffwd idrv iwin   bias
-xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate core
-xpass vin gnd gate vout vfb gate gate                       pass
+xcore vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate ssen core
+xpass vin gnd gate vout vfb gate gate ssen                       pass
 
 vsup  vin 0 {vin_v}
 vdigs vdig 0 {vdig}
