@@ -43,7 +43,7 @@ corners: deps layout flow
 # drawn core from the kit's generators, each block in a Magic of its own
 layout:
 	mkdir -p build/layout
-	for block in ea ffwd driver core; do \
+	for block in ea ffwd driver limit core; do \
 	    BLOCK=$$block $(MAGIC) -dnull -noconsole -rcfile $(RC) layout/build.tcl </dev/null >build/layout_$$block.log 2>&1 || exit 1; \
 	    test -s build/layout/$$block.gds || { echo "layout: no GDS for $$block, see build/layout_$$block.log" >&2; exit 1; }; \
 	done

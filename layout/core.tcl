@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
-# core.tcl  places and wires ffwd, ea and driver into core
+# core.tcl  places and wires ffwd, ea, driver and limit into core
 # ------------------------------------------------------------------------------
 
 # The blocks sit left to right on a common gnd rail: ffwd, ea, a routing
-# channel and the driver. The feed-forward outputs cross above ea on metal2,
+# channel and the driver. The limit block sits above ea, under the vin rail.
+# The feed-forward outputs cross between ea and the limit block on metal2,
 # every net in the channel runs upright on metal3, and the error amplifier's
 # output climbs the channel on metal2 so that it crosses the metal3 jogs into
 # the driver. Metal3 and metal4 stay off ea and ffwd, whose MIM arrays use them.
+# The space above the driver is left free.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -22,7 +24,7 @@ namespace eval core_layout {
     # own. Drawn in one session with the core, the xhigh_po segments of ea lost
     # their urpm layer in the core's GDS and extracted as generic poly.
     gds readonly true
-    foreach block {ffwd ea driver} {
+    foreach block {ffwd ea driver limit} {
         gds read $lay::outdir/$block.gds
     }
 
@@ -33,12 +35,14 @@ namespace eval core_layout {
     set eaRight  226.0
     set driverX  242.0
     set driverW  38.8
+    set limitY   86.0
     set vinY     114.0
     set topY     121.0
 
     place ffwd   xffwd   $ffwdX   0
     place ea     xea     $eaX     0
     place driver xdriver $driverX 0
+    place limit  xlimit  $eaX     $limitY
 
     # channel lanes, left to right
     set lane(vfb)   227.5
@@ -46,10 +50,14 @@ namespace eval core_layout {
     set lane(iea)   230.5
     set lane(idrv)  232.0
     set lane(dn)    233.5
-    set lane(limb)  235.0
+    set lane(plim)  235.0
     set lane(enh)   236.5
     set lane(upb)   238.0
     set lane(eaout) 239.5
+    set lane(gnd)   241.0
+
+    # ssen comes down the dn lane's x from the top edge, above the end of dn
+    set lane(ssen)  233.5
 
     # --------------------------------------------------------------------------
     # Supplies
@@ -59,13 +67,19 @@ namespace eval core_layout {
     rect metal1 134.0 0 $eaX 2.0
     rect metal1 $eaRight 0 $driverX 2.0
 
-    # vin: the ffwd rail runs on over the whole core, and ea and the driver
-    # climb to it on metal1 straps
+    # gnd up the channel's last lane on metal2 to the limit block's rail
+    upright metal2 $lane(gnd) 0.5 [expr {$limitY + 1.0}]
+    rect via1 [expr {$lane(gnd) - 0.2}] 0.3 [expr {$lane(gnd) + 0.2}] 1.7
+    rect metal2 [expr {$eaRight - 0.5}] $limitY [expr {$lane(gnd) + 0.25}] [expr {$limitY + 2.0}]
+
+    # vin: the ffwd rail runs on over the whole core and the limit block. ea
+    # climbs to it on metal1 straps at both ends, past the limit block, and the
+    # driver on straps of its own.
     set right [expr {$driverX + $driverW}]
     rect metal1 134.0 [expr {$vinY - 1.0}] $right [expr {$vinY + 1.0}]
-    foreach x {150.0 180.0 210.0} {
-        rect metal1 [expr {$x - 1.0}] 74.0 [expr {$x + 1.0}] $vinY
-    }
+    rect metal1 135.0 74.0 137.0 $vinY
+    rect metal1 135.0 74.0 $eaX 76.0
+    rect metal1 $eaRight 74.0 [expr {$eaRight + 1.0}] $vinY
     foreach x {250.0 270.0} {
         rect metal1 [expr {$x - 1.0}] 75.4 [expr {$x + 1.0}] $vinY
     }
@@ -91,7 +105,7 @@ namespace eval core_layout {
     }
 
     # from the feed-forward outputs, above ea on metal2
-    foreach {net padY busY} {dn 27.0 82.0 upb 34.6 84.0 limb 31.0 86.0} {
+    foreach {net padY busY} {dn 27.0 82.0 upb 34.6 84.0} {
         level metal2 $busY 133.5 $lane($net)
         via2 $lane($net) $busY
         upright metal3 $lane($net) $padY $busY
@@ -103,6 +117,26 @@ namespace eval core_layout {
     upright metal2 $lane(eaout) 25.0 33.4
     via2 $lane(eaout) 33.4
     level metal3 33.4 $lane(eaout) [expr {$driverX + 0.5}]
+
+    # --------------------------------------------------------------------------
+    # Limit block pads
+    # --------------------------------------------------------------------------
+
+    # from the channel lanes
+    foreach {net padY} {vref 93.3 idrv 92.3} {
+        level metal2 $padY [expr {$eaRight - 0.5}] $lane($net)
+        via2 $lane($net) $padY
+    }
+
+    # plim down to the driver, ssen up to the top edge
+    level metal2 91.3 [expr {$eaRight - 0.5}] $lane(plim)
+    via2 $lane(plim) 91.3
+    upright metal3 $lane(plim) 31.0 91.3
+    level metal3 31.0 $lane(plim) [expr {$driverX + 0.5}]
+
+    level metal2 94.3 [expr {$eaRight - 0.5}] $lane(ssen)
+    via2 $lane(ssen) 94.3
+    upright metal3 $lane(ssen) 94.3 $topY
 
     # --------------------------------------------------------------------------
     # Enable to the feed-forward block, over its top
@@ -134,7 +168,8 @@ namespace eval core_layout {
         iea   metal3 $lane(iea)                 $topY \
         iffwd metal2 0.5                        17.9  \
         idrv  metal3 $lane(idrv)                $topY \
-        gate  metal3 [expr {$driverX + 38.05}]  11.3 ] {
+        gate  metal3 [expr {$driverX + 38.05}]  11.3  \
+        ssen  metal3 $lane(ssen)                $topY ] {
         pin $net $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] [incr index]
     }
 

@@ -57,7 +57,7 @@ namespace eval driver_layout {
 
     # port lanes from the left edge
     set laneDn   27.0
-    set laneLimb 31.0
+    set lanePlim 31.0
     set laneEnh  32.2
     set laneEa   33.4
     set laneUpb  34.6
@@ -66,7 +66,6 @@ namespace eval driver_layout {
 
     # vertical wires
     set xVin   2.4
-    set xLimb  4.3
     set xPlim  7.15
     set xPup   9.9
     set xLim   12.95
@@ -91,8 +90,7 @@ namespace eval driver_layout {
     transistor driver_nsink       n 20 1   1
     transistor driver_ndn         n 5  0.5 2
     transistor driver_npull       n 5  1   9
-    transistor driver_plimb       p 5  0.5 4
-    transistor driver_plim        p 10 1   11
+    transistor driver_plim        p 10 1   10
     transistor driver_poff        p 1  0.5 1
     transistor driver_pgate       p 5  0.5 4
     transistor driver_pin         p 5  0.5 2
@@ -109,14 +107,13 @@ namespace eval driver_layout {
 
     # bias mirror, one orientation, sources on the left strip
     device xmb1 driver_nbias1 3.235 $nTop
-    device xmb2 driver_nbias2 5.715 $nTop
     device xmb4 driver_nbias2 8.465 $nTop
     device xm6  driver_nsink  11.0  $nTop
     device xm7  driver_ndn    18.7  $nTop
     # XM4 and XM5 on fingers 0 to 7, the XM3 diode on finger 8
     device xm3  driver_npull  21.6  $nTop
 
-    foreach inst {xmb1 xmb2 xmb4} { ground $inst 0 }
+    foreach inst {xmb1 xmb4} { ground $inst 0 }
     ground xm6 0
     strip xm6 1 $nDnb
     foreach i {0 2} { strip xm7 $i $nDnb }
@@ -127,13 +124,12 @@ namespace eval driver_layout {
     level metal2 $nDnb [expr {[sx xm6 1] - 0.16}] [expr {[sx xm7 2] + 0.16}] 0.16 0
     level metal2 $nGate [expr {[sx xm7 1] - 0.16}] $width 0.4 0
 
-    # ib bar from the port over all four bias gates
+    # ib bar from the port over the bias gates
     rect metal1 0.4 $dev(xmb1,bar1) [expr {[sx xm6 1] - 0.3}] $dev(xmb1,bar2)
     diode xmb1 1
     bar xm6
     pad ib 0.0 [bary xmb1] metal1
 
-    stack [sx xmb2 1] [expr {$nTop - 1.0}] v
     stack [sx xmb4 1] [expr {$nTop - 1.0}] v
     bar xm7
     diode xm3 9
@@ -153,16 +149,12 @@ namespace eval driver_layout {
     # PMOS row
     # --------------------------------------------------------------------------
 
-    device xm12 driver_plimb 3.0   $pTop
-    # XM1 on fingers 0 to 9, the XMB3 reference on finger 10
     device xm1  driver_plim  7.85  $pTop
     device xm11 driver_poff  23.13 $pTop
     device xm10 driver_pgate 25.01 $pTop
     device xm2  driver_pin   29.46 $pTop
     device xm9  driver_pup   32.53 $pTop
 
-    foreach i {0 2 4} { strip xm12 $i $pVin }
-    foreach i {1 3} { strip xm12 $i $pLim }
     foreach i {0 2 4 6 8 10} { strip xm1 $i $pVin }
     foreach i {1 3 5 7 9} { strip xm1 $i $pLim }
     strip xm11 1 $pVin
@@ -173,19 +165,19 @@ namespace eval driver_layout {
     foreach i {1 3} { strip xm9 $i $pGate }
 
     level metal2 $pVin [expr {$xVin - 0.5}] [expr {[sx xm10 4] + 0.16}] 0.16 0
-    level metal2 $pLim [expr {[sx xm12 1] - 0.16}] [expr {[sx xm1 9] + 0.16}] 0.16 0
+    level metal2 $pLim [expr {[sx xm1 1] - 0.16}] [expr {[sx xm1 9] + 0.16}] 0.16 0
     level metal2 $pSrc [expr {[sx xm2 0] - 0.16}] [expr {$xSrc + 0.2}] 0.16 0
     level metal2 $pUpp [expr {[sx xm9 0] - 0.16}] [expr {[sx xm9 4] + 0.16}] 0.16 0
     level metal2 $pGate [expr {[sx xm10 1] - 0.16}] $width 0.4 0
 
-    # plim: reference drain to the clamp gates and the XM11 drain
-    diode xm1 11
-    bar xm1 [expr {$xPlim - 0.2}]
+    # plim: limit device gates to the XM11 drain, around the end of XM1
+    set xJoin  [expr {($dev(xm1,right) + $dev(xm11,left)) / 2.0}]
     set bridge [expr {$pTop - 1.6}]
-    rect metal1 [expr {[sx xm1 11] - 0.115}] [expr {$bridge - 0.15}] [expr {[sx xm11 0] + 0.115}] [expr {$bridge + 0.15}]
+    bar xm1 [expr {$xPlim - 0.2}] [expr {$xJoin + 0.115}]
+    rect metal1 [expr {$xJoin - 0.115}] [expr {$bridge - 0.15}] [expr {$xJoin + 0.115}] $dev(xm1,bar2)
+    rect metal1 [expr {$xJoin - 0.115}] [expr {$bridge - 0.15}] [expr {[sx xm11 0] + 0.115}] [expr {$bridge + 0.15}]
     rect metal1 [expr {[sx xm11 0] - 0.115}] [expr {$bridge - 0.15}] [expr {[sx xm11 0] + 0.115}] [expr {$dev(xm11,bottom) + 0.1}]
 
-    bar xm12
     rect metal1 [expr {[sx xm11 0] + 0.395 - 0.23}] $dev(xm11,bar1) [expr {[sx xm10 4] - 0.395 + 0.23}] $dev(xm11,bar2)
     bar xm2 [expr {$xEa - 0.2}]
     bar xm9
@@ -253,7 +245,7 @@ namespace eval driver_layout {
     set pBar [bary xm1]
     set nBar [bary xmb1]
 
-    upright metal3 $xPlim [expr {$nTop - 1.0}] $pBar 0.2
+    upright metal3 $xPlim $lanePlim $pBar 0.2
     stack $xPlim $pBar
     upright metal3 $xPup [expr {$nTop - 1.0}] [bary xm8_[expr {$rows - 1}]] 0.2
     upright metal3 $xLim $xr1Y $pLim 0.2
@@ -265,8 +257,6 @@ namespace eval driver_layout {
 
     upright metal3 $xDn $nBar $laneDn 0.2
     stack $xDn $nBar
-    upright metal3 $xLimb $laneLimb $pBar 0.2
-    stack $xLimb $pBar
     upright metal3 $xEnh $laneEnh $pBar 0.2
     stack $xEnh $pBar
     upright metal3 $xEa $laneEa $pBar 0.2
@@ -274,7 +264,7 @@ namespace eval driver_layout {
     upright metal3 $xUpb $laneUpb $pBar 0.2
     stack $xUpb $pBar
 
-    foreach {y x} [list $laneDn $xDn $laneLimb $xLimb $laneEnh $xEnh $laneEa $xEa $laneUpb $xUpb] {
+    foreach {y x} [list $laneDn $xDn $lanePlim $xPlim $laneEnh $xEnh $laneEa $xEa $laneUpb $xUpb] {
         level metal2 $y 0.4 [expr {$x + 0.2}] 0.16 0
         via2 $x $y narrow
     }
@@ -314,7 +304,7 @@ namespace eval driver_layout {
     caption gnd metal2 0 0 $width 2.0
     caption vin metal2 0 [expr {$height - 2.0}] $width $height
     pad dn   0.0 $laneDn
-    pad limb 0.0 $laneLimb
+    pad plim 0.0 $lanePlim
     pad enh  0.0 $laneEnh
     pad ea   0.0 $laneEa
     pad upb  0.0 $laneUpb

@@ -1,0 +1,328 @@
+# ------------------------------------------------------------------------------
+# limit.tcl  current limit layout from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Coordinates are in um with the cell origin at the lower left. The resistors
+# and the MIM fill the left half. The transistors sit in the right half, NMOS
+# above the gnd rail and PMOS under the vin rail, each in its own ring. NMOS
+# strips run down to metal2 tracks above the gnd rail, PMOS strips down to a
+# channel between the rows, and metal3 risers join the two. The signal ports
+# leave on metal2 at the right edge.
+
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval limit_layout {
+
+    namespace path ::lay
+
+    # mcon where a strip crosses the bottom side of its ring
+    proc tie {inst i ringBottom} {
+        set x [sx $inst $i]
+        rect mcon [expr {$x - 0.085}] [expr {$ringBottom + 0.12}] [expr {$x + 0.085}] [expr {$ringBottom + 0.29}]
+    }
+
+    # metal1 riser at x from a gate bar to a track, with a via1 on the track
+    proc riser {inst x y} {
+        namespace upvar ::lay dev dev
+        rect metal1 [expr {$x - 0.13}] [expr {min($y - 0.13, $dev($inst,bar1))}] \
+            [expr {$x + 0.13}] [expr {max($y + 0.13, $dev($inst,bar2))}]
+        via1 $x $y h v
+    }
+
+    # metal3 riser between two metal2 tracks
+    proc climb {x y1 y2} {
+        upright metal3 $x $y1 $y2 0.2
+        via2 $x $y1 narrow
+        via2 $x $y2 narrow
+    }
+
+    # x of the far end of the gate bar of an instance
+    proc barEnd {inst} {
+        namespace upvar ::lay dev dev
+        return [expr {[sx $inst [expr {$dev($inst,nf) - 1}]] + $dev($inst,pitch) / 2.0 + $dev($inst,pad)}]
+    }
+
+    # --------------------------------------------------------------------------
+    # Floorplan
+    # --------------------------------------------------------------------------
+
+    set width  88.0
+    set height 29.0
+
+    set nTop 14.0
+    set pTop 25.4
+
+    # NMOS tracks above the gnd rail; the last four run out to the ports
+    set track(cg)    2.7
+    set track(tail)  3.3
+    set track(d1)    3.9
+    set track(d2)    4.5
+    set track(plim)  5.3
+    set track(ib)    6.3
+    set track(vref)  7.3
+    set track(ssen)  8.3
+
+    # channel between the rows, PMOS strips and NMOS gates; plim and d1 share
+    # the sb height on stretches of their own
+    set channel(vfl)  16.2
+    set channel(d2)   16.8
+    set channel(thr)  17.4
+    set channel(sb)   18.0
+    set channel(plim) 18.0
+    set channel(d1)   18.0
+    set channel(vin)  18.6
+
+    # metal3 risers
+    set xPlim 59.6
+    set xD2   76.5
+    set xD1   78.0
+    set xCap  43.5
+
+    # metal1 risers and verticals
+    set xCg   45.75
+    set xIb   62.98
+    set xVref 75.03
+    set xVin  87.0
+    set xSsen 0.6
+    set xThr  39.9
+    set xSb   41.1
+
+    # resistor arrays, turned so that the bars lie along x
+    set resX     21.5
+    set rtY      23.6
+    set r1Y      15.37
+    set rtPitch  1.17
+    set r1Pitch  0.83
+    set rtHead   19.0
+    set r1Head   18.5
+
+    set capX 37.0
+    set capY 7.5
+
+    # --------------------------------------------------------------------------
+    # Cells
+    # --------------------------------------------------------------------------
+
+    begin limit
+    namespace upvar ::lay dev dev
+
+    transistor limit_nbias   n 2 4 1
+    transistor limit_npair   n 5 2 2
+    transistor limit_pmirror p 4 4 1
+    transistor limit_pctrl   p 4 1 1
+    transistor limit_pcg     p 5 2 2
+    generate limit_rmatch sky130_fd_pr__res_high_po_0p69 w 0.69 l 36 nx 4
+    generate limit_rvi    sky130_fd_pr__res_xhigh_po_0p35 l 35 nx 3
+    generate limit_cap    sky130_fd_pr__cap_mim_m3_1 w 8 l 8
+
+    load limit
+
+    # --------------------------------------------------------------------------
+    # NMOS row
+    # --------------------------------------------------------------------------
+
+    # XMB1 to XMB3 share the ib bar, with their sources on the left strips.
+    # XM1 and XM2 sit side by side in one orientation, sources outside.
+    device xmb1 limit_nbias 46.21 $nTop
+    device xmb2 limit_nbias 52.0  $nTop
+    device xmb3 limit_nbias 57.79 $nTop
+    device xm1  limit_npair 63.6  $nTop
+    device xm2  limit_npair 69.7  $nTop
+
+    foreach inst {xmb1 xmb2 xmb3} { ground $inst 0 }
+    strip xmb1 1 $track(cg)
+    strip xmb2 1 $track(plim)
+    strip xmb3 1 $track(tail)
+    foreach inst {xm1 xm2} {
+        strip $inst 0 $track(tail)
+        strip $inst 2 $track(tail)
+    }
+    strip xm1 1 $track(d1)
+    strip xm2 1 $track(d2)
+
+    bar xmb1 {} [expr {$xIb + 0.13}]
+    riser xmb1 $xIb $track(ib)
+    bar xm1
+    riser xm1 $dev(xm1,centre) $channel(vfl)
+    bar xm2 {} [expr {$xVref + 0.13}]
+    riser xm2 $xVref $track(vref)
+
+    set nRingRight [expr {$dev(xm2,right) + 1.21}]
+    ring 45.0 0.795 $nRingRight [expr {$nTop + 1.51}] mvpsubdiff mvpsubdiffcont
+    rect mcon 45.12 0.915 [expr {$nRingRight - 0.12}] 1.085
+
+    # --------------------------------------------------------------------------
+    # PMOS row
+    # --------------------------------------------------------------------------
+
+    # XMA and XMB sit side by side in one orientation, each in a well of its
+    # own on its source. XM5 has a well on thr too, and XM3 and XM4 share the
+    # vin well. The wells are kept 2.5 um apart.
+    device xmb limit_pcg     46.21 $pTop
+    device xma limit_pcg     56.66 $pTop
+    device xm5 limit_pctrl   67.11 $pTop
+    device xm3 limit_pmirror 74.27 $pTop
+    device xm4 limit_pmirror 80.05 $pTop
+
+    set pRingBottom [expr {$pTop - 5.0 - 1.21}]
+    set pRingTop    [expr {$pTop + 1.5}]
+    foreach {first last} {xmb xmb xma xma xm5 xm5 xm3 xm4} {
+        set left  [expr {$dev($first,left) - 1.21}]
+        set right [expr {$dev($last,right) + 1.21}]
+        ring $left $pRingBottom $right $pRingTop mvnsubdiff mvnsubdiffcont
+        rect nwell [expr {$left - 0.33}] [expr {$pRingBottom - 0.33}] [expr {$right + 0.33}] [expr {$pRingTop + 0.33}]
+    }
+
+    foreach {inst i net} {
+        xmb 0 sb   xmb 2 sb
+        xma 0 thr  xma 2 thr  xma 1 plim
+        xm5 0 thr  xm5 1 vfl
+        xm3 0 vin  xm3 1 d1
+        xm4 0 vin  xm4 1 d2
+    } {
+        strip $inst $i $channel($net)
+    }
+    foreach {inst i} {xmb 0 xmb 2 xma 0 xma 2 xm5 0 xm3 0 xm4 0} {
+        tie $inst $i $pRingBottom
+    }
+
+    # cg: XMB diode, XMA gate and the XMB1 drain
+    diode xmb 1
+    bar xmb [expr {$xCg - 0.13}] [barEnd xma]
+    riser xmb $xCg $track(cg)
+
+    # d1: XM3 diode on the XM4 gate
+    diode xm3 1
+    bar xm3 {} [barEnd xm4]
+
+    # d2 to the XM5 gate, on the left inside its ring
+    set xGate5 [expr {$dev(xm5,left) - 0.46}]
+    bar xm5 [expr {$xGate5 - 0.13}]
+    riser xm5 $xGate5 $channel(d2)
+
+    # --------------------------------------------------------------------------
+    # Tracks and risers
+    # --------------------------------------------------------------------------
+
+    level metal2 $track(cg)   [expr {$xCg - 0.16}] [expr {[sx xmb1 1] + 0.16}] 0.16 0
+    level metal2 $track(tail) [expr {[sx xmb3 1] - 0.16}] [expr {[sx xm2 2] + 0.16}] 0.16 0
+    level metal2 $track(d1)   [expr {[sx xm1 1] - 0.16}] [expr {$xD1 + 0.2}] 0.16 0
+    level metal2 $track(d2)   [expr {[sx xm2 1] - 0.16}] [expr {$xD2 + 0.2}] 0.16 0
+    level metal2 $track(plim) [expr {[sx xmb2 1] - 0.16}] $width 0.16 0
+    level metal2 $track(ib)   [expr {$xIb - 0.16}] $width 0.16 0
+    level metal2 $track(vref) [expr {$xVref - 0.16}] $width 0.16 0
+    level metal2 $track(ssen) [expr {$xSsen - 0.15}] $width 0.16 0
+
+    level metal2 $channel(vfl) [expr {$resX + $r1Head + 0.34}] [expr {[sx xm5 1] + 0.16}] 0.16 0
+    level metal2 $channel(d2)  [expr {$xCap - 0.2}] [expr {[sx xm4 1] + 0.16}] 0.16 0
+    level metal2 $channel(thr) [expr {$xThr - 0.15}] [expr {[sx xm5 0] + 0.16}] 0.16 0
+    level metal2 $channel(sb)  [expr {$xSb - 0.15}] [expr {[sx xmb 2] + 0.16}] 0.16 0
+    level metal2 $channel(plim) [expr {[sx xma 1] - 0.16}] [expr {$xPlim + 0.2}] 0.16 0
+    level metal2 $channel(d1)   [expr {$xD1 - 0.2}] [expr {[sx xm3 1] + 0.16}] 0.16 0
+    level metal2 $channel(vin) [expr {[sx xm3 0] - 0.16}] [expr {$xVin + 0.15}] 0.16 0
+
+    climb $xPlim $track(plim) $channel(plim)
+    climb $xD1   $track(d1)   $channel(d1)
+    climb $xD2   $track(d2)   $channel(d2)
+
+    # vin up the right edge to the rail
+    upright metal2 $xVin $channel(vin) [expr {$height - 1.0}] 0.15 0
+
+    # --------------------------------------------------------------------------
+    # Matched resistors
+    # --------------------------------------------------------------------------
+
+    # Four bars from the bottom: dummy, XRB, XRT, dummy. Current runs left to
+    # right in both, from vin to thr and from ssen to sb. The upper dummy is
+    # tied to vin, the lower one to its ring.
+    place limit_rmatch xrmatch $resX $rtY 90
+    set left  [expr {$resX - $rtHead}]
+    set right [expr {$resX + $rtHead}]
+    set yDummy1 [expr {$rtY - 1.5 * $rtPitch}]
+    set yRb     [expr {$rtY - 0.5 * $rtPitch}]
+    set yRt     [expr {$rtY + 0.5 * $rtPitch}]
+    set yDummy2 [expr {$rtY + 1.5 * $rtPitch}]
+
+    rect metal1 [expr {$left - 0.3}] $yRt [expr {$left + 0.3}] [expr {$height - 1.0}]
+    rect metal1 [expr {$right - 0.3}] $yDummy2 [expr {$right + 0.3}] [expr {$height - 1.0}]
+    foreach x [list $left $right] {
+        rect locali [expr {$x - 0.5}] [expr {$rtY - 2.6}] [expr {$x + 0.5}] $yDummy1
+    }
+
+    via1 $xThr $yRt h v
+    upright metal2 $xThr $channel(thr) $yRt 0.15 0.16
+    via1 $xSb $yRb h v
+    upright metal2 $xSb $channel(sb) $yRb 0.15 0.16
+
+    via1 [expr {$left - 0.5}] $yRb h v
+    level metal2 $yRb [expr {$xSsen - 0.15}] [expr {$left - 0.5}] 0.15 0.16
+    upright metal2 $xSsen $track(ssen) $yRb 0.15 0.16
+
+    # --------------------------------------------------------------------------
+    # V-to-I resistor
+    # --------------------------------------------------------------------------
+
+    # XR1 is three bars in series from vfl at the top right down to gnd at the
+    # bottom left.
+    place limit_rvi xr1 $resX $r1Y 90
+    set left  [expr {$resX - $r1Head}]
+    set right [expr {$resX + $r1Head}]
+    set yBar0 [expr {$r1Y - $r1Pitch}]
+    set yBar2 [expr {$r1Y + $r1Pitch}]
+
+    rect metal1 [expr {$left - 1.05}] [expr {$r1Y - 0.125}] [expr {$left + 1.05}] [expr {$yBar2 + 0.125}]
+    rect metal1 [expr {$right - 1.05}] [expr {$yBar0 - 0.125}] [expr {$right + 1.05}] [expr {$r1Y + 0.125}]
+    via1 [expr {$right + 0.5}] $yBar2 h v
+
+    # gnd end to the rail, and both rings tied to it
+    rect metal1 [expr {$left - 0.3}] 1.0 [expr {$left + 0.3}] $yBar0
+    rect locali [expr {$left - 0.5}] [expr {$r1Y - 1.7}] [expr {$left + 0.5}] $yBar0
+    rect locali 1.3 [expr {$r1Y + 1.6}] 1.6 [expr {$rtY - 2.6}]
+
+    # --------------------------------------------------------------------------
+    # Loop capacitor
+    # --------------------------------------------------------------------------
+
+    # d2 on the top plate, out through metal4 above the array; the bottom
+    # plate drops to the gnd rail on metal3.
+    place limit_cap xc1 $capX $capY
+    rect metal4 [expr {$capX + 1.5}] [expr {$capY + 3.5}] [expr {$capX + 2.5}] [expr {$capY + 5.7}]
+    rect metal4 [expr {$capX + 1.5}] [expr {$capY + 5.2}] [expr {$xCap + 0.25}] [expr {$capY + 5.7}]
+    via3 $xCap [expr {$capY + 5.45}]
+    upright metal3 $xCap [expr {$capY + 5.45}] $channel(d2) 0.25 0
+    via2 $xCap $channel(d2)
+
+    rect metal3 [expr {$capX - 3.5}] 0.5 [expr {$capX - 2.5}] [expr {$capY - 4.0}]
+    via2 [expr {$capX - 3.0}] 1.0
+
+    # --------------------------------------------------------------------------
+    # Rails
+    # --------------------------------------------------------------------------
+
+    # The metal1 gnd rail stops short of the right edge, where the core runs a
+    # vin strap past it.
+    rect metal1 0 0 [expr {$width - 1.0}] 2.0
+    rect metal2 0 0 $width 2.0
+    rect via1 0.1 0.1 [expr {$width - 1.1}] 1.9
+    rect metal1 0 [expr {$height - 2.0}] $width $height
+    rect metal2 0 [expr {$height - 2.0}] $width $height
+    rect via1 0.1 [expr {$height - 1.9}] [expr {$width - 0.1}] [expr {$height - 0.1}]
+
+    # --------------------------------------------------------------------------
+    # Ports
+    # --------------------------------------------------------------------------
+
+    caption vin metal2 0 [expr {$height - 2.0}] $width $height 1
+    caption gnd metal2 0 0 $width 2.0 2
+    set index 3
+    foreach net {vref ib ssen plim} {
+        pin $net metal2 [expr {$width - 0.8}] [expr {$track($net) - 0.16}] $width [expr {$track($net) + 0.16}] $index
+        incr index
+    }
+
+    # --------------------------------------------------------------------------
+    # Save
+    # --------------------------------------------------------------------------
+
+    finish limit
+}

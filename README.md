@@ -27,15 +27,16 @@ load serves the production test. Every device is a 5 V device of the kit
 ```
 
 The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
-(`ea`, `ffwd` and `driver`), laid out by the Magic scripts in layout/.
+(`ea`, `ffwd`, `driver` and `limit`), laid out by the Magic scripts in layout/.
 
 | Cell | File | Role |
 |---|---|---|
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
 | ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
-| driver | src/driver.spice | replica-diode gate driver, current limit, class-AB boost (20 uA down, 210 uA up) |
-| core | src/core.spice | ea, ffwd and driver, drawn |
+| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up) |
+| limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair |
+| core | src/core.spice | ea, ffwd, driver and limit, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, 360 kOhm res_xhigh_po divider, 1 pF MIM |
 | window | src/window.spice | res_high_po ladder, two comparators against VREF, VDIG outputs forced safe |
 | testload | src/testload.spice | slew-limited 10 mA NMOS sink with poly degeneration |
@@ -290,17 +291,18 @@ each row there.
 
 ## 5 Layout
 
-The core is drawn by layout/ea.tcl, layout/ffwd.tcl and layout/driver.tcl, one
-Magic script a block, from the kit's device generators, and placed and wired
-by layout/core.tcl. The drawing helpers that they share (vias, wires, tap
+The core is drawn by layout/ea.tcl, layout/ffwd.tcl, layout/driver.tcl and
+layout/limit.tcl, one Magic script a block, from the kit's device generators,
+and placed and wired by layout/core.tcl. The drawing helpers that they share (vias, wires, tap
 rings, labels and rows of transistors) are in layout/lib.tcl, which every
 script sources. `make layout` draws each block in a Magic of its own and the
 core from their GDS, into build/layout/. The core is 34,362 um²
 (283 x 121 um), against the plan's target of 200 x 150 um. The feed-forward
 block is the widest part, because its 40 pF of coupling is 16 units of each
-MIM layer.
+MIM layer. The limit block sits above the error amplifier, under the vin rail,
+and the space above the driver is free.
 
-![Drawn core: ffwd, ea and driver from left to right](doc/core_layout.png)
+![Drawn core: ffwd, ea under the limit block, and driver from left to right](doc/core_layout.png)
 
 The picture is written by layout/plot.py (`make layout-png`). The matching
 that the circuit needs is drawn as follows.
@@ -312,9 +314,12 @@ that the circuit needs is drawn as follows.
   orientation, grouped by device with the diode's fingers among the others.
   The sense mirror and each clamp and detector pair sit side by side, and the
   sense device has its own well on its source.
-- The driver's bias mirrors share one row and gate bar, the limit reference is
-  one finger of the clamp's row, and the pull-up reference is one finger of the
-  pull-up array.
+- The driver's bias mirrors share one row and gate bar, and the pull-up
+  reference is one finger of the pull-up array.
+- The limit block's threshold and sense resistors (XRT, XRB) are the middle
+  bars of one array with a dummy bar at each side. Its common-gate pair (XMA,
+  XMB) sits side by side in one orientation, each device in a well of its own,
+  and the V-to-I pair and its mirror each sit side by side.
 - Every device group has a guard ring.
 
 signoff/core.toml holds the core alone: zero DRC errors in the kit's KLayout
