@@ -8,8 +8,6 @@
 XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
 XMB2 plim ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the limit reference
 XMB3 plim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit reference diode, one 10 um finger
-XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the pull-up reference
-XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up reference diode, one 4 um finger
 
 * current limit
 * Caps the input device near 25 uA at typical, 33 mA in the pass device (17 to
@@ -33,17 +31,12 @@ XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
 
 * class-AB boost
-* dn sinks about 20 uA at typical (3 mA more in the pass device) and upb
-* sources about 210 uA. The feed-forward comparators fire a few hundred ns into
-* a load edge, after the error amplifier has started to move, so a stronger
-* pull-down chattered after the rising edge (100 uA gave 70 pulses at
-* typical). A fingered PMOS copies about 0.75 of its finger count here, so the
-* source has 140 fingers for a 2 uA reference.
-XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 uA sink
-XM7 gate dn dnb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ dn switch
-XM8a upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
-XM8b upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
-XM9 gate upb upp vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ upb switch
+* Mirrors of the feed-forward stage's two diodes, whose source resistors make
+* these outputs expand the sensed current: under 1 uA each at rest, over 100 uA
+* down and 200 uA up on a load edge. The pull-down rests below the pull-up, so
+* the error amplifier always has some of the gate current to take back.
+XM6 gate dn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pull-down, 2.5 diodes
+XM8 gate upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ pull-up, 5 diodes
 
 * shutdown: gate to VIN, limit off
 XM10 gate enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ holds the pass device off
