@@ -73,6 +73,9 @@ XMN9 dn   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=4 ad=0.2 as=0.2 pd=
 XMN10 dn  dn   dns  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-down
 XRN1 dns  gnd  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ 150 kOhm
 XMN11 dn  trk  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds it off while unarmed
+* The sense loses its bias at once when EN falls, ahead of the latch, so the
+* enable itself also holds the drive off.
+XMN12 dn  enhb gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and while disabled
 
 * pull-up sense, PMOS common gate in a flipped follower
 * The mirror image of the pull-down sense: a rise of VOUT pushes current into
@@ -90,6 +93,7 @@ XMP7 upb  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=16 nf=2 ad=1.16 as=1
 XMP8 upb  upb  ups  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-up
 XRP1 vin  ups  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ 150 kOhm
 XMP9 upb  arm  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds it off while unarmed
+XMP10 upb enh  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and while disabled
 
 * arm latch
 * Set while EN is low or UV is high. Cleared once UV has been low for some
