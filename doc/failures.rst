@@ -335,3 +335,66 @@ static shift, and the rest is the slower start. The fix keeps the EA output
 inside its linear range at every corner at light load, by taking the fast
 path's drive into the gate ahead of the EA and by giving the driver's input an
 operating point that leaves the cascode its headroom at ff and 85 C.
+
+34. Sense node held at ground while unarmed
+-------------------------------------------
+
+After enable the pull-down sense node (sdn) rests on its catch diode near 1 V
+at slow and -40 C, and the 1 uA sink brings it down to its level of 0.19 V
+only 27 us after UV falls, so the sense wakes about 44.2 us after the start
+with a drive pulse 0.3 V above its rest level, 0.8 us ahead of the quiet time
+that the start-up row watches. The catch diode was turned into a switch on the
+latch output, so that sdn stayed at ground until the stage armed. At the arm
+(35 us) the common-gate device woke fully on, the pull-down drive jumped to
+1.94 V, VOUT rose 46 mV and the start-up settling time grew from 11.1 to 30.9 us
+(limit 30). The diode was restored. The wake-up still ends 0.58 us ahead of
+the watched window at slow and -40 C.
+
+35. Weaker sense loop and a wider pull-down for the dip
+-------------------------------------------------------
+
+The 0.1 to 10 mA step dipped 11.6 mV at slow and -40 C and VOUT took 2.0 us
+to settle within 5 mV. Halving the loop gain of the pull-down sense (its diode
+at l = 2 um instead of 4 um) lowered the shunt current, so the drive rested at
+0.24 V instead of 0.65 V, deeper in weak inversion, and moved 5 ns later. The
+dip did not change (11.55 mV). A pull-down mirror of 16 um instead of 10 um
+left it at 11.50 mV, because the driver's gate follows the EA output within
+the driver's own bandwidth and gives back the charge of the pulse. The second
+half of the dip is set by the EA and the driver, so both changes were undone.
+The dip is now reduced by a lower driver source resistor (5 kOhm for 8 kOhm),
+which raises the driver's gain at heavy load, and a pull-down expanding
+resistor of 450 kOhm.
+
+36. Larger pull-up resistor
+--------------------------
+
+With both expanding resistors at 450 kOhm the step dipped 7.4 mV and rose
+6.6 mV at slow and -40 C, but the phase margin at 0.1 mA and 10 mOhm fell to
+26 deg with the crossover at 1.6 MHz. At rest the pull-up diode carries some
+0.18 uA, so its source resistor raises the small-signal gain of the path, and
+at light load this path carries the loop above 1 MHz. With the pull-up
+resistor at 150 kOhm and the pull-down at 450 kOhm the crossover was 244 kHz
+(92 deg), and with both at 300 kOhm 896 kHz (71 deg).
+
+At 300 kOhm the pull-up still cost too much. The dip at slow and -40 C fell
+from 9.5 to 8.5 mV, and VOUT settled at once, because the step removes the
+pull-up's standing current from the gate, and that current had grown. The same
+growth raised the quiescent current at typical from 54.2 to 62.7 uA, and at
+fast and 85 C with 0.2 Ohm of ESR the pull-up drive no longer rose 0.1 V above
+its raised rest level on the falling load edge (no boost pulse). The pull-up
+resistor stays at 150 kOhm, and the pull-down's is 450 kOhm.
+
+A pull-down resistor of 900 kOhm left VOUT unsettled within 5 mV by the end of
+the record at slow and -40 C and was not kept.
+
+37. Smaller shunt devices for a faster sense
+--------------------------------------------
+
+The pull-down drive moves 6 to 8 ns after the EA output on the rising load
+edge at slow and -40 C. To speed up the sense loop, the shunt and its copy were
+shrunk from 2/1 um to 1/0.5 um, once with the loop diode at l = 6 um and once
+with the common-gate device's bias doubled. Both made the regulator oscillate
+(dips of 340 and 400 mV with the drives pulsing throughout). The cause was not
+traced. A short-channel shunt need not follow the l = 4 um diode by its W/L
+ratio, which would raise the local loop gain, but this was not checked. Both
+were undone, and the lead is still missed.

@@ -19,7 +19,7 @@ XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.
 * resistor lowers the driver's gain at heavy load only, where the input device
 * carries several uA.
 XM2 nd ea src vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
-XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kOhm, holds the 10 mA crossover near 3 MHz
+XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=10.6 $ 5 kOhm
 XM3 nd nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pull-down mirror diode
 XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ half of the x8 pull-down into the replica
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
