@@ -363,7 +363,7 @@ the driver's own bandwidth and gives back the charge of the pulse. The second
 half of the dip is set by the EA and the driver, so both changes were undone.
 The dip is now reduced by a lower driver source resistor (5 kOhm for 8 kOhm),
 which raises the driver's gain at heavy load, and a pull-down expanding
-resistor of 450 kOhm.
+resistor of 300 kOhm.
 
 36. Larger pull-up resistor
 --------------------------
@@ -382,7 +382,12 @@ pull-up's standing current from the gate, and that current had grown. The same
 growth raised the quiescent current at typical from 54.2 to 62.7 uA, and at
 fast and 85 C with 0.2 Ohm of ESR the pull-up drive no longer rose 0.1 V above
 its raised rest level on the falling load edge (no boost pulse). The pull-up
-resistor stays at 150 kOhm, and the pull-down's is 450 kOhm.
+resistor stays at 150 kOhm.
+
+With the pull-down resistor at 450 kOhm, VOUT rose 62.3 mV on re-enable with no
+load at fast and 85 C (limit 60 mV), against 40.0 mV at 150 kOhm. At 300 kOhm
+it rose 52.8 mV, and the dip at slow and -40 C was 9.9 mV against 9.5 mV at
+450 kOhm. The pull-down resistor is 300 kOhm.
 
 A pull-down resistor of 900 kOhm left VOUT unsettled within 5 mV by the end of
 the record at slow and -40 C and was not kept.

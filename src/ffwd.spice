@@ -67,11 +67,11 @@ XMN7 sdn  ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 p
 * pull-down output
 * A copy of the shunt less a fixed sink leaves a few tens of nA in the diode at rest.
 * The diode's source resistor makes the driver's mirror expand the signal, a
-* few hundred nA at rest and over 100 uA for 2 uA of sensed current.
+* few nA at rest and some 220 uA on the 10 mA step at typical.
 XMN8 dn   ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the shunt
 XMN9 dn   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=4 ad=0.2 as=0.2 pd=2 ps=2 $ 0.35 uA taken off
 XMN10 dn  dn   dns  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-down
-XRN1 dns  gnd  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=78 $ 450 kOhm
+XRN1 dns  gnd  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=52 $ 300 kOhm
 XMN11 dn  trk  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds it off while unarmed
 * The sense loses its bias at once when EN falls, ahead of the latch, so the
 * enable itself also holds the drive off.
@@ -91,7 +91,7 @@ XMP5 sup  yup  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 p
 XMP6 upb  yup  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the shunt
 XMP7 upb  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=16 nf=2 ad=1.16 as=1.16 pd=6.58 ps=6.58 $ 0.29 uA given back
 XMP8 upb  upb  ups  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-up
-* Held at a third of the pull-down's resistor. The pull-up rests at some
+* Held at half the pull-down's resistor. The pull-up rests at some
 * 0.2 uA, so a larger resistor raises its standing current into the gate
 * (8 uA more of VIN current at 300 kOhm) and, at 0.1 mA, the loop's crossover.
 XRP1 vin  ups  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ 150 kOhm
