@@ -28,7 +28,7 @@ XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 * Mirrors of the feed-forward stage's two diodes, whose source resistors make
 * these outputs expand the sensed current. At typical the pull-up rests near
 * 3.5 uA and the pull-down near zero, and the 10 mA step gives peaks of some
-* 220 uA down and 26 uA up. The pull-down rests below the pull-up, so the error
+* 150 uA down and 26 uA up. The pull-down rests below the pull-up, so the error
 * amplifier always has some of the gate current to take back.
 XM6 gate dn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pull-down, 2.5 diodes
 XM8 gate upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ pull-up, 5 diodes

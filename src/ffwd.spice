@@ -67,7 +67,7 @@ XMN7 sdn  ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 p
 * pull-down output
 * A copy of the shunt less a fixed sink leaves a few tens of nA in the diode at rest.
 * The diode's source resistor makes the driver's mirror expand the signal, a
-* few nA at rest and some 220 uA on the 10 mA step at typical.
+* few nA at rest and some 150 uA on the 10 mA step at typical.
 XMN8 dn   ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the shunt
 XMN9 dn   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=4 ad=0.2 as=0.2 pd=2 ps=2 $ 0.35 uA taken off
 XMN10 dn  dn   dns  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-down
