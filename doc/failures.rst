@@ -331,10 +331,12 @@ high at 10 mA, so the static load regulation alone was 13.8 mV against 5.1 mV
 at tt. After the edge the EA output first had to leave its compressed region:
 75 ns after the edge it had moved 74 mV against 185 mV at tt, and the gate
 started to fall some 50 ns later than at tt. Most of the extra dip is that
-static shift, and the rest is the slower start. The fix keeps the EA output
-inside its linear range at every corner at light load, by taking the fast
-path's drive into the gate ahead of the EA and by giving the driver's input an
-operating point that leaves the cascode its headroom at ff and 85 C.
+static shift, and the rest is the slower start. The current-mode fast path
+(entries 34 to 37) now carries the edge into the gate, and its pull-up's rest
+current takes part of the gate current that the EA output had to hold at light
+load. On the schematic of the new core VOUT sits 1.8052 V at 0.1 mA and 1.8004 V
+at 10 mA at fast_hot (4.8 mV apart), and fast_hot's dip fell to 8.9 mV, the
+lowest of the three corners.
 
 34. Sense node held at ground while unarmed
 -------------------------------------------
