@@ -16,5 +16,7 @@ cp -r .venv "$work/" 2>/dev/null || true
 for side in with without; do
     if [ "$side" = with ]; then dir=.; else dir=$work; fi
     echo "== $side the feed-forward path"
-    (cd "$dir" && signoff sim signoff/guestrail.toml loadstep --schematic --samples 0) | grep '^loadstep'
+    # signoff's exit follows the rows, which the run without the path misses
+    # by design, so the figures are read from its output instead.
+    (cd "$dir" && signoff sim signoff/guestrail.toml loadstep --schematic --samples 0 || true) | grep '^loadstep'
 done
