@@ -22,7 +22,7 @@ XM4 isense sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 * saturation, in triode and into a short. Its source resistor gives the limit's
 * sense drop, some 30 mV at 25 mA.
 XM5 vout gate ssen ssen sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one pass finger, own well
-XRS vin ssen gnd sky130_fd_pr__res_high_po w=5.73 l=2.1 $ 170 Ohm sense resistor
+XRS vin ssen gnd sky130_fd_pr__res_high_po w=5.73 l=2.1 $ 119 Ohm sense resistor
 
 * feedback divider, VFB = 2/3 VOUT, 360 kOhm
 * Six 60 kOhm units of w = 2.85 um, two above the tap and four below, for matching.

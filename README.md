@@ -33,11 +33,11 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 |---|---|---|
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
-| ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
-| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up) |
+| ffwd | src/ffwd.spice | current-mode class-AB sense: NMOS and PMOS common-gate flipped followers coupled to VOUT by 2 x 20 pF, expanding outputs, arm latch |
+| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB mirror outputs of the feed-forward stage |
 | limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair |
 | core | src/core.spice | ea, ffwd, driver and limit, drawn |
-| pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, 360 kOhm res_xhigh_po divider, 1 pF MIM |
+| pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, limit sense finger with its drain on VOUT, 360 kOhm res_xhigh_po divider, 1 pF MIM |
 | window | src/window.spice | res_high_po ladder, two comparators against VREF, VDIG outputs forced safe |
 | testload | src/testload.spice | slew-limited 10 mA NMOS sink with poly degeneration |
 | guestrail | src/guestrail.spice | the macro |
@@ -61,17 +61,41 @@ The macro's ports, in the subcircuit's order, are listed below.
 
 ### 1.1 Feed-forward path
 
-VOUT reaches the source of the sense PMOS through 40 pF (two stacked MIM
-layers), and a fixed current feeds that source. Charge balance on the
-capacitor sets the sense current to the fixed current at rest, so the
-thresholds are current ratios that only the mirrors of the comparisons have to
-match. A dip of VOUT cuts the sense current, and below 7/8 of its rest value the
-pull-down boost sinks 20 uA from the pass gate (3 mA more in the pass device).
-A rise above about 1.06 of the rest value fires the pull-up boost (210 uA into
-the gate). The sense gm over 40 pF is a high-pass of about 2 us, which ends a
-boost once VOUT stops moving. The stage is armed only once UV has been low for
-some 20 us with the sense current between its thresholds, and UV rising
-disarms it, so it stays out of start-up, re-enable and recovery from a short.
+The feed-forward stage works in current mode. The 40 pF of coupling is split by
+MIM layer into two 20 pF halves stacked in one area, one for each direction.
+A fall of VOUT draws Cc dV/dt from the pull-down sense node (sdn), the source of
+an NMOS common-gate device. A PMOS shunt returns that current to sdn in a
+flipped-follower loop, so sdn stays at a low impedance and the shunt current is
+not bounded by its rest value of 0.4 uA. A copy of the shunt, less a fixed
+0.35 uA, feeds a diode with a 300 kOhm source resistor, and the driver's
+pull-down mirror of that diode expands the signal: a few nA into the pass gate
+at rest and some 150 uA on the 0.1 to 10 mA step at typical. The pull-up side is
+the mirror image, a PMOS common-gate device with its gate at ground, an NMOS
+shunt, and a 150 kOhm diode that the driver's pull-up mirrors. It rests at
+about 3.5 uA and peaks near 26 uA, well under the plan's 200 uA, because a
+larger pull-up expansion raised the quiescent current and cut the phase margin
+at 0.1 mA (doc/failures.rst, entry 36).
+
+The stage has no comparator, so its drive follows the slope of VOUT and ends
+when VOUT stops moving. It is held off (dn low, upb high) until UV has been
+low for some 20 us after enable, and UV rising or EN falling holds it off again,
+so it stays out of start-up, re-enable and recovery from a short.
+
+### 1.2 Current limit
+
+A further finger of the pass device (src/pass.spice) has its drain on VOUT, so
+its share of the output current holds in saturation, in triode and into a
+short. Its source reaches VIN through a 119 Ohm res_high_po resistor, whose
+drop is the sense signal. The limit block (src/limit.spice, in the drawn core)
+forces VREF onto a 600 kOhm res_xhigh_po resistor, and that 2 uA threshold
+current drops across a 17 kOhm res_high_po resistor below VIN. A common-gate
+PMOS pair compares the two drops a few tens of mV below VIN, so it works at
+any VOUT. Below the limit it holds plim at ground, and the driver's limit device
+is a plain switch. Above it, plim rises and starves the driver's input device.
+The comparator's own bias flows through an equal resistor on each side, so it
+cancels from the threshold. The limit follows the poly resistors' absolute
+value (±15% over the corners) and not the bias current, and the replica's
+ratio holds at any drain voltage.
 
 ## 2 Results
 
