@@ -33,6 +33,14 @@ XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 XM6 gate dn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pull-down, 2.5 diodes
 XM8 gate upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ pull-up, 5 diodes
 
+* feed-forward pull-down under the limit
+* The limit acts through the input device, which the feed-forward mirror
+* bypasses. Once the limit device starves and lim falls a PMOS threshold below
+* VIN, the detector lifts limx and the clamp holds dn at ground.
+XM13 limx lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector
+XM14 limx ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA holds limx low
+XM15 dn limx gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+
 * shutdown: gate to VIN, limit off
 XM10 gate enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ holds the pass device off
 XM11 plim enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the limit device

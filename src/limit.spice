@@ -20,7 +20,9 @@ XM3 d1  d1   vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 XM4 d2  d1   vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XM5 vfl d2   thr  thr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ control device, source on the threshold resistor
 XR1 vfl gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=105 $ 600 kOhm, 2 uA
-XC1 d2  gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, dominant pole of the V-to-I loop
+* Miller capacitor across the control device. A 0.13 pF load on d2 alone left
+* the d2 and vfl poles close together and the loop rang at 8.5 MHz.
+XC1 d2  vfl sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, splits the d2 and vfl poles
 
 * threshold resistor and common-gate comparator
 * The replica's source drop (ssen) is compared with the threshold current's drop
