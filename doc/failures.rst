@@ -405,3 +405,32 @@ with the common-gate device's bias doubled. Both made the regulator oscillate
 traced. A short-channel shunt need not follow the l = 4 um diode by its W/L
 ratio, which would raise the local loop gain, but this was not checked. Both
 were undone, and the lead is still missed.
+
+38. Current limit's V-to-I loop ringing at 8.5 MHz
+--------------------------------------------------
+
+A review run of the loop bench's operating point (tt, 10 mA, 10 mOhm) with a
+0.5 ns time step showed the limit's V-to-I loop oscillating at 8.45 MHz from
+zero to a steady amplitude within 2 us, with vfl swinging 0.85 to 1.69 V and
+26 mV peak to peak reaching the pass gate. The benches' 10 ns steps hid it.
+The loop had two poles close together: 0.13 pF on d2 against the amplifier's
+output resistance, and the 600 kOhm resistor against the stray capacitance on
+vfl, with the control device's gain of about 30 between them. The capacitor now
+sits from d2 to vfl as a 0.5 pF Miller capacitor, which splits the poles. The
+same 0.5 ns run holds vfl within 0.1 mV at tt, and a bench of the limit block
+alone is quiet at all three corners.
+
+39. Feed-forward pull-down past the current limit
+-------------------------------------------------
+
+The limit starves the driver's input device, but the feed-forward pull-down
+reaches the pass gate through its own mirror. Into a 1 Ohm short at fast_hot
+the pull-down held the gate near 0.4 V and the VIN current above 400 mA for
+650 ns, though the limit device was off after 200 ns, and in a 40 Ohm overload
+it carried 38 to 44 mA for some 3 us at slow_cold until UV disarmed the stage.
+A PMOS on the limit device's drain now lifts a clamp onto dn once that drain
+falls a threshold below VIN, which only happens while the limit acts. The VIN
+current into the short now stays above 50 mA for 170 ns at fast_hot. The
+first 100 ns peak (428 mA at fast_hot, 364 mA at tt) is the stage answering
+the collapse of VOUT before the limit moves, and it is printed by the short
+bench without a row.
