@@ -35,6 +35,7 @@ namespace eval core_layout {
     set eaRight  226.0
     set driverX  242.0
     set driverW  38.8
+    set driverH  59.3
     set limitY   86.0
     set vinY     114.0
     set topY     121.0
@@ -81,7 +82,7 @@ namespace eval core_layout {
     rect metal1 135.0 74.0 $eaX 76.0
     rect metal1 $eaRight 74.0 [expr {$eaRight + 1.0}] $vinY
     foreach x {250.0 270.0} {
-        rect metal1 [expr {$x - 1.0}] 75.4 [expr {$x + 1.0}] $vinY
+        rect metal1 [expr {$x - 1.0}] [expr {$driverH - 1.0}] [expr {$x + 1.0}] $vinY
     }
 
     # --------------------------------------------------------------------------
@@ -164,7 +165,7 @@ namespace eval core_layout {
         vfb   metal3 $lane(vfb)                 $topY \
         enh   metal3 $lane(enh)                 $topY \
         enhb  metal2 0.5                        75.0  \
-        uv    metal2 0.5                        39.9  \
+        uv    metal2 0.5                        56.2  \
         iea   metal3 $lane(iea)                 $topY \
         iffwd metal2 0.5                        17.9  \
         idrv  metal3 $lane(idrv)                $topY \
