@@ -43,7 +43,7 @@ namespace eval driver_layout {
     set rowPitch   5.7
     set arrayLeft  3.0
     set xr1Y       29.0
-    set xr1Length  17
+    set xr1Length  10.6
 
     # N channel and P channel tracks
     set nGate 2.8
@@ -57,8 +57,8 @@ namespace eval driver_layout {
     set laneDn   27.0
     set lanePlim 31.0
     set laneEnh  32.2
-    set laneEa   33.4
-    set laneUpb  34.6
+    set laneEa   23.5
+    set laneUpb  29.0
 
     # vertical wires
     set xVin   2.4

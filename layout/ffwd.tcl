@@ -3,14 +3,15 @@
 # ------------------------------------------------------------------------------
 
 # Coordinates are in um with the cell origin at the lower left. Rows from the
-# bottom: NMOS bias and sense, PMOS sense and logic with the pull-up common
-# gate in a well of its own, NMOS logic, the source resistors, and the PMOS
+# bottom: NMOS logic, the source resistors, NMOS bias and sense, PMOS logic
+# and sense with the pull-up common gate in a well of its own, and the PMOS
 # reference fingers under the vin rail. Every row has a channel of metal2
 # tracks below it for sources and drains and one above it for gates, reached
 # by metal1 risers. Nets that leave a channel climb on metal1 lanes at the left
-# edge, the driver's outputs on lanes at the right edge. The diodes of the
-# driver's mirrors sit at the right ends of their rows, the side facing the
-# driver. The coupling and delay MIM arrays sit over everything on metal3 to
+# edge, the sense nodes and the driver's inputs on lanes at the right edge. The
+# sense devices sit at the right ends of their rows and near the top, with the
+# diodes of the driver's mirrors last, on the side facing the driver and close
+# to the outputs. The coupling and delay MIM arrays sit over everything on metal3 to
 # metal5, so no signal is routed on metal3 under them.
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -97,6 +98,19 @@ namespace eval ffwd_layout {
         return [expr {$y - 0.6}]
     }
 
+    # metal1 riser at x joining the tracks of net in several channels
+    proc link {net x channels} {
+        variable trackY
+        set ys {}
+        foreach channel $channels {
+            tap $channel $net $x
+            lappend ys $trackY($channel,$net)
+        }
+        set ys [lsort -real $ys]
+        rect metal1 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] \
+            [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+    }
+
     # widest finger of a row, for the ring below it
     proc widest {devices} {
         namespace upvar ::lay kind kind
@@ -154,7 +168,7 @@ namespace eval ffwd_layout {
     set refW       2
     set refL       16
     set loadUnit   26
-    set downLength 26
+    set downLength 78
     set upLength   26
     set coupleSide 25
     set relaxSide  16
@@ -186,19 +200,21 @@ namespace eval ffwd_layout {
     set height  115.0
     set rowLeft 16.5
 
-    # right end of the driver's mirror diodes
-    set mirrorRight 122.5
+    # right end of the driver's mirror diodes, clear of the delay capacitor's
+    # riser
+    set mirrorRight 120.5
 
-    set senseTop 15.71
-    set pmosTop  35.51
-    set logicTop 52.81
+    set logicTop 12.21
+    set senseTop 60.11
+    set pmosTop  81.11
 
-    channel bA 3.6  {pref sdn ydn yup sup upb dn dns}
-    channel tA 17.9 {ib bn sdn yup dn}
-    channel bC 21.0 {sup yup pref sdn dn uvs uvl trkb trk arm rlxs relaxc limb upb ups vin}
-    channel tC 37.8 {gnd pref enh enhb ydn trk trkb relaxc arm upb}
-    channel bB 43.9 {gnd dn uvl trkb trk clr clr2 arm relaxc limb}
-    channel tB 55.0 {trk enhb uv uvl enh relaxc trkb gnd}
+    channel bB 3.6  {gnd uvl trkb trk clr clr2 arm relaxc limb}
+    channel tB 14.4 {trk enhb uv uvl enh relaxc trkb}
+    channel r  43.0 {gnd vin}
+    channel bA 50.0 {gnd pref sdn ydn yup sup upb dn dns}
+    channel tA 62.3 {ib bn sdn yup dn trk enhb}
+    channel bC 66.6 {sup yup dn upb limb ups pref sdn uvs uvl trkb trk arm rlxs relaxc vin}
+    channel tC 83.4 {gnd pref enh enhb ydn trk trkb relaxc arm upb}
     channel p  89.4 {bn - ydn - sup - upb pref}
 
     # left lanes, port nets outermost
@@ -212,44 +228,54 @@ namespace eval ffwd_layout {
     # devices sit at the right ends of their rows, outside the coupling
     # array where they can, so that these nets stay short and clear of the
     # sdn plate.
+    # ydn runs between two quiet nets.
     set index 0
-    foreach net {ydn bn yup sup} {
+    foreach net {bn sup ydn dns ups} {
         set laneX($net) [expr {124.6 + 0.6 * $index}]
         incr index
     }
-    set dnsX [expr {124.6 + 0.6 * $index}]
-    set upsX [expr {$dnsX + 0.6}]
-    set laneX(dn)   132.2
-    set laneX(upb)  132.8
-    set laneX(limb) 133.4
+    set dnsX $laneX(dns)
+    set upsX $laneX(ups)
+    unset laneX(dns) laneX(ups)
+    set laneX(dn)   129.2
+    set laneX(limb) 131.2
+    set laneX(upb)  133.2
 
     # --------------------------------------------------------------------------
     # NMOS bias and sense
     # --------------------------------------------------------------------------
 
-    # The ib mirror inputs on the left, the sense devices at the right end.
-    # XMP5 and XMP6 stay side by side in one orientation, with XMN10 last.
+    # The ib mirror inputs on the left, the sense devices at the right end,
+    # the pull-up's then the pull-down's. XMP5 and XMP6 stay side by side in
+    # one orientation, and the pull-down drive's sink and hold-offs sit next
+    # to XMN10, last.
     set biasRow {
         {xmb1  ffwd_nbias   0   {gnd ib}      ib}
         {xmb3  ffwd_nbias   1.0 {gnd pref}    ib}
     }
     set senseRow {
-        {xmn1  ffwd_nbn     0   {gnd bn}      bn}
-        {xmn4  ffwd_ncg     1.2 {sdn ydn}     bn}
-        {xmn13 ffwd_ncatch  1.2 {gnd sdn}     sdn}
-        {xmn3  ffwd_nbias   1.2 {gnd sdn}     ib}
-        {xmp3  ffwd_nsinkup 1.2 {gnd yup}     ib}
+        {xmp3  ffwd_nsinkup 0   {gnd yup}     ib}
         {xmp4  ffwd_ngain   1.2 {gnd yup}     yup}
         {xmp5  ffwd_nshunt  1.2 {gnd sup}     yup}
         {xmp6  ffwd_nshunt  1.2 {gnd upb}     yup}
+        {xmn3  ffwd_nbias   1.2 {gnd sdn}     ib}
+        {xmn13 ffwd_ncatch  1.2 {gnd sdn}     sdn}
+        {xmn1  ffwd_nbn     1.2 {gnd bn}      bn}
+        {xmn4  ffwd_ncg     1.2 {sdn ydn}     bn}
         {xmn9  ffwd_nsink   1.2 {gnd dn}      ib}
+        {xmn11 ffwd_n1      1.2 {dn gnd}      trk}
+        {xmn12 ffwd_n1      1.2 {dn gnd}      enhb}
         {xmn10 ffwd_ndiode  1.2 {dns dn dns}  dn}
     }
     set senseRing [expr {$senseTop - max([widest $biasRow], [widest $senseRow]) - 1.21}]
-    row $biasRow $rowLeft $senseTop bA tA gnd $senseRing gnd
-    set senseRight [row $senseRow [expr {$mirrorRight - [span $senseRow]}] $senseTop bA tA gnd $senseRing gnd]
+    row $biasRow $rowLeft $senseTop bA tA gnd $senseRing
+    set senseLeft [expr {$mirrorRight - [span $senseRow]}]
+    set senseRight [row $senseRow $senseLeft $senseTop bA tA gnd $senseRing]
     ring [expr {$rowLeft - 1.21}] $senseRing [expr {$senseRight + 1.21}] [expr {$senseTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
+
+    # yup rises beside the pull-up's devices, in the gap of the row
+    link yup [expr {$senseLeft - 1.6}] {bA tA bC}
 
     # --------------------------------------------------------------------------
     # PMOS logic and sense
@@ -309,7 +335,6 @@ namespace eval ffwd_layout {
     # NMOS logic
     # --------------------------------------------------------------------------
 
-    # XMN11 and XMN12 hold dn, so they sit at the right end under XMN8.
     set logicRow {
         {xm23  ffwd_n1     0   {uvl gnd}     uv}
         {xm27  ffwd_nlong  1.2 {trkb gnd}    trk}
@@ -324,14 +349,9 @@ namespace eval ffwd_layout {
         {xm40  ffwd_n1     1.2 {relaxc gnd}  enhb}
         {xm44  ffwd_n1     1.2 {limb gnd}    relaxc}
     }
-    set holdRow {
-        {xmn11 ffwd_n1     0   {dn gnd}      trk}
-        {xmn12 ffwd_n1     1.2 {dn gnd}      enhb}
-    }
-    set logicRing [expr {$logicTop - max([widest $logicRow], [widest $holdRow]) - 1.21}]
-    row $logicRow $rowLeft $logicTop bB tB gnd $logicRing
-    set holdRight [row $holdRow [expr {$mirrorRight - [span $holdRow]}] $logicTop bB tB gnd $logicRing]
-    ring [expr {$rowLeft - 1.21}] $logicRing [expr {$holdRight + 1.21}] [expr {$logicTop + 1.45}] \
+    set logicRing [expr {$logicTop - [widest $logicRow] - 1.21}]
+    set logicRight [row $logicRow $rowLeft $logicTop bB tB gnd $logicRing]
+    ring [expr {$rowLeft - 1.21}] $logicRing [expr {$logicRight + 1.21}] [expr {$logicTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
 
     # --------------------------------------------------------------------------
@@ -339,16 +359,16 @@ namespace eval ffwd_layout {
     # --------------------------------------------------------------------------
 
     # XRN1 and XRP1 are built from bars of one length in one cell, turned
-    # level: XRN1 from the bottom, XRP1 above it, each a meander that starts
-    # at the right end of its first bar, where dns and ups climb the right
-    # side and cross over on metal2. XRN1 needs an odd count of bars, so that
-    # its gnd end is on the left, tied to the ring and down to the gnd track.
-    # XRP1 ends on a riser to the vin rail at whichever end its last bar stops.
-    set loadX     36.0
-    set loadY     [expr {60.6 + 1.365 + ($bars - 1) * 0.415}]
+    # level under the sense row: XRN1 from the bottom, XRP1 above it, each a
+    # meander that starts at the right end of its first bar, where dns and ups
+    # come down the right side and cross over on metal2. XRN1 needs an odd
+    # count of bars, so that its gnd end is on the left, tied to the ring. The
+    # far ends drop to gnd and vin tracks under the cell.
     set termInner [expr {$loadUnit / 2.0 - 0.055}]
     set termOuter [expr {$loadUnit / 2.0 + 2.05}]
     set ringOuter [expr {$loadUnit / 2.0 + 2.73}]
+    set loadX     [expr {$mirrorRight - $ringOuter - 2.0}]
+    set loadY     [expr {44.4 + 1.365 + ($bars - 1) * 0.415}]
     place ffwd_load xrload $loadX $loadY 90
 
     for {set i 0} {$i < $bars} {incr i} {
@@ -387,31 +407,33 @@ namespace eval ffwd_layout {
     }
 
     set last [expr {$downBars - 1}]
-    set gndX [expr {$loadX - $ringOuter - 1.3}]
+    set gndX [expr {$loadX - $ringOuter - 0.6}]
     terminal $last -1 [expr {$gndX - 0.15}]
-    rect metal1 [expr {$gndX - 0.15}] [expr {$trackY(tB,gnd) - 0.16}] [expr {$gndX + 0.15}] [expr {$barY($last) + 0.125}]
-    tap tB gnd $gndX
+    upright metal1 $gndX $trackY(r,gnd) $barY($last) 0.15 0.16
+    tap r gnd $gndX
     rect locali [expr {$loadX - $ringOuter + 0.08}] [expr {$barY($last) - 0.175}] \
         [expr {$loadX - $termOuter + 0.1}] [expr {$barY($last) + 0.175}]
 
     set last [expr {$bars - 1}]
     if {$upBars % 2 == 1} {
-        set vinX [expr {$loadX - $ringOuter - 0.6}]
+        set vinX [expr {$loadX - $ringOuter - 1.3}]
         terminal $last -1 [expr {$vinX - 0.15}]
     } else {
-        set vinX $end
+        set vinX [expr {$end + 0.7}]
         terminal $last 1 [expr {$vinX + 0.15}]
     }
-    rect metal1 [expr {$vinX - 0.15}] [expr {$barY($last) - 0.125}] [expr {$vinX + 0.15}] [expr {$height - 1.0}]
+    upright metal1 $vinX $trackY(r,vin) $barY($last) 0.15 0.16
+    tap r vin $vinX
 
     # --------------------------------------------------------------------------
     # PMOS reference fingers
     # --------------------------------------------------------------------------
 
     # Single fingers turned upright, so that the long gates share one row in
-    # one orientation: XMB4 (A), XMP1 (S), XMN5 (Y), XMN2 (B) and XMP7 (U),
-    # spread evenly about the middle. Sources are on top under the vin rail.
-    set refOrder {S A S A S A Y B U Y A S Y U B Y A S A S A S}
+    # one orientation: XMB4 (A) and XMP1 (S) interleaved, then XMN2 (B), XMP7
+    # (U) and XMN5 (Y) about their own middle at the right end, next to the
+    # sense devices' lanes. Sources are on top under the vin rail.
+    set refOrder {S A S A S A S A S A S A S A B U Y Y Y Y U B}
     array set refNet {A pref S sup Y ydn B bn U upb}
     set refY 104.1
     set refPitch 3.0
@@ -502,8 +524,8 @@ namespace eval ffwd_layout {
     via3 $top $relaxStack
     via2 $top $relaxStack
     via1 $top $relaxStack v h
-    rect metal1 [expr {$top - 0.15}] $trackY(tB,relaxc) [expr {$top + 0.15}] $relaxStack
-    tap tB relaxc $top
+    upright metal1 $top $relaxStack $trackY(bC,relaxc) 0.15 0.16
+    tap bC relaxc $top
 
     set bottom [expr {$relaxX + 8.67}]
     rect metal4 [expr {$bottom - 0.26}] 0.75 [expr {$bottom + 0.26}] 2.5
@@ -518,9 +540,9 @@ namespace eval ffwd_layout {
     set laneEnd(vin)  114.0
     set laneEnd(gnd)  1.0
     set laneEnd(sdn)  2.9
-    set laneEnd(enhb) 75.0
-    set laneEnd(enh)  77.0
-    set laneEnd(dn)   82.0
+    set laneEnd(enhb) 30.0
+    set laneEnd(enh)  32.0
+    set laneEnd(dn)   79.5
     set laneEnd(upb)  84.0
     set laneEnd(limb) 86.0
 
