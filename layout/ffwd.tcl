@@ -168,7 +168,7 @@ namespace eval ffwd_layout {
     set refW       2
     set refL       16
     set loadUnit   26
-    set downLength 78
+    set downLength 52
     set upLength   26
     set coupleSide 25
     set relaxSide  16
@@ -181,9 +181,6 @@ namespace eval ffwd_layout {
     set downBars [expr {round($downLength / $loadUnit)}]
     set upBars   [expr {round($upLength / $loadUnit)}]
     set bars     [expr {$downBars + $upBars}]
-    if {$downBars % 2 == 0} {
-        error "XRN1 needs an odd count of bars"
-    }
 
     generate ffwd_load   sky130_fd_pr__res_xhigh_po_0p35 l $loadUnit nx $bars
     generate ffwd_ref    sky130_fd_pr__pfet_g5v0d10v5 w $refW l $refL guard 0 topc 1 botc 0
@@ -361,9 +358,9 @@ namespace eval ffwd_layout {
     # XRN1 and XRP1 are built from bars of one length in one cell, turned
     # level under the sense row: XRN1 from the bottom, XRP1 above it, each a
     # meander that starts at the right end of its first bar, where dns and ups
-    # come down the right side and cross over on metal2. XRN1 needs an odd
-    # count of bars, so that its gnd end is on the left, tied to the ring. The
-    # far ends drop to gnd and vin tracks under the cell.
+    # come down the right side and cross over on metal2. The far ends drop to
+    # gnd and vin tracks under the cell from whichever end their last bars
+    # stop at, and the gnd end is also tied to the ring.
     set termInner [expr {$loadUnit / 2.0 - 0.055}]
     set termOuter [expr {$loadUnit / 2.0 + 2.05}]
     set ringOuter [expr {$loadUnit / 2.0 + 2.73}]
@@ -407,19 +404,25 @@ namespace eval ffwd_layout {
     }
 
     set last [expr {$downBars - 1}]
-    set gndX [expr {$loadX - $ringOuter - 0.6}]
-    terminal $last -1 [expr {$gndX - 0.15}]
+    if {$downBars % 2 == 1} {
+        set gndX [expr {$loadX - $ringOuter - 0.6}]
+        terminal $last -1 [expr {$gndX - 0.15}]
+        set tie [list [expr {$loadX - $ringOuter + 0.08}] [expr {$loadX - $termOuter + 0.1}]]
+    } else {
+        set gndX [expr {$end + 0.7}]
+        terminal $last 1 [expr {$gndX + 0.15}]
+        set tie [list [expr {$loadX + $termOuter - 0.1}] [expr {$loadX + $ringOuter - 0.08}]]
+    }
     upright metal1 $gndX $trackY(r,gnd) $barY($last) 0.15 0.16
     tap r gnd $gndX
-    rect locali [expr {$loadX - $ringOuter + 0.08}] [expr {$barY($last) - 0.175}] \
-        [expr {$loadX - $termOuter + 0.1}] [expr {$barY($last) + 0.175}]
+    rect locali [lindex $tie 0] [expr {$barY($last) - 0.175}] [lindex $tie 1] [expr {$barY($last) + 0.175}]
 
     set last [expr {$bars - 1}]
     if {$upBars % 2 == 1} {
         set vinX [expr {$loadX - $ringOuter - 1.3}]
         terminal $last -1 [expr {$vinX - 0.15}]
     } else {
-        set vinX [expr {$end + 0.7}]
+        set vinX [expr {$end + 1.4}]
         terminal $last 1 [expr {$vinX + 0.15}]
     }
     upright metal1 $vinX $trackY(r,vin) $barY($last) 0.15 0.16
