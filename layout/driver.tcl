@@ -52,6 +52,9 @@ namespace eval driver_layout {
     set pLim  36.4
     set pSrc  37.0
     set pGate 38.4
+    set nLow  21.0
+    set limxY 33.6
+    set ibY   26.1
 
     # port lanes from the left edge
     set laneDn   27.0
@@ -68,6 +71,9 @@ namespace eval driver_layout {
     set xNd    30.395
     set xSrc   31.95
     set xGate  38.05
+    set xDrop  11.2
+    set xLimx  13.3
+    set xDet   32.3
 
     # XR1 ends under the src and lim risers, whatever its length
     set xr1Head [expr {$xr1Length / 2.0 + 1.0}]
@@ -93,6 +99,8 @@ namespace eval driver_layout {
     transistor driver_ndown  n $downFinger 0.5 [expr {round($downWidth / $downFinger)}]
     transistor driver_plim   p 10 1   10
     transistor driver_poff   p 1  0.5 1
+    transistor driver_nclamp n 1  0.5 1
+    transistor driver_nhold  n 1  4   1
     transistor driver_pgate  p 5  0.5 4
     transistor driver_pin    p 5  0.5 2
     transistor driver_pup    p $upFinger 0.5 [expr {round($upWidth / $upFinger)}]
@@ -109,6 +117,8 @@ namespace eval driver_layout {
     set downRight [device xm6 driver_ndown [expr {$dev(xmb1,right) + 1.2}] $nTop]
     # XM4 and XM5 on fingers 0 to 7, the XM3 diode on finger 8
     device xm3  driver_npull  21.6  $nTop
+    device xm15 driver_nclamp 11.6  $nTop
+    device xm14 driver_nhold  14.0  $nTop
 
     ground xmb1 0
     for {set i 0} {$i <= $dev(xm6,nf)} {incr i} {
@@ -151,6 +161,7 @@ namespace eval driver_layout {
     device xm11 driver_poff  23.13 $pTop
     device xm10 driver_pgate 25.01 $pTop
     device xm2  driver_pin   29.46 $pTop
+    device xm13 driver_poff  33.0  $pTop
 
     foreach i {0 2 4 6 8 10} { strip xm1 $i $pVin }
     foreach i {1 3 5 7 9} { strip xm1 $i $pLim }
@@ -159,8 +170,8 @@ namespace eval driver_layout {
     foreach i {1 3} { strip xm10 $i $pGate }
     foreach i {0 2} { strip xm2 $i $pSrc }
 
-    level metal2 $pVin [expr {$xVin - 0.5}] [expr {[sx xm10 4] + 0.16}] 0.16 0
-    level metal2 $pLim [expr {[sx xm1 1] - 0.16}] [expr {[sx xm1 9] + 0.16}] 0.16 0
+    level metal2 $pVin [expr {$xVin - 0.5}] [expr {[sx xm13 0] + 0.16}] 0.16 0
+    level metal2 $pLim [expr {[sx xm1 1] - 0.16}] [expr {$xDet + 0.13}] 0.16 0
     level metal2 $pSrc [expr {[sx xm2 0] - 0.16}] [expr {$xSrc + 0.2}] 0.16 0
     level metal2 $pGate [expr {[sx xm10 1] - 0.16}] $width 0.4 0
 
@@ -243,6 +254,47 @@ namespace eval driver_layout {
         via2 [expr {$xGate + $dx}] $pGate narrow
     }
     via2 $xGate $yGate narrow
+
+    # --------------------------------------------------------------------------
+    # Feed-forward clamp
+    # --------------------------------------------------------------------------
+
+    # XM15 and XM14 sit in the gap of the NMOS row, XM13 at the right end of
+    # the PMOS row. limx climbs between the rows on metal1 at xLimx and crosses
+    # to the detector on metal2.
+
+    # clamp, drain on dn from the XM6 bar, under the ea lane on metal1
+    ground xm15 1
+    set xDrain [strip xm15 0 $nLow {}]
+    level metal1 $nLow $xDrop $xDrain 0.13 0.115
+    upright metal1 $xDrop $nLow $nBar 0.13
+    via1 $xDrop $nBar h v
+    level metal2 $nBar $xDn $xDrop 0.16
+    bar xm15 {} [expr {$xLimx + 0.13}]
+
+    # hold-down, gate on ib from the port
+    ground xm14 0
+    strip xm14 1 $nLow
+    bar xm14
+    set xHold $dev(xm14,centre)
+    rect metal1 [expr {$xHold - 0.13}] $dev(xm14,bar1) [expr {$xHold + 0.13}] [expr {$ibY + 0.13}]
+    via1 $xHold $ibY h v
+    upright metal2 0.4 $nBar $ibY 0.16 0
+    level metal2 $ibY 0.4 $xHold 0.16
+
+    # detector, gate on lim
+    strip xm13 0 $pVin
+    strip xm13 1 $limxY
+    bar xm13 [expr {$xDet - 0.13}]
+    rect metal1 [expr {$xDet - 0.13}] [expr {$pLim - 0.13}] [expr {$xDet + 0.13}] $dev(xm13,bar2)
+    via1 $xDet $pLim h v
+
+    # limx
+    level metal2 $nLow $xLimx [sx xm14 1] 0.16
+    via1 $xLimx $nLow h v
+    upright metal1 $xLimx $nLow $limxY 0.13
+    via1 $xLimx $limxY h v
+    level metal2 $limxY $xLimx [sx xm13 1] 0.16
 
     # --------------------------------------------------------------------------
     # Well, rings and rails

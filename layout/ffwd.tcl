@@ -205,12 +205,12 @@ namespace eval ffwd_layout {
     set senseTop 60.11
     set pmosTop  81.11
 
-    channel bB 3.6  {gnd uvl trkb trk clr clr2 arm relaxc limb}
+    channel bB 3.6  {gnd uvl trkb trk clr clr2 arm relaxc}
     channel tB 14.4 {trk enhb uv uvl enh relaxc trkb}
     channel r  43.0 {gnd vin}
     channel bA 50.0 {gnd pref sdn ydn yup sup upb dn dns}
     channel tA 62.3 {ib bn sdn yup dn trk enhb}
-    channel bC 66.6 {sup yup dn upb limb ups pref sdn uvs uvl trkb trk arm rlxs relaxc vin}
+    channel bC 66.6 {sup yup dn upb - ups pref sdn uvs uvl trkb trk arm rlxs relaxc vin}
     channel tC 83.4 {gnd pref enh enhb ydn trk trkb relaxc arm upb}
     channel p  89.4 {bn - ydn - sup - upb pref}
 
@@ -235,7 +235,6 @@ namespace eval ffwd_layout {
     set upsX $laneX(ups)
     unset laneX(dns) laneX(ups)
     set laneX(dn)   129.2
-    set laneX(limb) 131.2
     set laneX(upb)  133.2
 
     # --------------------------------------------------------------------------
@@ -302,7 +301,6 @@ namespace eval ffwd_layout {
         {xm33  ffwd_p1     1.2 {arm vin}      trk}
         {xm41  ffwd_pweak  1.2 {rlxs vin}     pref}
         {xm42  ffwd_p1     1.2 {relaxc rlxs}  enhb}
-        {xm43  ffwd_p1     1.2 {limb vin}     relaxc}
     }
     set pmosRing [expr {$pmosTop - max([widest $cgRow], [widest $pmosSense], [widest $pmosLogic]) - 1.21}]
     set pmosRingTop [expr {$pmosTop + 1.5}]
@@ -344,7 +342,6 @@ namespace eval ffwd_layout {
         {xm34  ffwd_n1     1.2 {arm gnd}     trk}
         {xm39  ffwd_n1     1.2 {relaxc gnd}  uv}
         {xm40  ffwd_n1     1.2 {relaxc gnd}  enhb}
-        {xm44  ffwd_n1     1.2 {limb gnd}    relaxc}
     }
     set logicRing [expr {$logicTop - [widest $logicRow] - 1.21}]
     set logicRight [row $logicRow $rowLeft $logicTop bB tB gnd $logicRing]
@@ -547,7 +544,6 @@ namespace eval ffwd_layout {
     set laneEnd(enh)  32.0
     set laneEnd(dn)   79.5
     set laneEnd(upb)  84.0
-    set laneEnd(limb) 86.0
 
     foreach key [array names trackX] {
         lassign [split $key ,] channel net
@@ -596,7 +592,7 @@ namespace eval ffwd_layout {
         rect metal2 0 [expr {$y - 0.4}] [expr {$laneX($net) + 0.15}] [expr {$y + 0.4}]
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
-    foreach net {dn upb limb} {
+    foreach net {dn upb} {
         set y $laneEnd($net)
         via1 $laneX($net) $y v h
         rect metal2 [expr {$laneX($net) - 0.15}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]

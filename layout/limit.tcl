@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 # Coordinates are in um with the cell origin at the lower left. The resistors
-# and the MIM fill the left half. The transistors sit in the right half, NMOS
-# above the gnd rail and PMOS under the vin rail, each in its own ring. NMOS
-# strips run down to metal2 tracks above the gnd rail, PMOS strips down to a
-# channel between the rows, and metal3 risers join the two. The signal ports
-# leave on metal2 at the right edge.
+# fill the left half, with the MIM over the right end of XR1. The transistors
+# sit in the right half, NMOS above the gnd rail and PMOS under the vin rail,
+# each in its own ring. NMOS strips run down to metal2 tracks above the gnd
+# rail, PMOS strips down to a channel between the rows, and metal3 risers join
+# the two. The signal ports leave on metal2 at the right edge.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -96,8 +96,9 @@ namespace eval limit_layout {
     set rtHead   19.0
     set r1Head   18.5
 
-    set capX 37.0
-    set capY 7.5
+    set capX    33.9
+    set capY    9.0
+    set capHalf 8.0
 
     # --------------------------------------------------------------------------
     # Cells
@@ -113,7 +114,7 @@ namespace eval limit_layout {
     transistor limit_pcg     p 5 2 2
     generate limit_rmatch sky130_fd_pr__res_high_po_0p69 w 0.69 l 36 nx 4
     generate limit_rvi    sky130_fd_pr__res_xhigh_po_0p35 l 35 nx 3
-    generate limit_cap    sky130_fd_pr__cap_mim_m3_1 w 8 l 8
+    generate limit_cap    sky130_fd_pr__cap_mim_m3_1 w 16 l 16
 
     load limit
 
@@ -280,20 +281,21 @@ namespace eval limit_layout {
     rect locali 1.3 [expr {$r1Y + 1.6}] 1.6 [expr {$rtY - 2.6}]
 
     # --------------------------------------------------------------------------
-    # Loop capacitor
+    # Miller capacitor
     # --------------------------------------------------------------------------
 
-    # d2 on the top plate, out through metal4 above the array; the bottom
-    # plate drops to the gnd rail on metal3.
+    # d2 on the top plate, out through metal4 above the plate and down to its
+    # channel at xCap. The bottom plate (vfl) reaches the vfl channel beside
+    # the MIM, clear of the d2 riser.
     place limit_cap xc1 $capX $capY
-    rect metal4 [expr {$capX + 1.5}] [expr {$capY + 3.5}] [expr {$capX + 2.5}] [expr {$capY + 5.7}]
-    rect metal4 [expr {$capX + 1.5}] [expr {$capY + 5.2}] [expr {$xCap + 0.25}] [expr {$capY + 5.7}]
-    via3 $xCap [expr {$capY + 5.45}]
-    upright metal3 $xCap [expr {$capY + 5.45}] $channel(d2) 0.25 0
+    set above [expr {$capY + $capHalf + 1.45}]
+    rect metal4 [expr {$capX + 1.5}] [expr {$capY + $capHalf - 0.5}] [expr {$capX + 2.5}] [expr {$above + 0.25}]
+    rect metal4 [expr {$capX + 1.5}] [expr {$above - 0.25}] [expr {$xCap + 0.25}] [expr {$above + 0.25}]
+    via3 $xCap $above
+    upright metal3 $xCap $above $channel(d2) 0.25 0
     via2 $xCap $channel(d2)
 
-    rect metal3 [expr {$capX - 3.5}] 0.5 [expr {$capX - 2.5}] [expr {$capY - 4.0}]
-    via2 [expr {$capX - 3.0}] 1.0
+    via2 [expr {$capX + 7.9}] $channel(vfl)
 
     # --------------------------------------------------------------------------
     # Rails
