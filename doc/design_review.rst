@@ -254,3 +254,114 @@ with the fix taken and the run that covers each.
 The reviewer found no boost at rest over 300 mismatch samples of the block at
 each of the three corners, with the rise side 3.0 to 3.1 sigma and the dip side
 4 sigma or more from firing. The fixes above left the thresholds as reviewed.
+
+4. Review of the second-release change
+--------------------------------------
+
+The findings D1 to D5 of the first release's review and the finding E1 of the
+review of the second-release plan (for its sections 13 and 14) were taken into
+this change. Before the transistors were final, one reviewer with no part in the
+change read the new feed-forward path and current limit against the
+requirements and ran its own cases on the schematic (findings R1 to R5). The
+table lists each finding with its fix and the run that covers it. The figures
+named "extracted" come from the clean-clone CI run that the README's results
+name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - 0.1 to 10 mA step, extracted core. The comparator boost fired 380 to
+       431 ns after the rising edge, after the dip's lowest point.
+     - high
+     - A current-mode class-AB path: NMOS and PMOS common-gate senses in
+       flipped-follower loops on 2 x 20 pF, and expanding mirrors into the
+       gate (README section 1.1). It now acts within 45 to 100 ns of the
+       edge. It still acts 4 to 27 ns after the error amplifier's first tenth
+       on the extracted core, so the own row ffwd_lead is missed and listed in
+       signoff/pending after four recorded attempts (doc/failures.rst, entries
+       35 to 37 and 40).
+     - own rows ffwd_lead, ffwd_boost, undershoot_target, overshoot_target;
+       studies/ffwd_removed.sh
+   * - D2
+     - The same step dipped 25.1 mV at fast_hot against 14.7 mV at tt.
+     - medium
+     - Traced (doc/failures.rst, entry 33): the error amplifier's output
+       cascode ran in triode at light load at ff and 85 C. The new path brings
+       fast_hot's dip below tt's on the schematic.
+     - loadstep bench at fast_hot
+   * - D3
+     - The whole CI took 39 minutes.
+     - medium
+     - See README section 2, which states the measured time of this change's
+       CI run.
+     - CI time of each landing
+   * - D4
+     - 1 Ohm short: 19 to 52 mA settled. Start-up inrush 24 to 104 mA.
+     - medium
+     - Current limit from a sense finger with its drain on VOUT, its source
+       drop compared by a common-gate pair with a VREF-over-R threshold
+       (README section 1.2). The inrush is now held by the same limit. The
+       soft-start that brings it under 25 mA is the next step and is listed in
+       signoff/pending.
+     - own rows short_current and short_recovery; the short bench prints the
+       start-up inrush
+   * - D5
+     - The core's drawing helpers repeated in four scripts.
+     - low
+     - layout/lib.tcl holds them, and every block script sources it. The GDS
+       of the refactor alone XORed empty against the previous build.
+     - make layout, signoff/core.toml
+   * - E1
+     - A reference ramped from zero leaves the NMOS pair without current for
+       most of the ramp.
+     - high
+     - Not in this change: the soft-start comes with the trimmed reference,
+       on the feedback side as planned.
+     - listed in signoff/pending
+   * - R1
+     - The limit's V-to-I loop rang at 8.45 MHz at every load (vfl 0.85 to
+       1.69 V, 26 mV peak to peak on the gate), seen with a 0.5 ns step and
+       hidden by the benches' 10 ns steps.
+     - high
+     - A 0.5 pF Miller capacitor from d2 to vfl (doc/failures.rst, entry 38).
+     - the same 0.5 ns run, quiet after the fix; the loop bench
+   * - R2
+     - Short at fast_hot: the feed-forward pull-down held the gate low and the
+       VIN current above 400 mA for 650 ns, past the limit. 40 Ohm overload at
+       slow_cold: 38 to 44 mA for some 3 us.
+     - medium
+     - A clamp on dn once the limit device's drain falls (doc/failures.rst,
+       entry 39). The current above 50 mA now lasts 170 ns at fast_hot.
+     - short bench (supply_peak_ma printed, short_current row)
+   * - R3
+     - ffwd_boost at fast_hot and 0.2 Ohm: no pull-up action on the falling
+       edge (schematic), and the pull-up peaks at 26 uA against the plan's
+       200 uA.
+     - medium
+     - A larger pull-up expansion raised the quiescent current to 62.7 uA or
+       cut the phase margin at 0.1 mA to 26 deg (doc/failures.rst, entry 36).
+       On the extracted core the pull-up acts on every edge.
+     - own row ffwd_boost, every corner and both ESR ends
+   * - R4
+     - The start-up inrush reaches 31 mA at fast_hot against the plan's
+       25 mA, with no row.
+     - medium
+     - The soft-start is the next step. It is listed in signoff/pending, and
+       the short bench prints the inrush.
+     - short bench
+   * - R5
+     - slow_cold, rising edge: VOUT takes 1.5 to 1.9 us to come within 5 mV,
+       against 1 us. The tail follows the error amplifier's lag section (pole
+       near 15 kHz, zero near 48 kHz), not the fast path.
+     - low
+     - Not fixed in this change: moving the lag doublet trades the supply
+       rejection at slow_cold, which holds 46 dB against 45 dB. The own row
+       settle_rise is listed in signoff/pending.
+     - own row settle_rise
