@@ -434,3 +434,36 @@ current into the short now stays above 50 mA for 170 ns at fast_hot. The
 first 100 ns peak (428 mA at fast_hot, 364 mA at tt) is the stage answering
 the collapse of VOUT before the limit moves, and it is printed by the short
 bench without a row.
+
+40. Fast path slower on the extracted core
+------------------------------------------
+
+The first drawing of the new feed-forward stage put the error amplifier between
+the stage and the driver, and the dn net carried 104 fF of wire. On the
+extracted core at typical the pull-down drive then came 18 to 23 ns after the
+error amplifier's first tenth (8 ns on the schematic), and with the pull-down
+expander at 450 kOhm the loop fell into a limit cycle with VOUT near 3 V. The
+dn diode rests at a few nA, so its node has an impedance of megohms and every
+femtofarad of wire delays the drive. The driver now sits against the stage's
+output rows, which cut the wire on dn to 33 fF, on upb from 84 to 51 fF and on
+ydn from 63 to 29 fF, and the expander stays at 300 kOhm. Cutting the wire
+capacitance in the extracted netlist showed that the loop settles only below
+about 10 fF on dn, which the present floorplan cannot reach. The lead is still
+4 to 27 ns on the extracted core (loadstep bench at the three corners, ESR 10
+and 200 mOhm), and the dip with 10 mOhm of ESR is 11.8 to 13.2 mV against the
+10 mV target. Both stay in signoff/pending. A faster start needs more rest
+current in the dn diode, which the pull-down mirror would then put into the
+gate at rest.
+
+41. Pull-down drive still settling 70 us after enable
+-----------------------------------------------------
+
+On the extracted core at typical with 10 mOhm of ESR the loadstep bench counted
+one pull-down action in the 30 us of rest before the rising edge. The drive was
+not a pulse: the pull-down sense node settles slowly after enable (its 1 uA
+sink on 20 pF), so when the stage arms near 45 us the drive jumps to 0.515 V and
+then falls to its rest level of 0.327 V over some 40 us, and VOUT moves 12 mV
+peak to peak between 70 and 100 us. The window's mean is the rest level that the
+bench compares with, so the drive's start in the window reads 132 mV above it.
+The start-up row (2% in 30 us) is met. The slow settling is not fixed in this
+change, and the own row ffwd_rest is listed in signoff/pending with this cause.
