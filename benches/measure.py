@@ -129,24 +129,16 @@ def first_move(time, value, start, stop, before, share):
     """Time from start until the value has made the given share of its largest move.
 
     The move is taken from the level over `before` seconds ahead of start to the
-    farthest value in the window, so a transient swing counts in full. The
-    crossing is interpolated between samples, since the simulator's step is of
-    the order of the delays read here.
+    farthest value in the window, so a transient swing counts in full.
     """
     rest = level(time, value, start - before, start)
     points = _window(time, start, stop)
     largest = max(abs(value[k] - rest) for k in points)
     if largest == 0:
         raise MeasureError(f"the value does not move after {start:g} s")
-    threshold = share * largest
-    for previous, k in zip([None, *points], points):
-        moved = abs(value[k] - rest)
-        if moved >= threshold:
-            if previous is None:
-                return time[k] - start
-            before_move = abs(value[previous] - rest)
-            fraction = (threshold - before_move) / (moved - before_move)
-            return time[previous] + fraction * (time[k] - time[previous]) - start
+    for k in points:
+        if abs(value[k] - rest) >= share * largest:
+            return time[k] - start
     raise MeasureError("no move found")
 
 
@@ -161,22 +153,15 @@ def worst(values):
 # Benches
 # ------------------------------------------------------------------------------
 
-def drives(table):
-    """The fast path's pull-down and pull-up drive, each rising as the path acts.
-
-    The pull-down drive is the gate of the driver's pull-down mirror, dn. The
-    pull-up drive is VIN less the gate of its pull-up mirror, upb.
-    """
+def boost_flags(table):
+    """Pull-down and pull-up boost asserted at each point: dn high, upb low, at VIN level."""
     vin, dn, upb = (column(table, name) for name in ("v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"))
-    return list(dn), [supply - volts for supply, volts in zip(vin, upb)]
+    pulldown = [volts > 0.5 * supply for volts, supply in zip(dn, vin)]
+    pullup = [volts < 0.5 * supply for volts, supply in zip(upb, vin)]
+    return pulldown, pullup
 
 
-def boosting(drive, rest, bound):
-    """Points where a drive stands more than the bound above its rest level."""
-    return [volts > rest + bound for volts in drive]
-
-
-def loadstep(table, edges, stop, rest=30e-6, watch=5e-6, bound=0.1):
+def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
     names = ("time", "v(vout)", "v(pg)", "v(vdig)", "v(xdut.xcore.eaout)")
     time, vout, pg, vdig, eaout = (column(table, name) for name in names)
     dip, rise = excursions(time, vout, edges, stop, before=5e-6)
@@ -186,45 +171,37 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6, bound=0.1):
         final = level(time, vout, until - 5e-6, until)
         figures[name] = 1e6 * settle_time(time, vout, edge, until, final, band=5e-3)
 
-    # A boost is a drive more than the bound above its level over the rest
-    # before the edge, so a linear path's own rest level never counts.
-    down, up = drives(table)
-    counts, leads = [], []
+    pulldown, pullup = boost_flags(table)
+    either = [down or up for down, up in zip(pulldown, pullup)]
+    counts = []
     figures["rest_boosts"] = 0
-    figures["rest_drive_mv"] = 0.0
-    for side, edge, until, drive in zip(("down", "up"), edges, [*edges[1:], stop], (down, up)):
-        for either in (down, up):
-            resting = level(time, either, edge - rest, edge)
-            figures["rest_boosts"] += pulses(time, boosting(either, resting, bound), edge - rest, edge)
-            highest = max(either[k] for k in _window(time, edge - rest, edge))
-            figures["rest_drive_mv"] = max(figures["rest_drive_mv"], 1000 * (highest - resting))
-        resting = level(time, drive, edge - rest, edge)
-        count = pulses(time, boosting(drive, resting, bound), edge, until)
+    for side, edge, until, asserted in zip(("down", "up"), edges, [*edges[1:], stop], (pulldown, pullup)):
+        count = pulses(time, asserted, edge, until)
         counts.append(count)
         figures[f"boosts_{side}"] = count
-        ea_delay = first_move(time, eaout, edge, edge + watch, 5e-6, 0.1)
-        figures[f"ea_delay_{side}_ns"] = 1e9 * ea_delay
-        try:
-            delay = first_move(time, drive, edge, edge + watch, 5e-6, 0.1)
-        except MeasureError:
-            continue
-        figures[f"ffwd_delay_{side}_ns"] = 1e9 * delay
-        leads.append(delay - ea_delay)
+        figures["rest_boosts"] += pulses(time, either, edge - rest, edge)
+        delay = first_assertion(time, asserted, edge, until)
+        if delay is not None:
+            figures[f"boost_delay_{side}_ns"] = 1e9 * delay
+        figures[f"ea_delay_{side}_ns"] = 1e9 * first_move(time, eaout, edge, edge + watch, 5e-6, 0.1)
     figures["boosts_min"] = min(counts)
+
+    # lead of the path over the EA, the later edge; with an edge that never
+    # fired there is no lead to give
+    leads = [figures[f"boost_delay_{side}_ns"] - figures[f"ea_delay_{side}_ns"]
+             for side in ("down", "up") if f"boost_delay_{side}_ns" in figures]
     if len(leads) == 2:
-        figures["ffwd_lead_ns"] = 1e9 * max(leads)
+        figures["ffwd_lead_ns"] = max(leads)
     return figures
 
 
-def startup(table, enable, stop, quiet=40e-6, bound=0.1):
+def startup(table, enable, stop, quiet=40e-6):
     time, vout = column(table, "time"), column(table, "v(vout)")
     final = level(time, vout, stop - 10e-6, stop)
     figures = {"settle_us": 1e6 * settle_time(time, vout, enable, stop, final, band=0.02 * final)}
     if quiet is not None:
-        figures["rest_boosts"] = 0
-        for drive in drives(table):
-            resting = level(time, drive, stop - 10e-6, stop)
-            figures["rest_boosts"] += pulses(time, boosting(drive, resting, bound), enable + quiet, stop)
+        either = [down or up for down, up in zip(*boost_flags(table))]
+        figures["rest_boosts"] = pulses(time, either, enable + quiet, stop)
     return figures
 
 

@@ -4,13 +4,11 @@
 
 # The blocks sit left to right on a common gnd rail: ffwd, ea, a routing
 # channel and the driver. The limit block sits above ea, under the vin rail.
-# The driver hangs from the vin rail, so that its dn and upb pads are level
-# with the feed-forward outputs, which cross between ea and the limit block on
-# metal4 and turn into the driver on metal3 without a climb. Every other net
-# in the channel runs upright on metal3, and the error amplifier's output
-# climbs the channel on metal2 so that it crosses the metal3 jogs into the
-# driver. Metal3 and metal4 stay off ea and ffwd, whose MIM arrays use them.
-# The space under the driver is left free.
+# The feed-forward outputs cross between ea and the limit block on metal2,
+# every net in the channel runs upright on metal3, and the error amplifier's
+# output climbs the channel on metal2 so that it crosses the metal3 jogs into
+# the driver. Metal3 and metal4 stay off ea and ffwd, whose MIM arrays use them.
+# The space above the driver is left free.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -37,14 +35,13 @@ namespace eval core_layout {
     set eaRight  226.0
     set driverX  242.0
     set driverW  38.8
-    set driverY  55.0
     set limitY   86.0
     set vinY     114.0
     set topY     121.0
 
     place ffwd   xffwd   $ffwdX   0
     place ea     xea     $eaX     0
-    place driver xdriver $driverX $driverY
+    place driver xdriver $driverX 0
     place limit  xlimit  $eaX     $limitY
 
     # channel lanes, left to right
@@ -66,25 +63,26 @@ namespace eval core_layout {
     # Supplies
     # --------------------------------------------------------------------------
 
-    # gnd rails meet across the gap, and the channel's gnd lane
+    # gnd rails meet across the gaps
     rect metal1 134.0 0 $eaX 2.0
-    rect metal1 $eaRight 0 [expr {$lane(gnd) + 0.25}] 2.0
+    rect metal1 $eaRight 0 $driverX 2.0
 
-    # gnd up the channel's last lane on metal2 to the driver's and the limit
-    # block's rails
+    # gnd up the channel's last lane on metal2 to the limit block's rail
     upright metal2 $lane(gnd) 0.5 [expr {$limitY + 1.0}]
     rect via1 [expr {$lane(gnd) - 0.2}] 0.3 [expr {$lane(gnd) + 0.2}] 1.7
     rect metal2 [expr {$eaRight - 0.5}] $limitY [expr {$lane(gnd) + 0.25}] [expr {$limitY + 2.0}]
-    rect metal2 [expr {$lane(gnd) - 0.25}] [expr {$driverY + 0.5}] [expr {$driverX + 0.5}] [expr {$driverY + 1.5}]
 
-    # vin: the ffwd rail runs on over the whole core, the limit block and the
-    # driver's own rail. ea climbs to it on metal1 straps at both ends, past
-    # the limit block.
+    # vin: the ffwd rail runs on over the whole core and the limit block. ea
+    # climbs to it on metal1 straps at both ends, past the limit block, and the
+    # driver on straps of its own.
     set right [expr {$driverX + $driverW}]
     rect metal1 134.0 [expr {$vinY - 1.0}] $right [expr {$vinY + 1.0}]
     rect metal1 135.0 74.0 137.0 $vinY
     rect metal1 135.0 74.0 $eaX 76.0
     rect metal1 $eaRight 74.0 [expr {$eaRight + 1.0}] $vinY
+    foreach x {250.0 270.0} {
+        rect metal1 [expr {$x - 1.0}] 75.4 [expr {$x + 1.0}] $vinY
+    }
 
     # --------------------------------------------------------------------------
     # Error amplifier pads, from the top edge down the channel
@@ -102,31 +100,23 @@ namespace eval core_layout {
 
     # from the top edge
     foreach {net padY} {idrv 24.775 enh 32.2} {
-        set padY [expr {$driverY + $padY}]
         upright metal3 $lane($net) $padY $topY
         level metal3 $padY $lane($net) [expr {$driverX + 0.5}]
     }
 
-    # From the feed-forward outputs, above ea on metal4, which loads these slow
-    # nodes less than metal2. They turn up to metal4 in the gap beside ffwd.
-    set turnX 135.5
-    foreach {net padY busY} {dn 27.0 79.5 upb 29.0 84.0} {
-        set padY [expr {$driverY + $padY}]
-        level metal2 $busY 133.5 $turnX
-        via2 $turnX $busY
-        via3 $turnX $busY
-        level metal4 $busY $turnX $lane($net)
-        upright metal4 $lane($net) $busY $padY
-        via3 $lane($net) $padY
+    # from the feed-forward outputs, above ea on metal2
+    foreach {net padY busY} {dn 27.0 82.0 upb 34.6 84.0} {
+        level metal2 $busY 133.5 $lane($net)
+        via2 $lane($net) $busY
+        upright metal3 $lane($net) $padY $busY
         level metal3 $padY $lane($net) [expr {$driverX + 0.5}]
     }
 
     # error amplifier output, on metal2 until its last jog
-    set eaoutY [expr {$driverY + 23.5}]
     level metal2 25.0 [expr {$eaRight - 0.5}] $lane(eaout)
-    upright metal2 $lane(eaout) 25.0 $eaoutY
-    via2 $lane(eaout) $eaoutY
-    level metal3 $eaoutY $lane(eaout) [expr {$driverX + 0.5}]
+    upright metal2 $lane(eaout) 25.0 33.4
+    via2 $lane(eaout) 33.4
+    level metal3 33.4 $lane(eaout) [expr {$driverX + 0.5}]
 
     # --------------------------------------------------------------------------
     # Limit block pads
@@ -141,9 +131,8 @@ namespace eval core_layout {
     # plim down to the driver, ssen up to the top edge
     level metal2 91.3 [expr {$eaRight - 0.5}] $lane(plim)
     via2 $lane(plim) 91.3
-    set plimY [expr {$driverY + 31.0}]
-    upright metal3 $lane(plim) $plimY 91.3
-    level metal3 $plimY $lane(plim) [expr {$driverX + 0.5}]
+    upright metal3 $lane(plim) 31.0 91.3
+    level metal3 31.0 $lane(plim) [expr {$driverX + 0.5}]
 
     level metal2 94.3 [expr {$eaRight - 0.5}] $lane(ssen)
     via2 $lane(ssen) 94.3
@@ -154,11 +143,10 @@ namespace eval core_layout {
     # --------------------------------------------------------------------------
 
     set enhX -2.0
-    set enhY 32.0
     set enhTop 118.5
-    level metal2 $enhY $enhX 0.5
-    via2 $enhX $enhY
-    upright metal3 $enhX $enhY $enhTop
+    level metal2 77.0 $enhX 0.5
+    via2 $enhX 77.0
+    upright metal3 $enhX 77.0 $enhTop
     via2 $enhX $enhTop
     level metal2 $enhTop $enhX $lane(enh)
     via2 $lane(enh) $enhTop
@@ -170,17 +158,17 @@ namespace eval core_layout {
     set index 0
     foreach {net layer x y} [list \
         vin   metal1 [expr {$right - 1.0}]      $vinY \
-        gnd   metal1 [expr {$eaRight + 1.0}]    1.0   \
+        gnd   metal1 [expr {$right - 1.0}]      1.0   \
         vout  metal4 0.5                        110.7 \
         vref  metal3 $lane(vref)                $topY \
         vfb   metal3 $lane(vfb)                 $topY \
         enh   metal3 $lane(enh)                 $topY \
-        enhb  metal2 0.5                        30.0  \
-        uv    metal2 0.5                        15.6  \
+        enhb  metal2 0.5                        75.0  \
+        uv    metal2 0.5                        39.9  \
         iea   metal3 $lane(iea)                 $topY \
-        iffwd metal2 0.5                        62.3  \
+        iffwd metal2 0.5                        17.9  \
         idrv  metal3 $lane(idrv)                $topY \
-        gate  metal3 [expr {$driverX + 38.05}]  [expr {$driverY + 11.3}] \
+        gate  metal3 [expr {$driverX + 38.05}]  11.3  \
         ssen  metal3 $lane(ssen)                $topY ] {
         pin $net $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] [incr index]
     }

@@ -5,9 +5,7 @@
 # Coordinates are in um with the cell origin at the lower left. Every device is
 # a gencell without its own guard ring, with gate contacts on top only, so the
 # source and drain strips can run down to the horizontal metal2 tracks below
-# each row. Metal3 verticals join the rows. The mirror outputs XM6 and XM8 sit
-# at the left edge, the side facing the feed-forward block, in fingers of the
-# size of its diodes and in their orientation.
+# each row. Metal3 verticals join the rows.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -41,9 +39,12 @@ namespace eval driver_layout {
     set nTop       24.5
     set pTop       50.8
     set rowPitch   5.7
+    set tapExtra   1.0
+    set rows       4
+    set fingers    35
     set arrayLeft  3.0
     set xr1Y       29.0
-    set xr1Length  10.6
+    set xr1X       22.45
 
     # N channel and P channel tracks
     set nGate 2.8
@@ -51,34 +52,31 @@ namespace eval driver_layout {
     set pVin  35.8
     set pLim  36.4
     set pSrc  37.0
+    set pUpp  37.6
     set pGate 38.4
-    set nLow  21.0
-    set limxY 33.6
-    set ibY   26.1
 
     # port lanes from the left edge
     set laneDn   27.0
     set lanePlim 31.0
     set laneEnh  32.2
-    set laneEa   23.5
-    set laneUpb  29.0
+    set laneEa   33.4
+    set laneUpb  34.6
+
+    set tapRows  {2}
 
     # vertical wires
     set xVin   2.4
     set xPlim  7.15
+    set xPup   9.9
+    set xLim   12.95
+    set xDn    19.635
     set xEnh   24.61
     set xEa    29.15
     set xNd    30.395
     set xSrc   31.95
+    set xUpb   33.1
+    set xUpp   34.9
     set xGate  38.05
-    set xDrop  11.2
-    set xLimx  13.3
-    set xDet   32.3
-
-    # XR1 ends under the src and lim risers, whatever its length
-    set xr1Head [expr {$xr1Length / 2.0 + 1.0}]
-    set xr1X    [expr {$xSrc - $xr1Head}]
-    set xLim    [expr {$xr1X - $xr1Head}]
 
     # --------------------------------------------------------------------------
     # Cells
@@ -87,24 +85,19 @@ namespace eval driver_layout {
     begin driver
     namespace upvar ::lay dev dev
 
-    # XM6 is 10 um in fingers of the 2 um XMN10 finger, XM8 20 um in fingers
-    # of the 4 um XMP8.
-    set downFinger 2
-    set downWidth  10
-    set upFinger   4
-    set upWidth    20
-
-    transistor driver_nbias1 n 1  1   1
-    transistor driver_npull  n 5  1   9
-    transistor driver_ndown  n $downFinger 0.5 [expr {round($downWidth / $downFinger)}]
-    transistor driver_plim   p 10 1   10
-    transistor driver_poff   p 1  0.5 1
-    transistor driver_nclamp n 1  0.5 1
-    transistor driver_nhold  n 1  4   1
-    transistor driver_pgate  p 5  0.5 4
-    transistor driver_pin    p 5  0.5 2
-    transistor driver_pup    p $upFinger 0.5 [expr {round($upWidth / $upFinger)}]
-    generate driver_rsrc sky130_fd_pr__res_high_po_0p69 w 0.69 l $xr1Length hv_guard 1
+    transistor driver_nbias1      n 1  1   1
+    transistor driver_nbias2      n 2  1   1
+    transistor driver_nsink       n 20 1   1
+    transistor driver_ndn         n 5  0.5 2
+    transistor driver_npull       n 5  1   9
+    transistor driver_plim        p 10 1   10
+    transistor driver_poff        p 1  0.5 1
+    transistor driver_pgate       p 5  0.5 4
+    transistor driver_pin         p 5  0.5 2
+    transistor driver_pup         p 5  0.5 4
+    transistor driver_pmirror     p 4  0.5 $fingers
+    transistor driver_pmirror_ref p 4  0.5 [expr {$fingers + 1}]
+    generate driver_rsrc sky130_fd_pr__res_high_po_0p69 w 0.69 l 17 hv_guard 1
 
     load driver
 
@@ -112,34 +105,33 @@ namespace eval driver_layout {
     # NMOS row
     # --------------------------------------------------------------------------
 
-    # input diode, pull-down mirror output, then the x8 pull-down
+    # bias mirror, one orientation, sources on the left strip
     device xmb1 driver_nbias1 3.235 $nTop
-    set downRight [device xm6 driver_ndown [expr {$dev(xmb1,right) + 1.2}] $nTop]
+    device xmb4 driver_nbias2 8.465 $nTop
+    device xm6  driver_nsink  11.0  $nTop
+    device xm7  driver_ndn    18.7  $nTop
     # XM4 and XM5 on fingers 0 to 7, the XM3 diode on finger 8
     device xm3  driver_npull  21.6  $nTop
-    device xm15 driver_nclamp 11.6  $nTop
-    device xm14 driver_nhold  14.0  $nTop
 
-    ground xmb1 0
-    for {set i 0} {$i <= $dev(xm6,nf)} {incr i} {
-        if {$i % 2 == 0} {
-            ground xm6 $i
-        } else {
-            strip xm6 $i $nGate
-        }
-    }
+    foreach inst {xmb1 xmb4} { ground $inst 0 }
+    ground xm6 0
+    strip xm6 1 $nDnb
+    foreach i {0 2} { strip xm7 $i $nDnb }
+    strip xm7 1 $nGate
     foreach i {0 2 4 6 8} { ground xm3 $i }
     foreach i {1 3 5 7} { strip xm3 $i $nGate }
 
-    level metal2 $nGate [expr {[sx xm6 1] - 0.16}] $width 0.4 0
+    level metal2 $nDnb [expr {[sx xm6 1] - 0.16}] [expr {[sx xm7 2] + 0.16}] 0.16 0
+    level metal2 $nGate [expr {[sx xm7 1] - 0.16}] $width 0.4 0
 
-    # ib from the port to the diode
-    rect metal1 0.4 $dev(xmb1,bar1) [expr {[sx xmb1 1] + 0.115}] $dev(xmb1,bar2)
+    # ib bar from the port over the bias gates
+    rect metal1 0.4 $dev(xmb1,bar1) [expr {[sx xm6 1] - 0.3}] $dev(xmb1,bar2)
     diode xmb1 1
+    bar xm6
     pad ib 0.0 [bary xmb1] metal1
 
-    bar xm6
-    set xDn $dev(xm6,centre)
+    stack [sx xmb4 1] [expr {$nTop - 1.0}] v
+    bar xm7
     diode xm3 9
 
     ring 1.8 0.795 34.71 [expr {$nTop + 1.51}] mvpsubdiff mvpsubdiffcont
@@ -161,7 +153,7 @@ namespace eval driver_layout {
     device xm11 driver_poff  23.13 $pTop
     device xm10 driver_pgate 25.01 $pTop
     device xm2  driver_pin   29.46 $pTop
-    device xm13 driver_poff  33.0  $pTop
+    device xm9  driver_pup   32.53 $pTop
 
     foreach i {0 2 4 6 8 10} { strip xm1 $i $pVin }
     foreach i {1 3 5 7 9} { strip xm1 $i $pLim }
@@ -169,10 +161,13 @@ namespace eval driver_layout {
     foreach i {0 2 4} { strip xm10 $i $pVin }
     foreach i {1 3} { strip xm10 $i $pGate }
     foreach i {0 2} { strip xm2 $i $pSrc }
+    foreach i {0 2 4} { strip xm9 $i $pUpp }
+    foreach i {1 3} { strip xm9 $i $pGate }
 
-    level metal2 $pVin [expr {$xVin - 0.5}] [expr {[sx xm13 0] + 0.16}] 0.16 0
-    level metal2 $pLim [expr {[sx xm1 1] - 0.16}] [expr {$xDet + 0.13}] 0.16 0
+    level metal2 $pVin [expr {$xVin - 0.5}] [expr {[sx xm10 4] + 0.16}] 0.16 0
+    level metal2 $pLim [expr {[sx xm1 1] - 0.16}] [expr {[sx xm1 9] + 0.16}] 0.16 0
     level metal2 $pSrc [expr {[sx xm2 0] - 0.16}] [expr {$xSrc + 0.2}] 0.16 0
+    level metal2 $pUpp [expr {[sx xm9 0] - 0.16}] [expr {[sx xm9 4] + 0.16}] 0.16 0
     level metal2 $pGate [expr {[sx xm10 1] - 0.16}] $width 0.4 0
 
     # plim: limit device gates to the XM11 drain, around the end of XM1
@@ -185,33 +180,62 @@ namespace eval driver_layout {
 
     rect metal1 [expr {[sx xm11 0] + 0.395 - 0.23}] $dev(xm11,bar1) [expr {[sx xm10 4] - 0.395 + 0.23}] $dev(xm11,bar2)
     bar xm2 [expr {$xEa - 0.2}]
+    bar xm9
     stack [sx xm2 1] [expr {$pTop - 2.5}] v
 
     # --------------------------------------------------------------------------
-    # Pull-up mirror output
+    # Pull-up array
     # --------------------------------------------------------------------------
 
-    # XM8 has a row of its own over the left end of the PMOS row, with its
-    # vin and gate tracks in the channel between them.
-    set below  $pTop
-    set upTop  [expr {$below + $rowPitch}]
-    set yVin   [expr {$below + 0.81}]
-    set yGate  [expr {$below + 1.41}]
-    device xm8 driver_pup $arrayLeft $upTop
-    bar xm8
-    for {set i 0} {$i <= $dev(xm8,nf)} {incr i} {
-        if {$i % 2 == 0} {
-            strip xm8 $i $yVin
-            set lastVin $i
-        } else {
-            strip xm8 $i $yGate
+    # XM8a and XM8b fold into rows of 35 fingers. XMB5 is an extra finger at the
+    # start of the third row, so it shares the finger size and orientation. Its
+    # drain is the row's first strip, and the XM8 fingers then start on a source.
+    # One channel also carries an N-tap across the array, because the side rings
+    # alone leave the middle of the rows too far from a tap (LU.3).
+    set below $pTop
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[lsearch $tapRows $row] >= 0} {
+            set tapY [expr {$below + 0.9}]
+            rect mvnsubdiff 2.0 $tapY 37.0 [expr {$tapY + 0.41}]
+            rect mvnsubdiffcont 2.0 [expr {$tapY + 0.12}] 37.0 [expr {$tapY + 0.29}]
+            set below [expr {$below + $tapExtra}]
         }
+        set top [expr {$below + $rowPitch}]
+        if {$row == $rows / 2} {
+            device xm8_$row driver_pmirror_ref $arrayLeft $top
+            diode xm8_$row 0
+            set first 1
+        } else {
+            device xm8_$row driver_pmirror $arrayLeft $top
+            bar xm8_$row
+            set first 0
+        }
+        set last [expr {$first + $fingers}]
+        set yVin [expr {$below + 0.81}]
+        set yUpp [expr {$below + 1.41}]
+        for {set i $first} {$i <= $last} {incr i} {
+            if {($i - $first) % 2 == 0} {
+                strip xm8_$row $i $yVin
+                set lastVin $i
+            } else {
+                strip xm8_$row $i $yUpp
+            }
+        }
+        level metal2 $yVin [expr {$xVin - 0.5}] [expr {[sx xm8_$row $lastVin] + 0.16}] 0.16 0
+        level metal2 $yUpp [expr {[sx xm8_$row [expr {$first + 1}]] - 0.16}] [expr {$xUpp + 0.5}] 0.16 0
+        via2 $xVin $yVin narrow
+        via2 $xUpp $yUpp narrow
+        stack $xPup [bary xm8_$row]
+        if {[lsearch $tapRows $row] >= 0} {
+            for {set i $first} {$i <= $last} {incr i 2} {
+                set x [sx xm8_$row $i]
+                rect metal1 [expr {$x - 0.115}] [expr {$tapY + 0.06}] [expr {$x + 0.115}] $yVin
+                rect mcon [expr {$x - 0.085}] [expr {$tapY + 0.12}] [expr {$x + 0.085}] [expr {$tapY + 0.29}]
+            }
+        }
+        set below $top
     }
-    level metal2 $yVin [expr {$xVin - 0.5}] [expr {[sx xm8 $lastVin] + 0.16}] 0.16 0
-    level metal2 $yGate [expr {[sx xm8 1] - 0.16}] [expr {$xGate + 0.5}] 0.16 0
-    via2 $xVin $yVin narrow
-    set xUpb $dev(xm8,centre)
-    set arrayTop $upTop
+    set arrayTop $top
     set height   [expr {$arrayTop + 2.8}]
 
     # --------------------------------------------------------------------------
@@ -223,6 +247,7 @@ namespace eval driver_layout {
 
     upright metal3 $xPlim $lanePlim $pBar 0.2
     stack $xPlim $pBar
+    upright metal3 $xPup [expr {$nTop - 1.0}] [bary xm8_[expr {$rows - 1}]] 0.2
     upright metal3 $xLim $xr1Y $pLim 0.2
     via2 $xLim $pLim narrow
     upright metal3 $xSrc $xr1Y $pSrc 0.2
@@ -236,65 +261,25 @@ namespace eval driver_layout {
     stack $xEnh $pBar
     upright metal3 $xEa $laneEa $pBar 0.2
     stack $xEa $pBar
-    upright metal3 $xUpb $laneUpb [bary xm8] 0.2
-    stack $xUpb [bary xm8]
+    upright metal3 $xUpb $laneUpb $pBar 0.2
+    stack $xUpb $pBar
 
     foreach {y x} [list $laneDn $xDn $lanePlim $xPlim $laneEnh $xEnh $laneEa $xEa $laneUpb $xUpb] {
         level metal2 $y 0.4 [expr {$x + 0.2}] 0.16 0
         via2 $x $y narrow
     }
 
+    upright metal3 $xUpp $pUpp $yUpp 0.5 0.2
+    via2 $xUpp $pUpp narrow
     upright metal3 $xVin $pVin [expr {$height - 1.0}] 0.5 0.2
     via2 $xVin $pVin narrow
     via2 $xVin [expr {$height - 1.0}] narrow
 
-    upright metal3 $xGate $nGate $yGate 0.75 0.2
+    upright metal3 $xGate $nGate $pGate 0.75 0.2
     foreach dx {-0.45 0 0.45} {
         via2 [expr {$xGate + $dx}] $nGate narrow
         via2 [expr {$xGate + $dx}] $pGate narrow
     }
-    via2 $xGate $yGate narrow
-
-    # --------------------------------------------------------------------------
-    # Feed-forward clamp
-    # --------------------------------------------------------------------------
-
-    # XM15 and XM14 sit in the gap of the NMOS row, XM13 at the right end of
-    # the PMOS row. limx climbs between the rows on metal1 at xLimx and crosses
-    # to the detector on metal2.
-
-    # clamp, drain on dn from the XM6 bar, under the ea lane on metal1
-    ground xm15 1
-    set xDrain [strip xm15 0 $nLow {}]
-    level metal1 $nLow $xDrop $xDrain 0.13 0.115
-    upright metal1 $xDrop $nLow $nBar 0.13
-    via1 $xDrop $nBar h v
-    level metal2 $nBar $xDn $xDrop 0.16
-    bar xm15 {} [expr {$xLimx + 0.13}]
-
-    # hold-down, gate on ib from the port
-    ground xm14 0
-    strip xm14 1 $nLow
-    bar xm14
-    set xHold $dev(xm14,centre)
-    rect metal1 [expr {$xHold - 0.13}] $dev(xm14,bar1) [expr {$xHold + 0.13}] [expr {$ibY + 0.13}]
-    via1 $xHold $ibY h v
-    upright metal2 0.4 $nBar $ibY 0.16 0
-    level metal2 $ibY 0.4 $xHold 0.16
-
-    # detector, gate on lim
-    strip xm13 0 $pVin
-    strip xm13 1 $limxY
-    bar xm13 [expr {$xDet - 0.13}]
-    rect metal1 [expr {$xDet - 0.13}] [expr {$pLim - 0.13}] [expr {$xDet + 0.13}] $dev(xm13,bar2)
-    via1 $xDet $pLim h v
-
-    # limx
-    level metal2 $nLow $xLimx [sx xm14 1] 0.16
-    via1 $xLimx $nLow h v
-    upright metal1 $xLimx $nLow $limxY 0.13
-    via1 $xLimx $limxY h v
-    level metal2 $limxY $xLimx [sx xm13 1] 0.16
 
     # --------------------------------------------------------------------------
     # Well, rings and rails

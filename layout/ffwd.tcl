@@ -1,18 +1,16 @@
 # ------------------------------------------------------------------------------
-# ffwd.tcl  feed-forward sense layout from the kit's generators
+# ffwd.tcl  feed-forward sensor layout from the kit's generators
 # ------------------------------------------------------------------------------
 
 # Coordinates are in um with the cell origin at the lower left. Rows from the
-# bottom: NMOS logic, the source resistors, NMOS bias and sense, PMOS logic
-# and sense with the pull-up common gate in a well of its own, and the PMOS
-# reference fingers under the vin rail. Every row has a channel of metal2
-# tracks below it for sources and drains and one above it for gates, reached
-# by metal1 risers. Nets that leave a channel climb on metal1 lanes at the left
-# edge, the sense nodes and the driver's inputs on lanes at the right edge. The
-# sense devices sit at the right ends of their rows and near the top, with the
-# diodes of the driver's mirrors last, on the side facing the driver and close
-# to the outputs. The coupling and delay MIM arrays sit over everything on metal3 to
-# metal5, so no signal is routed on metal3 under them.
+# bottom: gnd rail, NMOS bias, NMOS logic, the sense device in its own well
+# beside the PMOS logic, NMOS mirror copies and detectors, PMOS reference
+# fingers under the vin rail. Every row has a channel of metal2 tracks below it
+# for sources and drains and one above it for gates, reached by metal1 risers.
+# Nets that leave a channel climb on metal1 lanes at the left edge, except the
+# high-impedance comparison and detector nets, which stay local to the fingers
+# that drive them. The coupling and delay MIM arrays sit over everything on
+# metal3 to metal5, so no signal is routed on metal3 under them.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -22,6 +20,8 @@ namespace eval ffwd_layout {
 
     variable trackX
     variable trackY
+    variable laneX
+    variable trackLayer
 
     # --------------------------------------------------------------------------
     # Rows and channels
@@ -31,8 +31,11 @@ namespace eval ffwd_layout {
     proc tap {channel net x} {
         variable trackX
         variable trackY
+        variable trackLayer
         lappend trackX($channel,$net) $x
-        via1 $x $trackY($channel,$net) v h
+        if {![info exists trackLayer($channel,$net)]} {
+            via1 $x $trackY($channel,$net) v h
+        }
     }
 
     # mcon where a strip crosses the bottom side of its ring
@@ -51,14 +54,14 @@ namespace eval ffwd_layout {
     }
 
     # Places a row of transistors from the left, each given as instance,
-    # cell, gap before it, the nets of its strips and its gate net. Strips on
+    # cell, gap before it, the nets of its strips, its gate net and, if its
+    # gate bar is joined in the row instead, 0 for no gate riser. Strips on
     # the ring's net are tied to the ring, and on the rail net run down to it.
-    # Returns the right edge of the last device.
     proc row {devices left top below above ringNet ringBottom {railNet {}}} {
         variable trackY
         set x $left
         foreach entry $devices {
-            lassign $entry inst cell gap strips gateNet
+            lassign $entry inst cell gap strips gateNet riser
             set x [expr {$x + $gap}]
             set x [device $inst $cell $x $top]
             set i 0
@@ -80,7 +83,9 @@ namespace eval ffwd_layout {
             if {!$tied} {
                 bar $inst
             }
-            gate $inst $above $gateNet
+            if {$riser ne "0"} {
+                gate $inst $above $gateNet
+            }
         }
         return $x
     }
@@ -98,6 +103,12 @@ namespace eval ffwd_layout {
         return [expr {$y - 0.6}]
     }
 
+    # metal1 at gate bar height from x1 to x2
+    proc jumper {inst x1 x2} {
+        namespace upvar ::lay dev dev
+        rect metal1 $x1 $dev($inst,bar1) $x2 $dev($inst,bar2)
+    }
+
     # metal1 riser at x joining the tracks of net in several channels
     proc link {net x channels} {
         variable trackY
@@ -111,81 +122,34 @@ namespace eval ffwd_layout {
             [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
     }
 
-    # widest finger of a row, for the ring below it
-    proc widest {devices} {
-        namespace upvar ::lay kind kind
-        set most 0
-        foreach entry $devices {
-            set most [expr {max($most, [lindex $kind([lindex $entry 1]) 1])}]
-        }
-        return $most
-    }
-
-    # width of a row of devices with their gaps
-    proc span {devices} {
-        namespace upvar ::lay kind kind
-        set total 0
-        foreach entry $devices {
-            lassign $kind([lindex $entry 1]) polarity w l nf
-            set total [expr {$total + [lindex $entry 2] + $nf * ($l + 0.29) + 0.29}]
-        }
-        return $total
-    }
-
-    # gap that puts a last device's right edge at x
-    proc gapTo {devices left cell x} {
-        set last [list {} $cell 0]
-        return [expr {$x - $left - [span $devices] - [span [list $last]]}]
-    }
     # --------------------------------------------------------------------------
-    # Cells
+    # Cell and devices
     # --------------------------------------------------------------------------
 
     begin ffwd
     namespace upvar ::lay dev dev
 
-    # sizes from src/ffwd.spice: finger width, length, fingers
-    transistor ffwd_nbias   n 2    4   1
-    transistor ffwd_nsink   n 0.7  4   1
-    transistor ffwd_nsinkup n 1    4   1
-    transistor ffwd_nbn     n 0.42 8   1
-    transistor ffwd_ncg     n 4    1   1
-    transistor ffwd_ncatch  n 2    0.5 1
-    transistor ffwd_ngain   n 0.42 4   1
-    transistor ffwd_nshunt  n 2    1   1
-    transistor ffwd_ndiode  n 2    0.5 2
-    transistor ffwd_n1      n 1    0.5 1
-    transistor ffwd_n2      n 2    0.5 1
-    transistor ffwd_nlong   n 1    4   1
-    transistor ffwd_pcg     p 4    1   1
-    transistor ffwd_pgain   p 0.42 4   1
-    transistor ffwd_pshunt  p 2    1   1
-    transistor ffwd_pdiode  p 4    0.5 1
-    transistor ffwd_p1      p 1    0.5 1
-    transistor ffwd_plong   p 1    4   1
-    transistor ffwd_pweak   p 1    8   1
-
-    set refW       2
-    set refL       16
-    set loadUnit   26
-    set downLength 52
-    set upLength   26
-    set coupleSide 25
-    set relaxSide  16
-
     # The wider end spacing keeps the bottom plate strips of the lower array
     # 1.34 um from the upper capacitor (cap2m.11).
     set coupleEnd 1.45
 
-    # XRN1 and XRP1 in bars of one length
-    set downBars [expr {round($downLength / $loadUnit)}]
-    set upBars   [expr {round($upLength / $loadUnit)}]
-    set bars     [expr {$downBars + $upBars}]
-
-    generate ffwd_load   sky130_fd_pr__res_xhigh_po_0p35 l $loadUnit nx $bars
-    generate ffwd_ref    sky130_fd_pr__pfet_g5v0d10v5 w $refW l $refL guard 0 topc 1 botc 0
-    generate ffwd_couple sky130_fd_pr__cap_mim_m3_1 w $coupleSide l $coupleSide nx 4 ny 4 end_spacing $coupleEnd
-    generate ffwd_relax  sky130_fd_pr__cap_mim_m3_1 w $relaxSide l $relaxSide nx 1 ny 4
+    transistor ffwd_n1        n 1 0.5 1
+    transistor ffwd_n2        n 2 0.5 1
+    transistor ffwd_nlong     n 1 4   1
+    transistor ffwd_nbias     n 2 4   1
+    transistor ffwd_nmirror   n 5 8   2
+    transistor ffwd_ncasc     n 4 0.5 2
+    transistor ffwd_nclamp    n 4 6   1
+    transistor ffwd_ndetect   n 4 6   2
+    transistor ffwd_p1        p 1 0.5 1
+    transistor ffwd_p2        p 2 0.5 1
+    transistor ffwd_plong     p 1 4   1
+    transistor ffwd_pweak     p 1 8   1
+    transistor ffwd_precharge p 2 1   5
+    transistor ffwd_sense     p 2 1   10
+    generate ffwd_ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
+    generate ffwd_couple sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 4 ny 4 end_spacing $coupleEnd
+    generate ffwd_relax  sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 1 ny 4
 
     load ffwd
 
@@ -193,261 +157,196 @@ namespace eval ffwd_layout {
     # Outline and channels
     # --------------------------------------------------------------------------
 
-    set width   134.0
-    set height  115.0
+    set width  134.0
+    set height 115.0
     set rowLeft 16.5
 
-    # right end of the driver's mirror diodes, clear of the delay capacitor's
-    # riser
-    set mirrorRight 120.5
+    set mirrorTop 15.71
+    set logicTop  34.11
+    set pmosTop   57.31
 
-    set logicTop 12.21
-    set senseTop 60.11
-    set pmosTop  81.11
+    set bandRing 74.3
+    set bandTop  80.51
 
-    channel bB 3.6  {gnd uvl trkb trk clr clr2 arm relaxc}
-    channel tB 14.4 {trk enhb uv uvl enh relaxc trkb}
-    channel r  43.0 {gnd vin}
-    channel bA 50.0 {gnd pref sdn ydn yup sup upb dn dns}
-    channel tA 62.3 {ib bn sdn yup dn trk enhb}
-    channel bC 66.6 {sup yup dn upb - ups pref sdn uvs uvl trkb trk arm rlxs relaxc vin}
-    channel tC 83.4 {gnd pref enh enhb ydn trk trkb relaxc arm upb}
-    channel p  89.4 {bn - ydn - sup - upb pref}
+    # The comparison and detector nets get empty tracks beside them to keep
+    # their coupling down. The empty first track of t2 keeps the uv pad at
+    # y 39.9, where the core reaches it.
+    channel b1 4.0  {pref sen}
+    channel t1 17.9 {ib enhb}
+    channel b2 21.0 {gnd dna dns dn upb ups uvl trkb trk clr clr2 arm relaxc limb upn}
+    channel t2 36.3 {- enhb dip arm dna upa uv trk trkb uvl enh relaxc}
+    channel b3 43.8 {vin pref dip dna dn upb arm trkb trk uvs uvl rlxs relaxc limb sen sense preq prer}
+    channel t3 59.6 {enh dnx dip arm dna upa trk trkb pref enhb relaxc gnd}
+    channel b4 67.0 {gnd dip clr2 xdnc clr3 xdn clr4 dnx - upa - xup}
+    channel t4 82.5 {sense ib enhb upn relaxc}
+    channel p  90.6 {sen - dnx - - xup pref}
+
+    # Under the groups of XM52, XM8 and XM10 only their own strips come down
+    # this far, so their tracks are metal1, which is further from the MIM plate.
+    # The three groups do not overlap and share one track height.
+    foreach net {upa xdn xup} {
+        set trackY(p,$net) $trackY(p,xup)
+        set trackLayer(p,$net) metal1
+    }
+
+    # upn and prer are far apart in x and share a track
+    set trackY(b3,upn) $trackY(b3,prer)
 
     # left lanes, port nets outermost
     set index 0
-    foreach net {enhb enh sdn pref gnd trk trkb relaxc arm uvl vin} {
+    foreach net {enhb enh pref sense ib clr2 upn sen gnd dip dna arm uvl trkb trk relaxc vin} {
         set laneX($net) [expr {2.5 + 0.6 * $index}]
         incr index
     }
-
-    # Right lanes for the sense nodes and the driver inputs. The sense
-    # devices sit at the right ends of their rows, outside the coupling
-    # array where they can, so that these nets stay short and clear of the
-    # sdn plate.
-    # ydn runs between two quiet nets.
-    set index 0
-    foreach net {bn sup ydn dns ups} {
-        set laneX($net) [expr {124.6 + 0.6 * $index}]
-        incr index
-    }
-    set dnsX $laneX(dns)
-    set upsX $laneX(ups)
-    unset laneX(dns) laneX(ups)
-    set laneX(dn)   129.2
-    set laneX(upb)  133.2
+    # right lanes up to the driver outputs
+    set laneX(dn)   132.2
+    set laneX(upb)  132.8
+    set laneX(limb) 133.4
 
     # --------------------------------------------------------------------------
-    # NMOS bias and sense
+    # NMOS bias
     # --------------------------------------------------------------------------
 
-    # The ib mirror inputs on the left, the sense devices at the right end,
-    # the pull-up's then the pull-down's. XMP5 and XMP6 stay side by side in
-    # one orientation, and the pull-down drive's sink and hold-offs sit next
-    # to XMN10, last.
-    set biasRow {
-        {xmb1  ffwd_nbias   0   {gnd ib}      ib}
-        {xmb3  ffwd_nbias   1.0 {gnd pref}    ib}
-    }
-    set senseRow {
-        {xmp3  ffwd_nsinkup 0   {gnd yup}     ib}
-        {xmp4  ffwd_ngain   1.2 {gnd yup}     yup}
-        {xmp5  ffwd_nshunt  1.2 {gnd sup}     yup}
-        {xmp6  ffwd_nshunt  1.2 {gnd upb}     yup}
-        {xmn3  ffwd_nbias   1.2 {gnd sdn}     ib}
-        {xmn13 ffwd_ncatch  1.2 {gnd sdn}     sdn}
-        {xmn1  ffwd_nbn     1.2 {gnd bn}      bn}
-        {xmn4  ffwd_ncg     1.2 {sdn ydn}     bn}
-        {xmn9  ffwd_nsink   1.2 {gnd dn}      ib}
-        {xmn11 ffwd_n1      1.2 {dn gnd}      trk}
-        {xmn12 ffwd_n1      1.2 {dn gnd}      enhb}
-        {xmn10 ffwd_ndiode  1.2 {dns dn dns}  dn}
-    }
-    set senseRing [expr {$senseTop - max([widest $biasRow], [widest $senseRow]) - 1.21}]
-    row $biasRow $rowLeft $senseTop bA tA gnd $senseRing
-    set senseLeft [expr {$mirrorRight - [span $senseRow]}]
-    set senseRight [row $senseRow $senseLeft $senseTop bA tA gnd $senseRing]
-    ring [expr {$rowLeft - 1.21}] $senseRing [expr {$senseRight + 1.21}] [expr {$senseTop + 1.45}] \
+    set mirrorRing 9.5
+    set mirrorRight [row {
+        {xmb1 ffwd_nbias   0   {gnd ib}             ib}
+        {xmb3 ffwd_nbias   1.0 {gnd pref}           ib}
+        {xm3  ffwd_n1      1.2 {gnd sen}            enhb}
+    } $rowLeft $mirrorTop b1 t1 gnd $mirrorRing gnd]
+    ring [expr {$rowLeft - 1.21}] $mirrorRing [expr {$mirrorRight + 1.21}] [expr {$mirrorTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
-
-    # yup rises beside the pull-up's devices, in the gap of the row
-    link yup [expr {$senseLeft - 1.6}] {bA tA bC}
-
-    # --------------------------------------------------------------------------
-    # PMOS logic and sense
-    # --------------------------------------------------------------------------
-
-    # Three wells from the right: the sense devices with XMN7 and XMN8 side
-    # by side in one orientation and the pull-up diode XMP8 last, then XMP2,
-    # whose body is on its own source, so its well and ring are on sup, and
-    # the logic on the left. Wells on different nets are kept 2.5 um apart.
-    set pmosSense {
-        {xmn6  ffwd_pgain  0   {ydn vin}      ydn}
-        {xmn7  ffwd_pshunt 1.2 {sdn vin}      ydn}
-        {xmn8  ffwd_pshunt 1.2 {dn vin}       ydn}
-        {xmp9  ffwd_p1     1.2 {upb vin}      arm}
-        {xmp10 ffwd_p1     1.2 {upb vin}      enh}
-        {xmp8  ffwd_pdiode 1.2 {ups upb}      upb}
-    }
-    set cgRow {
-        {xmp2  ffwd_pcg    0   {sup yup}      gnd}
-    }
-    set pmosLogic {
-        {xmb5  ffwd_p1     0   {pref vin}     enh}
-        {xm25  ffwd_pweak  1.2 {uvs vin}      pref}
-        {xm24  ffwd_p1     1.2 {uvl uvs}      enhb}
-        {xm26  ffwd_plong  1.2 {trkb vin}     trk}
-        {xm28  ffwd_plong  1.2 {trk vin}      trkb}
-        {xm33  ffwd_p1     1.2 {arm vin}      trk}
-        {xm41  ffwd_pweak  1.2 {rlxs vin}     pref}
-        {xm42  ffwd_p1     1.2 {relaxc rlxs}  enhb}
-    }
-    set pmosRing [expr {$pmosTop - max([widest $cgRow], [widest $pmosSense], [widest $pmosLogic]) - 1.21}]
-    set pmosRingTop [expr {$pmosTop + 1.5}]
-    set wellGap [expr {1.21 + 0.33 + 2.5 + 0.33 + 1.21}]
-
-    proc well {left right bottom top} {
-        ring [expr {$left - 1.21}] $bottom [expr {$right + 1.21}] $top mvnsubdiff mvnsubdiffcont
-        rect nwell [expr {$left - 1.54}] [expr {$bottom - 0.33}] [expr {$right + 1.54}] [expr {$top + 0.33}]
-    }
-
-    set senseLeft [expr {$mirrorRight - [span $pmosSense]}]
-    row $pmosSense $senseLeft $pmosTop bC tC vin $pmosRing
-    well $senseLeft $mirrorRight $pmosRing $pmosRingTop
-
-    set cgRight [expr {$senseLeft - $wellGap}]
-    set cgLeft  [expr {$cgRight - [span $cgRow]}]
-    row $cgRow $cgLeft $pmosTop bC tC sup $pmosRing
-    well $cgLeft $cgRight $pmosRing $pmosRingTop
-
-    set logicRight [row $pmosLogic $rowLeft $pmosTop bC tC vin $pmosRing]
-    if {$logicRight + $wellGap > $cgLeft} {
-        error "PMOS row too long"
-    }
-    well $rowLeft $logicRight $pmosRing $pmosRingTop
 
     # --------------------------------------------------------------------------
     # NMOS logic
     # --------------------------------------------------------------------------
 
-    set logicRow {
-        {xm23  ffwd_n1     0   {uvl gnd}     uv}
-        {xm27  ffwd_nlong  1.2 {trkb gnd}    trk}
-        {xm29  ffwd_nlong  1.2 {trk gnd}     trkb}
-        {xm30  ffwd_n2     1.2 {trkb gnd}    enhb}
-        {xm56  ffwd_n2     1.2 {trkb gnd}    uv}
-        {xm31  ffwd_n2     1.2 {trk clr}     uvl}
-        {xm32  ffwd_n2     1.2 {clr clr2}    enh}
-        {xm73  ffwd_n2     1.2 {clr2 gnd}    relaxc}
-        {xm34  ffwd_n1     1.2 {arm gnd}     trk}
-        {xm39  ffwd_n1     1.2 {relaxc gnd}  uv}
-        {xm40  ffwd_n1     1.2 {relaxc gnd}  enhb}
-    }
-    set logicRing [expr {$logicTop - [widest $logicRow] - 1.21}]
-    set logicRight [row $logicRow $rowLeft $logicTop bB tB gnd $logicRing]
+    set logicRing 30.9
+    set logicRight [row {
+        {xm13 ffwd_n1    0   {dna dns}     dip}
+        {xm14 ffwd_n1    1.2 {dns gnd}     arm}
+        {xm16 ffwd_n1    1.2 {dn gnd}      dna}
+        {xm23 ffwd_n1    1.2 {uvl gnd}     uv}
+        {xm27 ffwd_nlong 1.2 {trkb gnd}    trk}
+        {xm21 ffwd_n2    1.74 {upb ups}    upa}
+        {xm60 ffwd_n1    1.2 {upn gnd}     upa}
+        {xm22 ffwd_n2    1.2 {ups gnd}     arm}
+        {xm29 ffwd_nlong 1.2 {trk gnd}     trkb}
+        {xm30 ffwd_n2    1.2 {trkb gnd}    enhb}
+        {xm56 ffwd_n2    1.2 {trkb gnd}    uv}
+        {xm31 ffwd_n2    1.2 {trk clr}     uvl}
+        {xm32 ffwd_n2    1.2 {clr clr2}    enh}
+        {xm34 ffwd_n1    1.2 {arm gnd}     trk}
+        {xm39 ffwd_n1    1.2 {relaxc gnd}  uv}
+        {xm40 ffwd_n1    1.2 {relaxc gnd}  enhb}
+        {xm44 ffwd_n1    1.2 {limb gnd}    relaxc}
+    } $rowLeft $logicTop b2 t2 gnd $logicRing]
     ring [expr {$rowLeft - 1.21}] $logicRing [expr {$logicRight + 1.21}] [expr {$logicTop + 1.45}] \
         mvpsubdiff mvpsubdiffcont
 
     # --------------------------------------------------------------------------
-    # Source resistors
+    # PMOS logic and sense device
     # --------------------------------------------------------------------------
 
-    # XRN1 and XRP1 are built from bars of one length in one cell, turned
-    # level under the sense row: XRN1 from the bottom, XRP1 above it, each a
-    # meander that starts at the right end of its first bar, where dns and ups
-    # come down the right side and cross over on metal2. The far ends drop to
-    # gnd and vin tracks under the cell from whichever end their last bars
-    # stop at, and the gnd end is also tied to the ring.
-    set termInner [expr {$loadUnit / 2.0 - 0.055}]
-    set termOuter [expr {$loadUnit / 2.0 + 2.05}]
-    set ringOuter [expr {$loadUnit / 2.0 + 2.73}]
-    set loadX     [expr {$mirrorRight - $ringOuter - 2.0}]
-    set loadY     [expr {44.4 + 1.365 + ($bars - 1) * 0.415}]
-    place ffwd_load xrload $loadX $loadY 90
+    # XM5 has its body on its own source, so its well and ring are on sen and
+    # are kept 2.5 um clear of the vin well. The gap between the wells carries
+    # the upa riser.
+    set pmosRing 54.1
+    set pmosRingTop [expr {$pmosTop + 1.5}]
+    set senseRight [row {
+        {xm5 ffwd_sense 0 {sen sense sen sense sen sense sen sense sen sense sen} gnd}
+    } $rowLeft $pmosTop b3 t3 sen $pmosRing]
+    set senseRingRight [expr {$senseRight + 1.21}]
+    ring [expr {$rowLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$rowLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$senseRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
 
-    for {set i 0} {$i < $bars} {incr i} {
-        set barY($i) [expr {$loadY + ($i - ($bars - 1) / 2.0) * 0.83}]
-    }
+    set pmosLeft [expr {$senseRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
+    set pmosRight [row {
+        {xm19 ffwd_p1    0   {upb vin}      upa}
+        {xm59 ffwd_p1    1.2 {upn vin}      upa}
+        {xmb5 ffwd_p1    1.2 {pref vin}     enh}
+        {xm11 ffwd_p1    1.2 {dna vin}      dip}
+        {xm12 ffwd_p1    1.2 {dna vin}      arm}
+        {xm15 ffwd_p2    1.2 {dn vin}       dna}
+        {xm20 ffwd_p1    1.2 {upb vin}      arm}
+        {xm33 ffwd_p1    1.2 {arm vin}      trk}
+        {xm26 ffwd_plong 1.2 {trkb vin}     trk}
+        {xm28 ffwd_plong 1.2 {trk vin}      trkb}
+        {xm25 ffwd_pweak 1.2 {uvs vin}      pref}
+        {xm24 ffwd_p1    1.2 {uvl uvs}      enhb}
+        {xm41 ffwd_pweak 1.2 {rlxs vin}     pref}
+        {xm42 ffwd_p1    1.2 {relaxc rlxs}  enhb}
+        {xm43 ffwd_p1    1.2 {limb vin}     relaxc}
+        {xm53 ffwd_precharge 1.2 {preq vin preq vin preq vin} pref}
+        {xm54 ffwd_p2    1.2 {preq prer}    arm}
+        {xm55 ffwd_p2    1.2 {prer sen}     dnx}
+        {xm45 ffwd_p1    1.2 {dip vin}      dnx}
+    } $pmosLeft $pmosTop b3 t3 vin $pmosRing]
+    set pmosRingRight [expr {$pmosRight + 1.21}]
+    ring [expr {$pmosLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
+    rect nwell [expr {$pmosLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$pmosRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
 
-    # terminal metal of bar i at one end, from the inner edge to x
-    proc terminal {i side x} {
-        variable loadX
-        variable termInner
-        variable barY
-        set inner [expr {$loadX + $side * $termInner}]
-        rect metal1 [expr {min($inner, $x)}] [expr {$barY($i) - 0.125}] [expr {max($inner, $x)}] [expr {$barY($i) + 0.125}]
-    }
+    # --------------------------------------------------------------------------
+    # NMOS detectors
+    # --------------------------------------------------------------------------
 
-    # series links, alternating ends from the left
-    foreach {first count} [list 0 $downBars $downBars $upBars] {
-        for {set j 0} {$j < $count - 1} {incr j} {
-            set side [expr {$j % 2 == 0 ? -1 : 1}]
-            set i [expr {$first + $j}]
-            set a [expr {$loadX + $side * $termInner}]
-            set b [expr {$loadX + $side * $termOuter}]
-            rect metal1 [expr {min($a, $b)}] [expr {$barY($i) - 0.125}] [expr {max($a, $b)}] [expr {$barY([expr {$i + 1}]) + 0.125}]
-        }
-    }
+    # The mirror copies, cascode, clamp and detectors sit in the band under
+    # the reference fingers that feed them. XM9, XM6 and XM7 stay side by
+    # side in one orientation.
+    set bandRight [row {
+        {xm51 ffwd_n1      0   {upa gnd}         enhb}
+        {xm49 ffwd_ndetect 1.2 {gnd upa gnd}     xup   0}
+        {xm48 ffwd_nclamp  1.2 {gnd xup}         xup   0}
+        {xm9  ffwd_nmirror 1.2 {gnd xup gnd}     sense}
+        {xm6  ffwd_nmirror 1.0 {gnd sense gnd}   sense}
+        {xm7  ffwd_nmirror 1.0 {gnd xdnc gnd}    sense}
+        {xm7c ffwd_ncasc   1.2 {xdnc xdn xdnc}   ib}
+        {xm37 ffwd_n1      1.2 {xdn gnd}         enhb}
+        {xm17 ffwd_n2      1.2 {gnd dnx}         xdn   0}
+        {xm50 ffwd_n1      1.2 {gnd dnx}         enhb}
+        {xm46 ffwd_n1      1.2 {dip gnd}         dnx   0}
+        {xm47 ffwd_n2      1.2 {clr2 clr3}       dnx   0}
+        {xm58 ffwd_n2      1.2 {clr3 clr4}       upn}
+        {xm73 ffwd_n2      1.2 {clr4 gnd}        relaxc}
+    } $rowLeft $bandTop b4 t4 gnd $bandRing]
+    ring [expr {$rowLeft - 1.21}] $bandRing [expr {$bandRight + 1.21}] [expr {$bandTop + 1.45}] \
+        mvpsubdiff mvpsubdiffcont
 
-    set end [expr {$loadX + $ringOuter + 0.6}]
-    foreach {net i riser below} [list dns 0 $dnsX bA ups $downBars $upsX bC] {
-        set y $barY($i)
-        terminal $i 1 $end
-        via1 $end $y h
-        level metal2 $y $end $riser 0.16 0.16
-        via1 $riser $y h
-        tap $below $net $riser
-        upright metal1 $riser $trackY($below,$net) $y 0.13 0.16
-    }
-
-    set last [expr {$downBars - 1}]
-    if {$downBars % 2 == 1} {
-        set gndX [expr {$loadX - $ringOuter - 0.6}]
-        terminal $last -1 [expr {$gndX - 0.15}]
-        set tie [list [expr {$loadX - $ringOuter + 0.08}] [expr {$loadX - $termOuter + 0.1}]]
-    } else {
-        set gndX [expr {$end + 0.7}]
-        terminal $last 1 [expr {$gndX + 0.15}]
-        set tie [list [expr {$loadX + $termOuter - 0.1}] [expr {$loadX + $ringOuter - 0.08}]]
-    }
-    upright metal1 $gndX $trackY(r,gnd) $barY($last) 0.15 0.16
-    tap r gnd $gndX
-    rect locali [lindex $tie 0] [expr {$barY($last) - 0.175}] [lindex $tie 1] [expr {$barY($last) + 0.175}]
-
-    set last [expr {$bars - 1}]
-    if {$upBars % 2 == 1} {
-        set vinX [expr {$loadX - $ringOuter - 1.3}]
-        terminal $last -1 [expr {$vinX - 0.15}]
-    } else {
-        set vinX [expr {$end + 1.4}]
-        terminal $last 1 [expr {$vinX + 0.15}]
-    }
-    upright metal1 $vinX $trackY(r,vin) $barY($last) 0.15 0.16
-    tap r vin $vinX
+    # risers of the comparison and detector nets
+    # Each one sits in a gap of the band row and, in the reference channel,
+    # clear of the finger strips. The gates on these nets are joined to the
+    # risers at bar height, so none of them has a track above the row. XM21
+    # sits under the gap between the wells.
+    link upa  18.0   {p b4}
+    link upa  $dev(xm21,centre) {b4 t3 t2}
+    link xup  40.2   {p b4}
+    link xdn  99.0   {p b4}
+    link dnx  103.65 {p b4 t3}
+    jumper xm49 $dev(xm49,centre) 40.33
+    jumper xm17 98.87 $dev(xm17,centre)
+    jumper xm46 103.52 $dev(xm47,centre)
 
     # --------------------------------------------------------------------------
     # PMOS reference fingers
     # --------------------------------------------------------------------------
 
-    # Single fingers turned upright, so that the long gates share one row in
-    # one orientation: XMB4 (A) and XMP1 (S) interleaved, then XMN2 (B), XMP7
-    # (U) and XMN5 (Y) about their own middle at the right end, next to the
-    # sense devices' lanes. Sources are on top under the vin rail.
-    set refOrder {S A S A S A S A S A S A S A B U Y Y Y Y U B}
-    array set refNet {A pref S sup Y ydn B bn U upb}
+    # 36 single fingers turned upright, so that the 16 um gates share one row
+    # in one orientation. The fingers of XM52 (R), XM10 (U), XM8 (D) and XM18
+    # (T) are grouped over the devices they feed, with XMB4 (A) and XMS (S)
+    # around and between them. Sources are on top under the vin rail.
+    set refOrder {S R R R U U U U U U U U U U A S A S A S A S D D D D D D D T A S A S A S}
+    array set refNet {A pref S sen D xdn U xup T dnx R upa}
     set refY 104.1
+    set refLeft 17.5
     set refPitch 3.0
-    set refLeft [expr {$mirrorRight - 1.5 - $refPitch * ([llength $refOrder] - 1)}]
-    set refReach [expr {$refL / 2.0 + 0.03}]
 
     set index 0
     foreach role $refOrder {
         set x [expr {$refLeft + $refPitch * $index}]
         place ffwd_ref ref$index $x $refY 90
-        rect metal1 [expr {$x - 1.18}] [expr {$refY + $refReach}] [expr {$x + 0.82}] 113.5
-        rect metal1 [expr {$x - 0.295}] [expr {$trackY(p,$refNet($role)) - 0.16}] [expr {$x - 0.065}] [expr {$refY - $refReach}]
+        rect metal1 [expr {$x - 1.18}] [expr {$refY + 8.03}] [expr {$x + 0.82}] 113.5
+        rect metal1 [expr {$x - 0.295}] [expr {$trackY(p,$refNet($role)) - 0.16}] [expr {$x - 0.065}] [expr {$refY - 8.03}]
         tap p $refNet($role) [expr {$x - 0.18}]
-        rect metal1 [expr {$x + 1.025}] [expr {$trackY(p,pref) - 0.16}] [expr {$x + 1.255}] [expr {$refY - $refReach + 0.13}]
+        rect metal1 [expr {$x + 1.025}] [expr {$trackY(p,pref) - 0.16}] [expr {$x + 1.255}] [expr {$refY - 7.9}]
         tap p pref [expr {$x + 1.14}]
         incr index
     }
@@ -461,7 +360,7 @@ namespace eval ffwd_layout {
     # --------------------------------------------------------------------------
 
     # Each column of the coupling array has its own plate stubs. Top plates
-    # (vout) are joined by a metal4 strap above the array, bottom plates (sdn)
+    # (vout) are joined by a metal4 strap above the array, bottom plates (sen)
     # by a metal3 strap below it.
     set coupleX 56.6
     set coupleY 56.4
@@ -482,36 +381,28 @@ namespace eval ffwd_layout {
         via3 $bottom 2.1
     }
     rect metal4 0 110.2 [expr {$top + 0.26}] 111.2
-    rect metal3 [expr {$laneX(sdn) - 0.3}] 1.7 [expr {$bottom + 0.3}] 2.5
-    via2 $laneX(sdn) 2.1
-    rect metal2 [expr {$laneX(sdn) - 0.16}] 1.9 [expr {$laneX(sdn) + 0.16}] 3.06
-    via1 $laneX(sdn) 2.9 v h
+    rect metal3 [expr {$laneX(sen) - 0.3}] 1.7 [expr {$bottom + 0.3}] 2.5
+    via2 $laneX(sen) 2.1
+    rect metal2 [expr {$laneX(sen) - 0.16}] 1.9 [expr {$laneX(sen) + 0.16}] 3.06
+    via1 $laneX(sen) 2.9 v h
 
     # upper MIM units
     # Each unit sits on the lower unit's vout plate, widened to enclose it.
-    # The metal5 top plates are one sheet on sup, reached by a via stack on
-    # the sup lane, right of the array.
+    # The metal5 top plates are one sheet on sen, tied through via4 at the
+    # foot of every bottom plate strip.
     for {set column 0} {$column < 4} {incr column} {
         set x [expr {$firstX + $pitchX * $column}]
         for {set unit 0} {$unit < 4} {incr unit} {
             set y [expr {$firstY + $pitchY * $unit}]
-            centred metal4  $x $y [expr {$coupleSide / 2.0 + 0.14}] [expr {$coupleSide / 2.0 + 0.14}]
-            centred mimcap2 $x $y [expr {$coupleSide / 2.0}] [expr {$coupleSide / 2.0}]
-            centred mim2cc  $x $y [expr {$coupleSide / 2.0 - 0.2}] [expr {$coupleSide / 2.0 - 0.2}]
+            centred metal4  $x $y 12.64 12.64
+            centred mimcap2 $x $y 12.5  12.5
+            centred mim2cc  $x $y 12.3  12.3
         }
+        set foot [expr {$x + $contactDX + 0.3}]
+        centred metal4 $foot 2.0 0.6 0.6
+        centred via4   $foot 2.0 0.59 0.59
     }
-    set sheetRight [expr {$x + $contactDX + 1.05}]
-    set sheetTop   [expr {$firstY + 3 * $pitchY + $coupleSide / 2.0}]
-    rect metal5 [expr {$firstX - $coupleSide / 2.0}] [expr {$firstY - $coupleSide / 2.0}] $sheetRight $sheetTop
-
-    set supX $laneX(sup)
-    set supY 88.0
-    via1 $supX $supY v h
-    via2 $supX $supY
-    via3 $supX $supY
-    centred metal4 $supX $supY 0.6 0.6
-    centred via4   $supX $supY 0.59 0.59
-    rect metal5 [expr {$sheetRight - 1.0}] [expr {$supY - 0.85}] [expr {$supX + 0.85}] [expr {$supY + 0.85}]
+    rect metal5 [expr {$firstX - 12.5}] 1.2 [expr {$foot + 0.75}] [expr {$firstY + 3 * $pitchY + 12.5}]
 
     # delay capacitor, relaxc on top, bottom plates on the gnd rail
     set relaxX 123.5
@@ -524,8 +415,8 @@ namespace eval ffwd_layout {
     via3 $top $relaxStack
     via2 $top $relaxStack
     via1 $top $relaxStack v h
-    upright metal1 $top $relaxStack $trackY(bC,relaxc) 0.15 0.16
-    tap bC relaxc $top
+    rect metal1 [expr {$top - 0.15}] $trackY(t3,relaxc) [expr {$top + 0.15}] $relaxStack
+    tap t3 relaxc $top
 
     set bottom [expr {$relaxX + 8.67}]
     rect metal4 [expr {$bottom - 0.26}] 0.75 [expr {$bottom + 0.26}] 2.5
@@ -539,11 +430,12 @@ namespace eval ffwd_layout {
 
     set laneEnd(vin)  114.0
     set laneEnd(gnd)  1.0
-    set laneEnd(sdn)  2.9
-    set laneEnd(enhb) 30.0
-    set laneEnd(enh)  32.0
-    set laneEnd(dn)   79.5
+    set laneEnd(sen)  2.9
+    set laneEnd(enhb) 75.0
+    set laneEnd(enh)  77.0
+    set laneEnd(dn)   82.0
     set laneEnd(upb)  84.0
+    set laneEnd(limb) 86.0
 
     foreach key [array names trackX] {
         lassign [split $key ,] channel net
@@ -563,12 +455,16 @@ namespace eval ffwd_layout {
     }
 
     # ib and uv stay in one channel each, so their tracks run to the edge
-    lappend trackX(tA,ib) 0.2
-    lappend trackX(tB,uv) 0.2
+    lappend trackX(t1,ib) 0.2
+    lappend trackX(t2,uv) 0.2
 
     foreach key [array names trackX] {
         set xs [lsort -real $trackX($key)]
-        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$trackY($key) - 0.16}] \
+        set layer metal2
+        if {[info exists trackLayer($key)]} {
+            set layer $trackLayer($key)
+        }
+        rect $layer [expr {[lindex $xs 0] - 0.2}] [expr {$trackY($key) - 0.16}] \
             [expr {[lindex $xs end] + 0.2}] [expr {$trackY($key) + 0.16}]
     }
 
@@ -583,7 +479,7 @@ namespace eval ffwd_layout {
     caption vin  metal1 0 [expr {$height - 2.0}] $width $height
     caption vout metal4 0 110.2 1.0 111.2
 
-    foreach {net y} [list ib $trackY(tA,ib) uv $trackY(tB,uv)] {
+    foreach {net y} [list ib $trackY(t1,ib) uv $trackY(t2,uv)] {
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
     foreach net {enhb enh} {
@@ -592,7 +488,7 @@ namespace eval ffwd_layout {
         rect metal2 0 [expr {$y - 0.4}] [expr {$laneX($net) + 0.15}] [expr {$y + 0.4}]
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
-    foreach net {dn upb} {
+    foreach net {dn upb limb} {
         set y $laneEnd($net)
         via1 $laneX($net) $y v h
         rect metal2 [expr {$laneX($net) - 0.15}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]

@@ -23,8 +23,6 @@ MIDDLE    = "1m"
 LINE      = (2.2, 3.6)
 AMPLITUDES = (0.005, 0.010, 0.015, 0.020, 0.030)   # V, forced VOUT steps of the fit
 LIMIT_STEP = 0.060                     # V, a step that finds the path's highest current
-RAMPS     = (0.0075, 0.015, 0.030, 0.060)  # V over RAMP, forced VOUT ramps of the feed-forward fit
-RAMP      = 300e-9                     # s, 25 to 200 mV/us
 T_STEP    = 60e-6                      # s, step time in step.sp
 T_READ    = 400e-9                     # s, end of a record's fast part
 
@@ -96,56 +94,71 @@ def simulate(settings, folder, text):
 # Bench
 # ------------------------------------------------------------------------------
 
-def rest_point(settings, folder, load, vin):
+def rest_voltage(settings, folder, load, vin):
     _, log = simulate(settings, folder, deck(settings, "rest", VIN=vin, ILOAD=load))
-    figures = model.read_figures(log, ["v_rest", "vfb_rest"])
-    return figures["v_rest"], figures["vfb_rest"]
+    return model.read_figures(log, ["v_rest"])["v_rest"]
 
 
-def forced_record(settings, folder, name, **values):
-    """Regulator current for a forced VOUT move at T_STEP: t, vout, iout and
-    the rest current just before the move."""
-    path, _ = simulate(settings, folder, deck(settings, name, **values))
-    table = model.read_table(os.path.join(path, name + ".txt"), ["time", "v(vout)", "i(vforce)"])
+def step_record(settings, folder, v_rest, amplitude, vin):
+    """Forced step with UV low, so the stage is armed and the limit bypassed
+    as in regulation. Returns t, vout, iout and the time the boost fired."""
+    text = deck(settings, "step", VIN=vin, VREST=f"{v_rest:.9g}", VSTEP=amplitude)
+    path, _ = simulate(settings, folder, text)
+    table = model.read_table(os.path.join(path, "step.txt"),
+                             ["time", "v(vout)", "i(vforce)", "v(xcore.dn)"])
     t = table["time"] - T_STEP
-    i_rest = float(np.interp(-0.1e-6, t, table["i(vforce)"]))
-    return t, table["v(vout)"], table["i(vforce)"], i_rest
+    dn = table["v(xcore.dn)"]
+    if np.any(dn[t < 0] > settings["vdd"] / 2):
+        raise BenchError(f"the boost fired before the step in {folder}")
+    fired = np.flatnonzero((dn > settings["vdd"] / 2) & (t > 0))
+    t_fire = float(t[fired[0]]) if len(fired) else None
+    return t, table["v(vout)"], table["i(vforce)"], t_fire
 
 
 def run(settings):
     vdd = settings["vdd"]
 
     # rest points: light and heavy load, and the line ends at 1 mA
-    v_light, vfb_light = rest_point(settings, "rest_light", LIGHT, vdd)
-    v_heavy, _ = rest_point(settings, "rest_heavy", HEAVY, vdd)
-    v_line_low, _ = rest_point(settings, "rest_line_low", MIDDLE, LINE[0])
-    v_line_high, _ = rest_point(settings, "rest_line_high", MIDDLE, LINE[1])
+    v_light = rest_voltage(settings, "rest_light", LIGHT, vdd)
+    v_heavy = rest_voltage(settings, "rest_heavy", HEAVY, vdd)
+    v_line_low = rest_voltage(settings, "rest_line_low", MIDDLE, LINE[0])
+    v_line_high = rest_voltage(settings, "rest_line_high", MIDDLE, LINE[1])
 
-    # forced steps of VOUT from the light rest point, feed-forward disarmed
-    steps = {amplitude: forced_record(settings, f"step_{amplitude * 1e3:g}mv", "step", VIN=vdd,
-                                      VREST=f"{v_light:.9g}", VSTEP=amplitude)
+    # forced steps of VOUT from the light rest point
+    steps = {amplitude: step_record(settings, f"step_{amplitude * 1e3:g}mv", v_light, amplitude, vdd)
              for amplitude in AMPLITUDES}
-    limit_t, _, limit_i, limit_rest = forced_record(settings, "step_limit", "step", VIN=vdd,
-                                                    VREST=f"{v_light:.9g}", VSTEP=LIMIT_STEP)
-    limit = float(np.max(limit_i[(limit_t > 0) & (limit_t < T_READ)])) - limit_rest
+    limit_t, _, limit_i, _ = step_record(settings, "step_limit", v_light, LIMIT_STEP, vdd)
 
-    # The smallest step's slow rise after the fast part is the lag section's.
-    t5, _, i5, _ = steps[AMPLITUDES[0]]
-    k_slow = ((np.interp(2e-6, t5, i5) - np.interp(T_READ, t5, i5))
-              / (2e-6 - T_READ) / AMPLITUDES[0])
-    records = {a: (t, v, i, T_READ, rest) for a, (t, v, i, rest) in steps.items()}
-    path, fit_rms = model.fit_path(records, v_light, limit, k_slow)
+    t5, _, i5, fire5 = steps[AMPLITUDES[0]]
+    i_rest = float(np.interp(-0.1e-6, t5, i5))
+    limit = float(np.max(limit_i[(limit_t > 0) & (limit_t < T_READ)])) - i_rest
 
-    # forced ramps with the error amplifier held: the feed-forward path alone
-    ramps = {amplitude: forced_record(settings, f"ffwd_{amplitude * 1e3:g}mv", "ffwd", VIN=vdd,
-                                      VREST=f"{v_light:.9g}", VSTEP=amplitude,
-                                      VFBREST=f"{vfb_light:.9g}")
-             for amplitude in RAMPS}
-    records = {a: (t, v, i, 2 * RAMP, rest) for a, (t, v, i, rest) in ramps.items()}
-    fast, fast_rms = model.fit_fast(records, RAMP)
+    # The smallest step's slow rise, before any boost, is the lag section's.
+    slow_end = min(2e-6, fire5) if fire5 is not None else 2e-6
+    if slow_end < 0.8e-6:
+        raise BenchError("the smallest step fired a boost within 0.8 us")
+    k_slow = ((np.interp(slow_end, t5, i5) - np.interp(T_READ, t5, i5))
+              / (slow_end - T_READ) / AMPLITUDES[0])
+    # A boost kicks the gate a little before its flag crosses mid-swing.
+    records = {a: (t, v, i, min(T_READ, fire - 30e-9) if fire is not None else T_READ)
+               for a, (t, v, i, fire) in steps.items()}
+    path, fit_rms = model.fit_path(records, v_light, i_rest, limit, k_slow)
+
+    # boost: the current of the smallest step that fired, beyond the path's
+    # answer; a boost only adds current
+    fired = [a for a, step in steps.items() if step[3] is not None]
+    boost = None
+    if fired:
+        t, vout, iout, fire = steps[min(fired)]
+        dt = 1e-9
+        grid = np.arange(0.0, t[-1], dt)
+        answer = path.respond(v_light - np.interp(grid, t, vout), dt)
+        after = grid >= fire
+        extra = np.maximum(np.interp(grid[after], t, iout) - i_rest - answer[after], 0.0)
+        boost = model.Boost(fire, grid[after] - fire, extra)
 
     # prediction and the extracted-core load step
-    predicted, t_lowest = model.load_step(path, STEP, EDGE, CAPACITOR, ESR, fast)
+    predicted, t_lowest = model.load_step(path, STEP, EDGE, CAPACITOR, ESR, boost)
     _, log = simulate(settings, "loadstep", deck(settings, "loadstep", VIN=vdd, ESR=ESR))
     simulated = model.read_figures(log, ["undershoot_mv"])["undershoot_mv"] * 1e-3
 
@@ -177,14 +190,13 @@ def run(settings):
         "path_limit_ma": path.limit * 1e3,
         "path_slow_ma_per_us_mv": path.k_slow * 1e-6,
         "path_fit_rms_ma": fit_rms * 1e3,
-        "fast_delay_ns": fast.delay * 1e9,
-        "fast_tau_ns": fast.tau * 1e9,
-        "fast_peak_ma": fast.currents[-1] * 1e3,
-        "fast_fit_rms_ma": fast_rms * 1e3,
+        "boost_fired": 1 if boost is not None else 0,
         "heavy_transconductance_a_per_v": gm,
         "vout_light_v": v_light,
         "vout_heavy_v": v_heavy,
     }
+    if boost is not None:
+        figures["boost_delay_ns"] = boost.delay * 1e9
     figures.update(budget)
     return figures
 

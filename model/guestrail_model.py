@@ -157,156 +157,87 @@ class RegulationPath:
         return out
 
 
-def _fit(records, build, answer, first, lower, upper, dt):
-    """Least-squares fit of a model's parameters to records read up to t_end.
-
-    build(p) makes the model from the parameters, and answer(model, t, vout,
-    grid) gives its current above rest on the grid.
-    """
-    amplitudes = sorted(records)
-
-    def residual(p):
-        built = build(p)
-        parts = []
-        for amplitude in amplitudes:
-            t, vout, iout, t_end, i_rest = records[amplitude]
-            grid = np.arange(0.0, t_end, dt)
-            parts.append((answer(built, t, vout, grid) - (np.interp(grid, t, iout) - i_rest)) * 1e3)
-        return np.concatenate(parts)
-
-    # The delay moves the answer in whole time steps, so the fit steps by 5%.
-    fit = least_squares(residual, first, bounds=(lower, upper), diff_step=0.05)
-    if not fit.success:
-        raise ModelError("the step fit did not converge")
-    rms = float(np.sqrt(np.mean(fit.fun ** 2))) * 1e-3
-    return build(fit.x), rms
-
-
-def _check_records(records):
-    if len(records) < 2:
-        raise ModelError("at least two step records are needed")
-    for amplitude, (t, _, _, t_end, _) in records.items():
-        if t_end < 150e-9 or t_end > t[-1]:
-            raise ModelError(f"the {amplitude * 1e3:g} mV record ends too early to read")
-
-
-def fit_path(records, v_rest, limit_a, k_slow, dt=1e-9):
+def fit_path(records, v_rest, i_rest, limit_a, k_slow, dt=1e-9):
     """Fit the delay, the time constant and the settled currents to step records.
 
-    records maps each step amplitude to (t, vout, iout, t_end, i_rest), time
-    zero at the step, with the feed-forward path disarmed. The settled current
-    of each step is fitted as a rising sequence, starting from its current at
-    t_end less the slow part integrated until then.
+    records maps each step amplitude to (t, vout, iout, t_end), time zero at
+    the step. Each record is read up to t_end, before any boost acted. The
+    settled current of each step is fitted as a rising sequence, starting
+    from its current at t_end less the slow part integrated until then.
     """
-    _check_records(records)
+    if len(records) < 2:
+        raise ModelError("at least two step records are needed")
     amplitudes = sorted(records)
     start = []
     for amplitude in amplitudes:
-        t, _, iout, t_end, i_rest = records[amplitude]
+        t, _, iout, t_end = records[amplitude]
+        if t_end < 150e-9 or t_end > t[-1]:
+            raise ModelError(f"the {amplitude * 1e3:g} mV record ends too early to read")
         current = np.interp(t_end, t, iout) - i_rest
         start.append(max(current - k_slow * amplitude * (t_end - 100e-9), 1e-6))
     start = np.maximum.accumulate(start)
     rises = np.maximum(np.diff(np.concatenate(([0.0], start))), 1e-6)
 
-    def build(p):
+    def path_of(p):
         return RegulationPath(amplitudes, np.cumsum(p[2:]) * 1e-3, limit_a, k_slow,
                               p[0] * 1e-9, p[1] * 1e-9)
 
-    def answer(path, t, vout, grid):
-        return path.respond(v_rest - np.interp(grid, t, vout), dt)
+    def residual(p):
+        path = path_of(p)
+        parts = []
+        for amplitude in amplitudes:
+            t, vout, iout, t_end = records[amplitude]
+            grid = np.arange(0.0, t_end, dt)
+            error = v_rest - np.interp(grid, t, vout)
+            model = path.respond(error, dt)
+            parts.append((model - (np.interp(grid, t, iout) - i_rest)) * 1e3)
+        return np.concatenate(parts)
 
     # delay and time constant in ns, current rises in mA
     first = np.concatenate(([40.0, 20.0], rises * 1e3))
     lower = np.concatenate(([0.0, 1.0], np.full(len(rises), 1e-3)))
     upper = np.concatenate(([300.0, 500.0], np.full(len(rises), 1e3)))
-    return _fit(records, build, answer, first, lower, upper, dt)
+    # The delay moves the answer in whole time steps, so the fit steps by 5%.
+    fit = least_squares(residual, first, bounds=(lower, upper), diff_step=0.05)
+    if not fit.success:
+        raise ModelError("the step fit did not converge")
+    rms = float(np.sqrt(np.mean(fit.fun ** 2))) * 1e-3
+    return path_of(fit.x), rms
 
 
 # ------------------------------------------------------------------------------
-# Feed-forward path: fall rate of VOUT to pass current
+# Feed-forward boost
 # ------------------------------------------------------------------------------
 
-class FastPath:
-    """Pass current of the feed-forward path for the fall rate of VOUT.
+class Boost:
+    """Extra pass current of the feed-forward boost.
 
-    The common-gate sense draws Cc dVOUT/dt through the coupling capacitor,
-    and the mirrors with gain deliver it to the pass gate after a delay td and
-    a lag tau:
-
-        dI_ff/dt = (H(r(t - td)) - I_ff) / tau,   r = -dVOUT/dt
-
-    H is the settled current for a steady fall rate, linear between the fitted
-    rates and zero while VOUT rises.
+    The current is what a step record carries beyond the path's own answer,
+    from the time the boost fired. It adds to the path's current from
+    delay_s after the load edge.
     """
 
-    def __init__(self, rates_v_per_s, currents_a, delay_s, tau_s):
-        rates = np.asarray(rates_v_per_s, dtype=float)
-        currents = np.asarray(currents_a, dtype=float)
-        if len(rates) < 2 or np.any(np.diff(rates) <= 0) or rates[0] <= 0:
-            raise ModelError("fall rates must be positive and rise")
-        if len(currents) != len(rates) or np.any(np.diff(currents) < 0) or currents[0] < 0:
-            raise ModelError("the feed-forward current must not fall with the rate")
-        if tau_s <= 0 or delay_s < 0:
-            raise ModelError("implausible delay or time constant")
-        self.rates = np.concatenate(([0.0], rates))
-        self.currents = np.concatenate(([0.0], currents))
+    def __init__(self, delay_s, t_s, current_a):
         self.delay = delay_s
-        self.tau = tau_s
+        self.t = np.asarray(t_s, dtype=float)
+        self.current = np.asarray(current_a, dtype=float)
 
-    def settled(self, rate):
-        return float(np.interp(max(rate, 0.0), self.rates, self.currents))
-
-    def respond(self, vout, dt):
-        """Current above rest for VOUT sampled every dt."""
-        lag = max(int(round(self.delay / dt)), 1)
-        current = 0.0
-        out = np.zeros(len(vout))
-        for k in range(len(vout)):
-            rate = (vout[k - lag - 1] - vout[k - lag]) / dt if k > lag else 0.0
-            current += (self.settled(rate) - current) * dt / self.tau
-            out[k] = current
-        return out
-
-
-def fit_fast(records, ramp_s, dt=1e-9):
-    """Fit the feed-forward path's delay, time constant and H to ramp records.
-
-    records maps each ramp amplitude to (t, vout, iout, t_end, i_rest), time
-    zero at the start of a ramp of ramp_s seconds, with the error amplifier's
-    input held so that only the feed-forward path answers.
-    """
-    _check_records(records)
-    amplitudes = sorted(records)
-    rates = np.array(amplitudes) / ramp_s
-    start = []
-    for amplitude in amplitudes:
-        t, _, iout, _, i_rest = records[amplitude]
-        inside = (t > 0) & (t < ramp_s)
-        start.append(max(float(np.max(iout[inside])) - i_rest, 1e-6) if np.any(inside) else 1e-6)
-    start = np.maximum.accumulate(start)
-    rises = np.maximum(np.diff(np.concatenate(([0.0], start))), 1e-6)
-
-    def build(p):
-        return FastPath(rates, np.cumsum(p[2:]) * 1e-3, p[0] * 1e-9, p[1] * 1e-9)
-
-    def answer(fast, t, vout, grid):
-        return fast.respond(np.interp(grid, t, vout), dt)
-
-    first = np.concatenate(([20.0, 20.0], rises * 1e3))
-    lower = np.concatenate(([0.0, 1.0], np.full(len(rises), 0.0)))
-    upper = np.concatenate(([300.0, 500.0], np.full(len(rises), 1e3)))
-    return _fit(records, build, answer, first, lower, upper, dt)
+    def at(self, t_since_edge):
+        local = t_since_edge - self.delay
+        if local < 0 or local > self.t[-1]:
+            return 0.0
+        return float(np.interp(local, self.t, self.current))
 
 
 # ------------------------------------------------------------------------------
 # Load step by charge balance on the output capacitor
 # ------------------------------------------------------------------------------
 
-def load_step(path, step_a, edge_s, capacitance, esr, fast=None, dt=1e-9, record=5e-6):
+def load_step(path, step_a, edge_s, capacitance, esr, boost=None, dt=1e-9, record=5e-6):
     """VOUT dip for a load step, and the time of its lowest point.
 
-        C dVc/dt = I_path + I_ff - I_load(t)
-        VOUT     = Vc + ESR (I_path + I_ff - I_load(t))
+        C dVc/dt = I_path + I_boost - I_load(t)
+        VOUT     = Vc + ESR (I_path + I_boost - I_load(t))
 
     VOUT is given against its level before the edge.
     """
@@ -314,20 +245,17 @@ def load_step(path, step_a, edge_s, capacitance, esr, fast=None, dt=1e-9, record
         raise ModelError("capacitance, step and edge must be positive")
     # VOUT of the step before at least, since this step's is not known yet
     lag = max(int(round(path.delay / dt)), 1)
-    fast_lag = max(int(round(fast.delay / dt)), 1) if fast is not None else 0
     steps = int(record / dt)
-    current = slow = feed = vc = 0.0
+    fast = slow = vc = 0.0
     vout = np.zeros(steps)
     for k in range(steps):
         t = k * dt
         load = step_a * min(t / edge_s, 1.0)
         u = -vout[k - lag] if k >= lag else 0.0
-        current += (path.settled(u) - current) * dt / path.tau
+        fast += (path.settled(u) - fast) * dt / path.tau
         slow += path.k_slow * u * dt
-        if fast is not None:
-            rate = (vout[k - fast_lag - 1] - vout[k - fast_lag]) / dt if k > fast_lag else 0.0
-            feed += (fast.settled(rate) - feed) * dt / fast.tau
-        net = current + slow + feed - load
+        extra = boost.at(t) if boost is not None else 0.0
+        net = fast + slow + extra - load
         vc += net * dt / capacitance
         vout[k] = vc + esr * net
     lowest = int(np.argmin(vout))

@@ -5,7 +5,7 @@
 .subckt core vin gnd vout vref vfb enh enhb uv iea iffwd idrv gate ssen
 
 xea     vin gnd vref vfb iea eaout                   ea
-xffwd   vin gnd vout enh enhb uv iffwd upb dn        ffwd
+xffwd   vin gnd vout enh enhb uv iffwd upb dn limb   ffwd
 xdriver vin gnd enh idrv eaout upb dn plim gate      driver
 xlimit  vin gnd vref idrv ssen plim                   limit
 

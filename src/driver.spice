@@ -6,6 +6,8 @@
 
 * bias mirrors
 XMB1 ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA input diode
+XMB4 pup ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the pull-up reference
+XMB5 pup pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up reference diode, one 4 um finger
 
 * current limit
 * The limit block drives plim. Below the limit it holds plim at ground and this
@@ -19,27 +21,23 @@ XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.
 * resistor lowers the driver's gain at heavy load only, where the input device
 * carries several uA.
 XM2 nd ea src vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
-XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=10.6 $ 5 kOhm
+XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kOhm, holds the 10 mA crossover near 3 MHz
 XM3 nd nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pull-down mirror diode
 XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ half of the x8 pull-down into the replica
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
 
 * class-AB boost
-* Mirrors of the feed-forward stage's two diodes, whose source resistors make
-* these outputs expand the sensed current. At typical the pull-up rests near
-* 3.5 uA and the pull-down near zero, and the 10 mA step gives peaks of some
-* 150 uA down and 26 uA up. The pull-down rests below the pull-up, so the error
-* amplifier always has some of the gate current to take back.
-XM6 gate dn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pull-down, 2.5 diodes
-XM8 gate upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ pull-up, 5 diodes
-
-* feed-forward pull-down under the limit
-* The limit acts through the input device, which the feed-forward mirror
-* bypasses. Once the limit device starves and lim falls a PMOS threshold below
-* VIN, the detector lifts limx and the clamp holds dn at ground.
-XM13 limx lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector
-XM14 limx ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA holds limx low
-XM15 dn limx gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+* dn sinks about 20 uA at typical (3 mA more in the pass device) and upb
+* sources about 210 uA. The feed-forward comparators fire a few hundred ns into
+* a load edge, after the error amplifier has started to move, so a stronger
+* pull-down chattered after the rising edge (100 uA gave 70 pulses at
+* typical). A fingered PMOS copies about 0.75 of its finger count here, so the
+* source has 140 fingers for a 2 uA reference.
+XM6 dnb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 uA sink
+XM7 gate dn dnb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ dn switch
+XM8a upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
+XM8b upp pup vin vin sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=70 ad=40.6 as=40.6 pd=300 ps=300 $ 70 fingers of the reference
+XM9 gate upb upp vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ upb switch
 
 * shutdown: gate to VIN, limit off
 XM10 gate enh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ holds the pass device off

@@ -2,7 +2,7 @@
 * ffwd.spice  feed-forward common-gate sensor with arm latch
 * ------------------------------------------------------------------------------
 
-.subckt ffwd vin gnd vout enh enhb uv ib upb dn
+.subckt ffwd vin gnd vout enh enhb uv ib upb dn limb
 
 * bias mirrors
 XMB1 ib   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA input diode
@@ -10,101 +10,108 @@ XMB3 pref ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=4  ad=0.58 as=0.58 p
 XMB4 pref pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=16 nf=7 ad=4.06 as=4.06 pd=18.6 ps=18.6 $ reference diode, seven 2 um fingers of 0.14 uA
 XMB5 pref enh  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ references off in sleep
 
-* coupling capacitor, split by layer
-* The two MIM layers stay stacked in one area. The lower layer feeds the
-* pull-down sense and the upper layer the pull-up sense, 20 pF each, so each
-* sense node sits at the level its own loop needs.
-XCCa vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCb vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCc vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCd vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCe vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCf vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCg vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCh vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCi vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCj vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCk vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCl vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCm vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCn vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCo vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCp vout sdn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCDa sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDb sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDc sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDd sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDe sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDf sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDg sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDh sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDi sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDj sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDk sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDl sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDm sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDn sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDo sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
-XCDp sup vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+* coupled common-gate sense
+* VOUT reaches the sense source through 40 pF, and the source is fed by a fixed
+* 8 fingers. Charge balance on the capacitor sets the sense current to exactly
+* that at rest, whatever the sense threshold, so no replica has to match it.
+* The sense gm over 40 pF gives a high-pass of about 2 us, which passes a load
+* edge and follows slow moves of VOUT. The capacitor is 16 units of each MIM
+* stacked in one area, because 20 pF missed the slow rise after the falling
+* edge at 85 C. The upper unit has its top plate on the sense source, so the two
+* share the metal4 plate on VOUT. The sense well is on its own source.
+XCCa vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCb vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCc vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCd vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCe vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCf vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCg vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCh vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCi vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCj vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCk vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCl vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCm vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCn vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCo vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCp vout sen sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCDa sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDb sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDc sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDd sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDe sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDf sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDg sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDh sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDi sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDj sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDk sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDl sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDm sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDn sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDo sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCDp sen vout sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XMS  sen   pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=8 ad=4.64 as=4.64 pd=20.6 ps=20.6 $ eight fingers, 1.14 uA
+XM5  sense gnd  sen  sen sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1  ad=5.8  as=5.8  pd=40.6 ps=40.6 $ weak inversion, 2% per mV at typical
+XM3  sen   enhb gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sleep level
+* Sleep leaves the sense source at ground. Until the stage is armed, and only
+* while the sense current is under its dip threshold, a precharge brings it up
+* within a few us, so a re-enable with VOUT charged can arm soon.
+XM53 preq  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ precharge, about 10 uA
+XM54 prer  arm  preq vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while unarmed
+XM55 sen   dnx  prer vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the sense current below its dip threshold
+XM6  sense sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ sense current diode, low enough for the sense drain
 
-* pull-down sense, NMOS common gate in a flipped follower
-* A fall of VOUT draws current from sdn. The common-gate device passes it to
-* ydn, and the PMOS shunt returns it to sdn, so sdn stays put and the shunt
-* current grows without bound. The weak diode on ydn sets the loop gain near 19
-* and keeps the ydn pole well above the loop's crossover on 20 pF.
-XMN1 bn   bn   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate bias, strong inversion, sdn near 0.3 V
-XMN2 bn   pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=16 nf=2 ad=1.16 as=1.16 pd=6.58 ps=6.58 $ two reference fingers
-XMN3 sdn  ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA sink
-XMN4 ydn  bn   sdn  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate
-XMN5 ydn  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=8  l=16 nf=4 ad=2.32 as=2.32 pd=10.6 ps=10.6 $ four reference fingers, 0.57 uA
-XMN6 ydn  ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loop gain diode
-* The enable ramp lifts sdn far above its level, and the sink alone would take
-* some 100 us to bring it back at slow and -40 C. A diode catches it below an
-* NMOS threshold, so it settles well within the arm delay.
-XMN13 sdn sdn  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ catch diode
-XMN7 sdn  ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt, 0.4 uA at rest
+* threshold comparisons
+* Cascodes keep the copies' drains off the comparison nodes, and each node is
+* read by one small device near its threshold, so tens of nA of difference
+* swing it within a few hundred ns. The dip side trips below 7/8 of the rest
+* current. The rise side runs 10/8 into a clamp and trips when the clamp current
+* falls under half the detector's load, near 1.06 times the rest current.
+XM7  xdnc  sense gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ x1 of the sense current
+XM7C xdn   ib    xdnc gnd sky130_fd_pr__nfet_g5v0d10v5 w=8  l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, wide for headroom at 2.2 V
+XM8  xdn   pref  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=16 nf=7 ad=4.06 as=4.06 pd=18.6 ps=18.6 $ seven fingers
+XM9  xup   sense gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ x1 of the sense current
+XM10 xup   pref  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 nf=10 ad=5.8 as=5.8 pd=24.6 ps=24.6 $ ten fingers
 
-* pull-down output
-* A copy of the shunt less a fixed sink leaves a few tens of nA in the diode at rest.
-* The diode's source resistor makes the driver's mirror expand the signal, a
-* few nA at rest and some 150 uA on the 10 mA step at typical.
-XMN8 dn   ydn  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the shunt
-XMN9 dn   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=4 ad=0.2 as=0.2 pd=2 ps=2 $ 0.35 uA taken off
-XMN10 dn  dn   dns  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-down
-XRN1 dns  gnd  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=52 $ 300 kOhm
-XMN11 dn  trk  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds it off while unarmed
-* The sense loses its bias at once when EN falls, ahead of the latch, so the
-* enable itself also holds the drive off.
-XMN12 dn  enhb gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and while disabled
+* detectors
+XM17 dnx   xdn   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dip detector
+XM18 dnx   pref  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=2  l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference finger
+XM48 xup   xup   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4  l=6  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp, long for matching
+XM49 upa   xup   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=8  l=6  ad=2.32 as=2.32 pd=16.6 ps=16.6 $ rise detector, two clamps wide
+XM52 upa   pref  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=6  l=16 nf=3 ad=1.74 as=1.74 pd=8.6 ps=8.6 $ three reference fingers
+XM45 dip   dnx   vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
+XM46 dip   dnx   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 
-* pull-up sense, PMOS common gate in a flipped follower
-* The mirror image of the pull-down sense: a rise of VOUT pushes current into
-* sup, and the NMOS shunt sinks it without bound. The common gate is grounded
-* and its well is on its own source.
-XMP1 sup  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=16 nf=7 ad=4.06 as=4.06 pd=18.6 ps=18.6 $ seven reference fingers, 1 uA
-XMP2 yup  gnd  sup  sup sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate
-XMP3 yup  ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA sink
-XMP4 yup  yup  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loop gain diode
-XMP5 sup  yup  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt, 0.47 uA at rest
+* sleep levels, which float with the bias off
+XM37 xdn   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no dip
+XM50 dnx   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reads as a dip, so the stage cannot arm
+XM51 upa   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no rise
 
-* pull-up output
-XMP6 upb  yup  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the shunt
-XMP7 upb  pref vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=16 nf=2 ad=1.16 as=1.16 pd=6.58 ps=6.58 $ 0.29 uA given back
-XMP8 upb  upb  ups  vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the driver's pull-up
-* Held at half the pull-down's resistor. The pull-up rests at some
-* 0.2 uA, so a larger resistor raises its standing current into the gate
-* (8 uA more of VIN current at 300 kOhm) and, at 0.1 mA, the loop's crossover.
-XRP1 vin  ups  gnd sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ 150 kOhm
-XMP9 upb  arm  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds it off while unarmed
-XMP10 upb enh  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and while disabled
+* dn = dip and arm
+XM11 dna dip vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM12 dna arm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM13 dna dip dns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, minimum size
+XM14 dns arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, minimum size
+XM15 dn dna vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dn switch gate, 2x for a fast rise
+XM16 dn dna gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the dn switch gate
+
+* upb = not (rise and arm)
+XM19 upb upa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM20 upb arm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM21 upb upa ups gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
+XM22 ups arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
 
 * arm latch
 * Set while EN is low or UV is high. Cleared once UV has been low for some
-* 20 us with EN high, so the stage never arms on the enable ramp or on the
-* coasting after a start-up overshoot, and the sense nodes have settled after
-* enable. UV rising disarms the stage, so it cannot hold back the recovery from
-* a short. UV is a VDIG-level signal, so it is read by an NMOS against a weak
-* source that only runs while enabled.
+* 20 us with EN high and the sense current between its thresholds, so the stage
+* never arms on the enable ramp or on the coasting after a start-up overshoot.
+* Armed on a ramp, the rise side fought a 10 mA start-up at slow and -40 C,
+* and armed on the coasting at 1 mA and 3.6 V it held the boosts in a limit
+* cycle. The dip flag reads as a dip in sleep, so the latch cannot clear before
+* the sense has settled after enable. UV rising disarms the stage, so it cannot
+* hold back the recovery from a short. UV is a VDIG-level signal, so it is read
+* by an NMOS against a weak source that only runs while enabled.
 XM23 uvl uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ UV high pulls uvl low
 XM24 uvl enhb uvs vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source only while enabled
 XM25 uvs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.1 uA
@@ -116,19 +123,28 @@ XM30 trkb enhb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XM56 trkb uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and while UV is high
 XM31 trk uvl clr gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear when UV is low
 XM32 clr enh clr2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and enabled
-XM73 clr2 relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and UV low for some 20 us
+XM47 clr2 dnx clr3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the sense current above its dip threshold
+XM58 clr3 upn clr4 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and under its rise threshold
+XM73 clr4 relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and UV low for some 20 us
+XM59 upn upa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
+XM60 upn upa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 XM33 arm trk vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 XM34 arm trk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 
-* arm delay
-* The timer runs from UV falling, with a weak source into 2 pF, and clears the
-* arm latch some 20 us later. UV rising or EN falling resets it at once.
+* limit relaxation
+* Near dropout the pass device leaves saturation and needs far more replica
+* current than the start-up limit allows. Once UV has stayed low for about
+* 30 us, limb falls and the driver bypasses its limit. UV rising restores the
+* limit at once, so start-up and overload stay limited.
 XM39 relaxc uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset while UV is high
 XM40 relaxc enhb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while disabled
 XM41 rlxs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.1 uA
 XM42 relaxc enhb rlxs vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source only while enabled
+* 2 pF, 30 us with the weak source
 XC2a relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2b relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2c relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2d relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XM43 limb relaxc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
+XM44 limb relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 .ends ffwd

@@ -137,13 +137,21 @@ def test_loadstep_figures_from_a_table(tmp_path, capsys):
     assert printed["boosts_up"] == 2
     assert printed["boosts_min"] == 1
     assert printed["rest_boosts"] == 0
-    assert printed["ffwd_delay_down_ns"] == pytest.approx(300, abs=10)
-    assert printed["ffwd_delay_up_ns"] == pytest.approx(400, abs=10)
+    assert printed["boost_delay_down_ns"] == pytest.approx(300, abs=1)
+    assert printed["boost_delay_up_ns"] == pytest.approx(400, abs=1)
     # 10% of a 300 mV move over 1.25 us and over 0.55 us
-    assert printed["ea_delay_down_ns"] == pytest.approx(125, abs=1)
-    assert printed["ea_delay_up_ns"] == pytest.approx(55, abs=1)
-    # the later of 300 - 125 and 400 - 55 ns
+    assert printed["ea_delay_down_ns"] == pytest.approx(125, abs=10)
+    assert printed["ea_delay_up_ns"] == pytest.approx(55, abs=10)
+    # 300 - 125 on the rising edge against 400 - 55 on the falling one
     assert printed["ffwd_lead_ns"] == pytest.approx(345, abs=10)
+
+
+@pytest.mark.parametrize("dn_pulses, upb_pulses, lead", [
+    ([(100.05e-6, 100.6e-6)], [(160.4e-6, 160.5e-6)], 345),
+    ([(100.6e-6, 100.7e-6)], [(160.01e-6, 160.1e-6)], 475)])
+def test_loadstep_lead_is_the_later_edge_in_either_order(tmp_path, capsys, dn_pulses, upb_pulses, lead):
+    loadstep_table(tmp_path / "loadstep.txt", dn_pulses, upb_pulses)
+    assert run_loadstep(tmp_path, capsys)["ffwd_lead_ns"] == pytest.approx(lead, abs=10)
 
 
 @pytest.mark.parametrize("dn_pulses, upb_pulses", [
@@ -159,7 +167,7 @@ def test_loadstep_without_boosts(tmp_path, capsys):
     printed = run_loadstep(tmp_path, capsys)
     assert printed["boosts_down"] == 0
     assert printed["boosts_min"] == 0
-    assert "ffwd_delay_down_ns" not in printed
+    assert "boost_delay_down_ns" not in printed
     assert "ffwd_lead_ns" not in printed
 
 
@@ -172,45 +180,6 @@ def test_loadstep_counts_boosts_at_rest(tmp_path, capsys):
     assert printed["rest_boosts"] == 2
     assert printed["boosts_down"] == 1
     assert printed["boosts_up"] == 1
-
-
-def linear_loadstep_table(path, down_start, up_start):
-    """A linear path: dn rests at 0.4 V and upb 1.1 V under VIN, each ramping
-    100 mV further over 100 ns from the given time after its edge."""
-    time = ramp_time(260e-6, 0.01e-6)
-    vout = piecewise(time, [(0, 1.8), (100e-6, 1.8), (100.5e-6, 1.79), (160e-6, 1.79), (160.5e-6, 1.8), (270e-6, 1.8)])
-    eaout = piecewise(time, [(0, 2.5), (100e-6, 2.5), (101e-6, 2.2), (160e-6, 2.2), (161e-6, 2.5), (270e-6, 2.5)])
-    dn = piecewise(time, [(0, 0.4), (100e-6 + down_start, 0.4), (100.1e-6 + down_start, 0.5),
-                          (101e-6, 0.4), (270e-6, 0.4)])
-    upb = piecewise(time, [(0, 2.2), (160e-6 + up_start, 2.2), (160.1e-6 + up_start, 2.1),
-                           (161e-6, 2.2), (270e-6, 2.2)])
-    same = [1.8] * len(time)
-    write_table(path, ["time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)",
-                       "v(xdut.xcore.eaout)"], [time, vout, same, same, [3.3] * len(time), dn, upb, eaout])
-
-
-@pytest.mark.parametrize("down_start, up_start, lead", [(20e-9, 60e-9, -30e-9), (70e-9, 10e-9, -20e-9)])
-def test_loadstep_lead_of_a_linear_path(tmp_path, capsys, down_start, up_start, lead):
-    # The EA makes 10% of its 300 mV move at 100 ns on both edges, and each
-    # drive 10% of its 100 mV at its start plus 10 ns. The lead is the later.
-    linear_loadstep_table(tmp_path / "loadstep.txt", down_start, up_start)
-    printed = run_loadstep(tmp_path, capsys)
-    assert printed["ea_delay_down_ns"] == pytest.approx(100, abs=1)
-    assert printed["ffwd_delay_down_ns"] == pytest.approx(1e9 * down_start + 10, abs=1)
-    assert printed["ffwd_delay_up_ns"] == pytest.approx(1e9 * up_start + 10, abs=1)
-    assert printed["ffwd_lead_ns"] == pytest.approx(1e9 * lead, abs=1)
-    # a drive resting away from the rails is not a boost, and a 100 mV move is
-    # not one either until it passes the bound
-    assert printed["rest_boosts"] == 0
-    assert printed["rest_drive_mv"] == pytest.approx(0, abs=0.01)
-    assert printed["boosts_min"] == 0
-
-
-def test_first_move_interpolates_between_samples():
-    # 10% of a 1 V ramp over 1 us, read on a 0.3 us grid
-    time = ramp_time(12e-6, 0.3e-6)
-    value = [min(max(t - 6e-6, 0.0), 1e-6) * 1e6 for t in time]
-    assert measure.first_move(time, value, 6e-6, 12e-6, 3e-6, 0.1) == pytest.approx(0.1e-6, rel=1e-6)
 
 
 def test_loadstep_needs_the_boost_columns(tmp_path):

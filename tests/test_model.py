@@ -51,56 +51,15 @@ def test_esr_adds_its_drop():
     assert with_esr - without == pytest.approx(2e-3, rel=0.05)
 
 
-def fast_path(gain, delay=10e-9, tau=10e-9):
-    # H(r) = gain * r, with r in V/s
-    rates = np.array([0.05e6, 0.1e6, 0.2e6])
-    return model.FastPath(rates, gain * rates, delay, tau)
-
-
-def test_fast_path_reduces_dip():
+def test_boost_reduces_dip():
     path = linear_path(0.5, delay=50e-9)
     plain, _ = model.load_step(path, 10e-3, 100e-9, 100e-9, 0.01)
-    fed, _ = model.load_step(path, 10e-3, 100e-9, 100e-9, 0.01, fast_path(20e-9))
-    assert fed < plain
-    none, _ = model.load_step(path, 10e-3, 100e-9, 100e-9, 0.01, fast_path(0.0))
-    assert none == pytest.approx(plain, rel=1e-6)
-
-
-def test_fast_path_follows_the_fall_rate():
-    # 0.1 V/us for 1 us: the current settles at gain * rate, and none for a rise
-    dt = 1e-9
-    fast = fast_path(40e-9)
-    falling = 1.8 - 0.1e6 * np.arange(0, 1e-6, dt)
-    out = fast.respond(falling, dt)
-    assert out[-1] == pytest.approx(40e-9 * 0.1e6, rel=0.01)
-    assert out[5] == 0.0
-    rising = fast.respond(1.8 + 0.1e6 * np.arange(0, 1e-6, dt), dt)
-    assert np.all(rising == 0.0)
-
-
-def test_fast_fit_recovers_delay_tau_and_gain():
-    truth = fast_path(30e-9, delay=25e-9, tau=15e-9)
-    dt = 1e-9
-    t = np.arange(-100e-9, 1e-6, dt)
-    records = {}
-    for amplitude in (0.01, 0.02, 0.04):
-        vout = 1.8 - amplitude * np.clip(t / 200e-9, 0, 1)
-        current = np.concatenate((np.zeros(100), truth.respond(vout[100:], dt)))
-        records[amplitude] = (t, vout, current + 1e-4, 400e-9, 1e-4)
-    fast, rms = model.fit_fast(records, 200e-9)
-    assert fast.delay == pytest.approx(25e-9, abs=4e-9)
-    assert fast.tau == pytest.approx(15e-9, rel=0.25)
-    assert fast.settled(0.1e6) == pytest.approx(3e-3, rel=0.1)
-    assert rms < 0.1e-3
-
-
-def test_bad_fast_path_fails():
-    with pytest.raises(model.ModelError):
-        model.FastPath([0.2e6, 0.1e6], [1e-3, 2e-3], 0.0, 1e-9)
-    with pytest.raises(model.ModelError):
-        model.FastPath([0.1e6, 0.2e6], [2e-3, 1e-3], 0.0, 1e-9)
-    with pytest.raises(model.ModelError):
-        model.FastPath([0.1e6, 0.2e6], [1e-3, 2e-3], 0.0, 0.0)
+    boost = model.Boost(20e-9, [0.0, 100e-9, 1e-6], [0.0, 5e-3, 5e-3])
+    boosted, _ = model.load_step(path, 10e-3, 100e-9, 100e-9, 0.01, boost)
+    assert boosted < plain
+    late = model.Boost(2e-6, [0.0, 100e-9, 1e-6], [0.0, 5e-3, 5e-3])
+    unchanged, _ = model.load_step(path, 10e-3, 100e-9, 100e-9, 0.01, late)
+    assert unchanged == pytest.approx(plain, rel=1e-6)
 
 
 def test_current_limit_clips():
@@ -127,8 +86,8 @@ def test_fit_recovers_delay_and_tau():
     for amplitude in (0.005, 0.01, 0.02):
         error = amplitude * np.clip(t / 100e-9, 0, 1)
         current = np.concatenate((np.zeros(100), truth.respond(error[100:], dt)))
-        records[amplitude] = (t, 1.8 - error, current + 1e-4, 600e-9, 1e-4)
-    path, rms = model.fit_path(records, 1.8, 24e-3, 2e5)
+        records[amplitude] = (t, 1.8 - error, current + 1e-4, 600e-9)
+    path, rms = model.fit_path(records, 1.8, 1e-4, 24e-3, 2e5)
     assert path.delay == pytest.approx(40e-9, abs=4e-9)
     assert path.tau == pytest.approx(20e-9, rel=0.2)
     assert rms < 0.3e-3

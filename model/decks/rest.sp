@@ -14,7 +14,7 @@ vrefs vrefs 0 1.2
 rref  vrefs vref 1k
 vens  ens 0 pwl(0 0 5u 0 5.1u {vdig})
 ren   ens en 1k
-* UV low arms the feed-forward stage, as in regulation
+* UV low arms the feed-forward stage and, 30 us on, bypasses the start-up limit
 vuv   uv 0 pwl(0 {vdig} 10u {vdig} 10.1u 0)
 
 * output capacitor and load, from a discharged output
@@ -25,10 +25,9 @@ iload vout 0 {iload_a}
 
 .control
 set num_threads=1
-save v(vout) v(vfb)
+save v(vout)
 tran 20n 80u
 meas tran v_rest avg v(vout) from=70u to=80u
 meas tran v_early avg v(vout) from=60u to=70u
-meas tran vfb_rest avg v(vfb) from=70u to=80u
 .endc
 .end

@@ -15,9 +15,8 @@ rref  vrefs vref 1k
 vens  ens 0 pwl(0 0 5u 0 5.1u {vdig})
 ren   ens en 1k
 
-* UV held high keeps the feed-forward stage disarmed, so the records hold the
-* error amplifier's path alone
-vuv   uv 0 {vdig}
+* UV low arms the feed-forward stage and, 30 us on, bypasses the start-up limit
+vuv   uv 0 pwl(0 {vdig} 10u {vdig} 10.1u 0)
 
 * VOUT held where the regulator delivers the 0.1 mA rest load, then stepped
 * down in 100 ns at 60 us
@@ -27,8 +26,8 @@ vforce vout 0 pwl(0 1.85 5u 1.85 30u {v_rest} 60u {v_rest} 60.1u {v_rest - v_ste
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vforce)
+save v(vout) i(vforce) v(xcore.dn)
 tran 2n 64u 50u 10n
-wrdata step.txt v(vout) i(vforce)
+wrdata step.txt v(vout) i(vforce) v(xcore.dn)
 .endc
 .end
