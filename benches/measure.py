@@ -188,6 +188,13 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
     return figures
 
 
+def rest_boosts(table, edges, rest):
+    """Boost pulses of either side in the rest window ahead of each given edge."""
+    time = column(table, "time")
+    either = [down or up for down, up in zip(*boost_flags(table))]
+    return sum(pulses(time, either, edge - rest, edge) for edge in edges)
+
+
 def startup(table, enable, stop, quiet=40e-6):
     time, vout = column(table, "time"), column(table, "v(vout)")
     final = level(time, vout, stop - 10e-6, stop)
@@ -234,6 +241,9 @@ def main(argv=None):
     parser.add_argument("--edges", type=float, nargs="+", help="load edges, s (loadstep)")
     parser.add_argument("--enable", type=float, help="EN crossing, s (startup)")
     parser.add_argument("--stop", type=float, help="end of the watched record, s")
+    parser.add_argument("--rest", type=float, default=30e-6, help="rest window ahead of a load edge, s (loadstep)")
+    parser.add_argument("--rest-before", type=float, nargs="+",
+                        help="load edges whose rest windows count, s (loadstep; default every edge)")
     parser.add_argument("--windows", type=_window_pair, nargs="+", help="settled windows START:STOP, s (regulate)")
     parser.add_argument("--nominal", type=float, default=1.8, help="nominal VOUT, V")
     parser.add_argument("--load-edges", type=float, nargs="+", default=(), help="load edges, s (regulate)")
@@ -247,7 +257,9 @@ def main(argv=None):
     try:
         table = read_table(path)
         if arguments.bench == "loadstep":
-            figures = loadstep(table, arguments.edges, arguments.stop)
+            figures = loadstep(table, arguments.edges, arguments.stop, rest=arguments.rest)
+            if arguments.rest_before:
+                figures["rest_boosts"] = rest_boosts(table, arguments.rest_before, arguments.rest)
         elif arguments.bench == "startup":
             figures = startup(table, arguments.enable, arguments.stop)
         else:

@@ -300,3 +300,73 @@ def test_startup_needs_the_boost_columns(tmp_path):
     startup_table(tmp_path / "startup.txt", [], columns=False)
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     assert measure.main(["startup", "--table", "startup.txt", "--enable", "5e-6", "--stop", "90e-6"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Short load-step record of the mismatch samples
+# ------------------------------------------------------------------------------
+
+def short_loadstep_table(path, dn_pulses, upb_pulses, names=None):
+    """Edges at 85 and 110 us to 130 us, boost pulses given as (start, stop) in s."""
+    time = ramp_time(130e-6, 0.01e-6)
+    vout = piecewise(time, [(0, 1.8), (85e-6, 1.8), (85.5e-6, 1.78), (87e-6, 1.79), (110e-6, 1.79),
+                            (110.5e-6, 1.806), (113e-6, 1.8), (140e-6, 1.8)])
+    eaout = piecewise(time, [(0, 2.5), (85e-6, 2.5), (86e-6, 2.2), (110e-6, 2.2), (110.5e-6, 2.5), (140e-6, 2.5)])
+    vin = [3.3] * len(time)
+    dn = [3.3 if any(start <= t < stop for start, stop in dn_pulses) else 0.0 for t in time]
+    upb = [0.0 if any(start <= t < stop for start, stop in upb_pulses) else 3.3 for t in time]
+    pg = [1.8] * len(time)
+    columns = {"time": time, "v(vout)": vout, "v(pg)": pg, "v(vdig)": pg, "v(vin)": vin,
+               "v(xdut.xcore.dn)": dn, "v(xdut.xcore.upb)": upb, "v(xdut.xcore.eaout)": eaout}
+    names = names or list(columns)
+    write_table(path, names, [columns[name] for name in names])
+
+
+def run_short_loadstep(tmp_path, capsys, *options):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    arguments = ["loadstep", "--table", "loadstep_mc.txt", "--edges", "85e-6", "110e-6", "--stop", "130e-6", *options]
+    assert measure.main(arguments) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_short_record_counts_rest_before_the_rising_edge_only(tmp_path, capsys):
+    # The rising edge's own boost lies in the 30 us ahead of the falling edge,
+    # so only the window before the rising edge is rest.
+    short_loadstep_table(tmp_path / "loadstep_mc.txt", [(85.3e-6, 85.6e-6)], [(110.4e-6, 110.5e-6)])
+    assert run_short_loadstep(tmp_path, capsys)["rest_boosts"] == 1
+    printed = run_short_loadstep(tmp_path, capsys, "--rest-before", "85e-6")
+    assert printed["rest_boosts"] == 0
+    assert printed["undershoot_mv"] == pytest.approx(20, abs=0.01)
+    assert printed["overshoot_mv"] == pytest.approx(16, abs=0.01)
+    assert printed["boosts_min"] == 1
+
+
+def test_rest_windows_end_at_the_given_edges(tmp_path, capsys):
+    # two pulses 25 and 12 us ahead of the rising edge, one just after it and
+    # one 20 us ahead of the falling edge
+    short_loadstep_table(tmp_path / "loadstep_mc.txt", [(60e-6, 60.2e-6), (73e-6, 73.1e-6), (85.3e-6, 85.6e-6)],
+                         [(90e-6, 90.1e-6), (110.4e-6, 110.5e-6)])
+    assert run_short_loadstep(tmp_path, capsys, "--rest-before", "85e-6")["rest_boosts"] == 2
+    assert run_short_loadstep(tmp_path, capsys, "--rest-before", "110e-6", "--rest", "22e-6")["rest_boosts"] == 1
+    assert run_short_loadstep(tmp_path, capsys, "--rest-before", "85e-6", "--rest", "20e-6")["rest_boosts"] == 1
+
+
+def test_rest_window_outside_the_record_fails(tmp_path):
+    short_loadstep_table(tmp_path / "loadstep_mc.txt", [(85.3e-6, 85.6e-6)], [(110.4e-6, 110.5e-6)])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["loadstep", "--table", "loadstep_mc.txt", "--edges", "85e-6", "110e-6", "--stop", "130e-6",
+                         "--rest-before", "20e-6"]) == 1
+
+
+def test_rest_boosts_need_the_boost_columns(tmp_path):
+    names = ["time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.eaout)"]
+    short_loadstep_table(tmp_path / "loadstep_mc.txt", [], [], names)
+    with pytest.raises(measure.MeasureError):
+        measure.rest_boosts(measure.read_table(tmp_path / "loadstep_mc.txt"), [85e-6], 30e-6)
+
+
+def test_garbled_rest_edge_is_refused(tmp_path):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    with pytest.raises(SystemExit):
+        measure.main(["loadstep", "--table", "loadstep_mc.txt", "--edges", "85e-6", "110e-6", "--stop", "130e-6",
+                      "--rest-before", "85us"])

@@ -154,13 +154,14 @@ extracted core.
 | fast_hot, 10 mOhm | 380 ns | 125 ns | 890 ns | 85 ns |
 | fast_hot, 200 mOhm | 366 ns | 100 ns | 951 ns | 75 ns |
 
-One boost fires on each edge at every corner and ESR end, and none in the
-30 us of rest before either edge over 30 mismatch samples. The boost does not
-move the pass gate ahead of the error amplifier: the amplifier's output has
-made a tenth of its move 65 to 125 ns after the edge, while the comparators,
-which run on about 1 uA each, fire 0.37 to 0.95 us after it. The dip has
-turned before the boost fires, so the boost shortens the settling tail after
-the edge rather than the first dip.
+One boost fires on each edge at every corner and ESR end, and none in the 30 us
+of rest before either edge. None fires in the rest before the rising edge in
+any of the 30 mismatch samples, which run the short record of section 2.4. The
+boost does not move the pass gate ahead of the error amplifier: the amplifier's
+output has made a tenth of its move 65 to 125 ns after the edge, while the
+comparators, which run on about 1 uA each, fire 0.37 to 0.95 us after it. The
+dip has turned before the boost fires, so the boost shortens the settling tail
+after the edge rather than the first dip.
 
 The figures with and without the path come from studies/ffwd_removed.sh, which
 ties the driver's boost inputs off in a copy and runs the load step on the
@@ -245,6 +246,70 @@ tests/test_model.py checks the model's code on known answers (a first-order
 dip, the charge lost in a delay, a flat noise density, a loop that cuts the
 noise above its crossover, a fit that finds a known delay) and on missing or
 garbled input.
+
+### 2.4 Run time of the accuracy and mismatch benches
+
+The accuracy bench reads its four settled levels from one transient in which
+the supply and the load are stepped, as before, but its time step may now grow
+to 200 ns in place of 20 ns. The figures are averages over settled windows, so
+they do not change. With 1 us steps one mismatch sample at -40 C ran away
+after the load edge (VFB at -1.6 V), so the limit stays at 200 ns.
+
+DC operating points at the same four conditions, with the load as a resistor
+(18 kOhm and 180 Ohm), were tried in place of the transient and are not used.
+In the 30 runs of samples 1 to 10 at -40, 27 and 85 C, ngspice needed gmin
+stepping at 81 of the 120 points, and 10 runs were void: 9 ended on a false
+point (VOUT from 0 to 4.15 V, once with VFB at -559 V) and 1 stopped on an
+overflow in the res_xhigh_po body model. Direct Newton iteration stalled on the
+hysteresis of the window comparators and on the error amplifier. Without gmin
+and source stepping, ngspice's own fallback, a 10 us transient, returned
+points up to 2.4% high, which a window on VOUT does not catch. Where they
+converged, the DC points serve as a reference in the table below, which gives
+the error figures in percent.
+
+| Corner, sample | High, 20 ns | High, 200 ns | High, DC | Low, 20 ns | Low, 200 ns | Low, DC |
+|---|---|---|---|---|---|---|
+| tt | 0.2547 | 0.2547 | 0.2541 | -0.2174 | -0.2174 | -0.2171 |
+| slow_cold | 0.1649 | 0.1649 | 0.1649 | -0.2436 | -0.2436 | -0.2428 |
+| fast_hot | 0.8108 | 0.8108 | 0.8086 | -0.1769 | -0.1769 | -0.1766 |
+| tt -40 C, sample 1 | 0.0681 | 0.0681 | 0.0680 | -0.3693 | -0.3693 | -0.3685 |
+| tt -40 C, sample 2 | 0.0514 | 0.0514 | 0.0514 | -0.3846 | -0.3846 | -0.3837 |
+| tt 27 C, sample 1 | 0.1456 | 0.1456 | 0.1454 | -0.3419 | -0.3419 | -0.3412 |
+| tt 27 C, sample 2 | 0.1158 | 0.1158 | 0.1158 | -0.3713 | -0.3713 | -0.3704 |
+| tt 85 C, sample 1 | 0.3625 | 0.3625 | 0.3621 | -0.3209 | -0.3209 | -0.3201 |
+| tt 85 C, sample 2 | 0.3229 | 0.3229 | 0.3227 | -0.3586 | -0.3586 | -0.3577 |
+
+The two step limits agree to the last printed digit, and over all 90 runs of
+the rows they give the same 3 sigma figures (1.0911% and -0.8320%). The
+transient reads up to 0.0022% (39 uV) above the DC point after the supply
+rises at 0.1 mA, and up to 0.0009% below it after the supply falls at 10 mA,
+because its windows end 20 us after each supply ramp, where VOUT is still
+settling by some tens of uV.
+
+The 30 mismatch samples of the load step run the loadstep_mc bench, whose
+record is that of the loadstep bench up to a rising edge at 85 us, with the
+falling edge at 110 us and the end at 130 us. Its rest window is the 30 us
+before the rising edge (measure.py's `--rest-before`). The locked rows keep
+the full record. The table compares the two records in millivolts.
+
+| Run | Undershoot, 260 us | Undershoot, 130 us | Overshoot, 260 us | Overshoot, 130 us | Rest boosts |
+|---|---|---|---|---|---|
+| tt | 14.7101 | 14.7102 | 11.0875 | 11.0894 | 0, 0 |
+| tt, sample 1 | 15.1652 | 15.1652 | 11.5207 | 11.5218 | 0, 0 |
+| tt, sample 2 | 15.1663 | 15.1661 | 11.2729 | 11.2743 | 0, 0 |
+| worst of 30 samples | 15.657 | 15.6565 | 11.816 | 11.8172 | 0, 0 |
+
+The overshoot of the short record is 1 to 2 uV larger, because its falling
+edge comes 25 us after the rising edge, where VOUT at 10 mA is still some
+3 uV below its final level.
+
+The CPU time of one run, measured with the two versions side by side on the
+shared machine (ngspice alone, one thread), is given below.
+
+| Bench | Runs in a sign-off | Before | Now | Saved |
+|---|---|---|---|---|
+| accuracy | 90 | 34 s | 9 s | about 37 CPU minutes |
+| loadstep, mismatch samples | 30 | 114 to 130 s | 58 to 71 s | about 28 CPU minutes |
 
 ## 3 Production test
 
@@ -357,9 +422,9 @@ the row that must catch it.
 | tests/faults/seq_load_wait_long.patch | the sequencer's load-on wait loaded one cycle long | sequencer_bench |
 
 The benches are plain ngspice decks in benches/, one per figure group, and each
-prints its figures as `name = value`. The loadstep, startup and regulate benches
-write their waveform into their run folder, and benches/measure.py reads it as
-the bench's post step.
+prints its figures as `name = value`. The loadstep, loadstep_mc, startup and
+regulate benches write their waveform into their run folder, and
+benches/measure.py reads it as the bench's post step.
 
 ## 7 Simulating the macro
 
@@ -371,11 +436,14 @@ These notes are for simulating guestrail inside a larger design.
 - For an AC analysis, take the operating point from a power-up transient
   (`optran 0 0 0 100n 400u 0` before `op`, as benches/loop.sp does) with the
   load as a resistor.
-- Do not start from a plain DC operating point with a current-source load.
-  With EN high at the fast corner and 85 C, ngspice settles on VOUT = 3.55 V.
+- Do not start from a plain DC operating point. With a current-source load
+  and EN high at the fast corner and 85 C, ngspice settles on VOUT = 3.55 V.
   With EN low, the forced load current pulls VOUT to -0.8 V, where the
   divider's res_xhigh_po model reports a range error at the slow corner and
-  voids the run. A resistive load converges correctly at every corner.
+  voids the run. A resistive load converges at the nominal corners, but not
+  reliably with mismatch: ngspice falls back to gmin stepping at two thirds
+  of the points, and some of those end on a false point (VOUT up to 4.15 V)
+  or on an overflow in the res_xhigh_po model (section 2.4).
 - To preset VOUT to 1.8 V (as benches/iq.sp does), set the output node to
   1.8 V and the ESR node to 0 V, so that the capacitor holds the charge.
 
