@@ -259,13 +259,14 @@ each of the three corners, with the rise side 3.0 to 3.1 sigma and the dip side
 --------------------------------------
 
 The findings D1 to D5 of the first release's review and the finding E1 of the
-review of the second-release plan (for its sections 13 and 14) were taken into
+review of the second-release plan (for its sections 13 and 14) were worked in
 this change. Before the transistors were final, one reviewer with no part in the
-change read the new feed-forward path and current limit against the
+change read the current-mode fast path and the current limit against the
 requirements and ran its own cases on the schematic (findings R1 to R5). The
-table lists each finding with its fix and the run that covers it. The figures
-named "extracted" come from the clean-clone CI run that the README's results
-name.
+current-mode path was then drawn, missed the phase margin on the extracted core
+and was held back (doc/failures.rst, entry 42), so the findings on it are kept
+for its next attempt. The table lists each finding with its fix and the run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -277,37 +278,38 @@ name.
      - Fix, or reason for none
      - Covered by
    * - D1
-     - 0.1 to 10 mA step, extracted core. The comparator boost fired 380 to
+     - 0.1 to 10 mA step, extracted core. The comparator boost fires 380 to
        431 ns after the rising edge, after the dip's lowest point.
      - high
-     - A current-mode class-AB path: NMOS and PMOS common-gate senses in
-       flipped-follower loops on 2 x 20 pF, and expanding mirrors into the
-       gate (README section 1.1). It now acts within 45 to 100 ns of the
-       edge. It still acts 4 to 27 ns after the error amplifier's first tenth
-       on the extracted core, so the own row ffwd_lead is missed and listed in
-       signoff/pending after four recorded attempts (doc/failures.rst, entries
-       35 to 37 and 40).
-     - own rows ffwd_lead, ffwd_boost, undershoot_target, overshoot_target;
-       studies/ffwd_removed.sh
+     - Not fixed in this release. A current-mode class-AB path (README
+       section 1.3) acted within 45 to 100 ns and cut the dip on the
+       schematic, but on the extracted core it still lagged the error
+       amplifier by 4 to 27 ns and took the phase margin to 20 deg at 1 mA.
+       Its attempts are doc/failures.rst entries 34 to 42, and the own rows
+       ffwd_lead, undershoot_target, overshoot_target, settle_rise and
+       settle_fall are listed in signoff/pending.
+     - own rows ffwd_lead, ffwd_boost, undershoot_target, overshoot_target
    * - D2
      - The same step dipped 25.1 mV at fast_hot against 14.7 mV at tt.
      - medium
      - Traced (doc/failures.rst, entry 33): the error amplifier's output
-       cascode ran in triode at light load at ff and 85 C. The new path brings
-       fast_hot's dip below tt's on the schematic.
+       cascode runs in triode at light load at ff and 85 C. The repair goes
+       with the fast path's next attempt.
      - loadstep bench at fast_hot
    * - D3
      - The whole CI took 39 minutes.
      - medium
-     - See README section 2, which states the measured time of this change's
-       CI run.
-     - CI time of each landing
+     - The accuracy transient's step may grow to 200 ns, and the load step's
+       mismatch samples run a 130 us record (README section 2.4). DC operating
+       points were tried for the accuracy rows and voided a third of the runs
+       (doc/failures.rst, entry 43).
+     - CI time of each landing, README section 2
    * - D4
      - 1 Ohm short: 19 to 52 mA settled. Start-up inrush 24 to 104 mA.
      - medium
      - Current limit from a sense finger with its drain on VOUT, its source
        drop compared by a common-gate pair with a VREF-over-R threshold
-       (README section 1.2). The inrush is now held by the same limit. The
+       (README section 1.2). The same limit now holds the inrush. The
        soft-start that brings it under 25 mA is the next step and is listed in
        signoff/pending.
      - own rows short_current and short_recovery; the short bench prints the
@@ -333,22 +335,20 @@ name.
      - A 0.5 pF Miller capacitor from d2 to vfl (doc/failures.rst, entry 38).
      - the same 0.5 ns run, quiet after the fix; the loop bench
    * - R2
-     - Short at fast_hot: the feed-forward pull-down held the gate low and the
-       VIN current above 400 mA for 650 ns, past the limit. 40 Ohm overload at
-       slow_cold: 38 to 44 mA for some 3 us.
+     - Short at fast_hot with the current-mode path: its pull-down held the
+       VIN current above 400 mA for 650 ns, past the limit.
      - medium
-     - A clamp on dn once the limit device's drain falls (doc/failures.rst,
-       entry 39). The current above 50 mA now lasts 170 ns at fast_hot.
-     - short bench (supply_peak_ma printed, short_current row)
+     - A clamp on its drive once the limit acts, kept with that path
+       (doc/failures.rst, entry 39). The first release's pull-down boost in
+       this release adds at most 20 uA at the gate.
+     - short bench (supply_peak_ma printed)
    * - R3
-     - ffwd_boost at fast_hot and 0.2 Ohm: no pull-up action on the falling
-       edge (schematic), and the pull-up peaks at 26 uA against the plan's
-       200 uA.
+     - ffwd_boost of the current-mode path at fast_hot and 0.2 Ohm: no
+       pull-up action on the schematic, and a pull-up peak of 26 uA against
+       the plan's 200 uA.
      - medium
-     - A larger pull-up expansion raised the quiescent current to 62.7 uA or
-       cut the phase margin at 0.1 mA to 26 deg (doc/failures.rst, entry 36).
-       On the extracted core the pull-up acts on every edge.
-     - own row ffwd_boost, every corner and both ESR ends
+     - Kept for that path's next attempt (doc/failures.rst, entry 36).
+     - own row ffwd_boost
    * - R4
      - The start-up inrush reaches 31 mA at fast_hot against the plan's
        25 mA, with no row.
@@ -359,9 +359,9 @@ name.
    * - R5
      - slow_cold, rising edge: VOUT takes 1.5 to 1.9 us to come within 5 mV,
        against 1 us. The tail follows the error amplifier's lag section (pole
-       near 15 kHz, zero near 48 kHz), not the fast path.
+       near 15 kHz, zero near 48 kHz).
      - low
-     - Not fixed in this change: moving the lag doublet trades the supply
-       rejection at slow_cold, which holds 46 dB against 45 dB. The own row
-       settle_rise is listed in signoff/pending.
-     - own row settle_rise
+     - Not fixed: moving the lag doublet trades the supply rejection at
+       slow_cold, which holds 46 dB against 45 dB. The own rows settle_rise
+       and settle_fall are listed in signoff/pending.
+     - own rows settle_rise and settle_fall

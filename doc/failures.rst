@@ -331,15 +331,16 @@ high at 10 mA, so the static load regulation alone was 13.8 mV against 5.1 mV
 at tt. After the edge the EA output first had to leave its compressed region:
 75 ns after the edge it had moved 74 mV against 185 mV at tt, and the gate
 started to fall some 50 ns later than at tt. Most of the extra dip is that
-static shift, and the rest is the slower start. The current-mode fast path
-(entries 34 to 37) now carries the edge into the gate, and its pull-up's rest
-current takes part of the gate current that the EA output had to hold at light
-load. On the schematic of the new core VOUT sits 1.8052 V at 0.1 mA and 1.8004 V
-at 10 mA at fast_hot (4.8 mV apart), and fast_hot's dip fell to 8.9 mV, the
-lowest of the three corners.
+static shift, and the rest is the slower start. The current-mode fast path of
+entries 34 to 42 took the edge into the gate ahead of most of that, and on its
+schematic fast_hot's dip fell to 8.9 mV. That path is not in this release
+(entry 42), so the cause stands as traced here.
 
 34. Sense node held at ground while unarmed
 -------------------------------------------
+
+Entries 34 to 37 and 39 to 41 concern the current-mode fast path kept at
+commit 40bdf2e, which is not in this release (entry 42).
 
 After enable the pull-down sense node (sdn) rests on its catch diode near 1 V
 at slow and -40 C, and the 1 uA sink brings it down to its level of 0.19 V
@@ -428,17 +429,18 @@ reaches the pass gate through its own mirror. Into a 1 Ohm short at fast_hot
 the pull-down held the gate near 0.4 V and the VIN current above 400 mA for
 650 ns, though the limit device was off after 200 ns, and in a 40 Ohm overload
 it carried 38 to 44 mA for some 3 us at slow_cold until UV disarmed the stage.
-A PMOS on the limit device's drain now lifts a clamp onto dn once that drain
-falls a threshold below VIN, which only happens while the limit acts. The VIN
-current into the short now stays above 50 mA for 170 ns at fast_hot. The
-first 100 ns peak (428 mA at fast_hot, 364 mA at tt) is the stage answering
-the collapse of VOUT before the limit moves, and it is printed by the short
-bench without a row.
+A PMOS on the limit device's drain then lifted a clamp onto dn once that drain
+fell a threshold below VIN, which only happens while the limit acts, and the
+VIN current into the short stayed above 50 mA for 170 ns at fast_hot. That
+clamp belongs to the current-mode path and left with it (entry 42). The first
+release's pull-down boost, which is in this release, sinks 20 uA from the gate,
+3 mA in the pass device, and the short bench prints the peak as the short is
+applied.
 
 40. Fast path slower on the extracted core
 ------------------------------------------
 
-The first drawing of the new feed-forward stage put the error amplifier between
+The first drawing of the current-mode feed-forward stage put the error amplifier between
 the stage and the driver, and the dn net carried 104 fF of wire. On the
 extracted core at typical the pull-down drive then came 18 to 23 ns after the
 error amplifier's first tenth (8 ns on the schematic), and with the pull-down
@@ -448,22 +450,59 @@ femtofarad of wire delays the drive. The driver now sits against the stage's
 output rows, which cut the wire on dn to 33 fF, on upb from 84 to 51 fF and on
 ydn from 63 to 29 fF, and the expander stays at 300 kOhm. Cutting the wire
 capacitance in the extracted netlist showed that the loop settles only below
-about 10 fF on dn, which the present floorplan cannot reach. The lead is still
+about 10 fF on dn, which the present floorplan cannot reach. The lead was still
 4 to 27 ns on the extracted core (loadstep bench at the three corners, ESR 10
-and 200 mOhm), and the dip with 10 mOhm of ESR is 11.8 to 13.2 mV against the
-10 mV target. Both stay in signoff/pending. A faster start needs more rest
+and 200 mOhm), and the dip with 10 mOhm of ESR was 11.8 to 13.2 mV against the
+10 mV target. A faster start needs more rest
 current in the dn diode, which the pull-down mirror would then put into the
 gate at rest.
 
 41. Pull-down drive still settling 70 us after enable
 -----------------------------------------------------
 
-On the extracted core at typical with 10 mOhm of ESR the loadstep bench counted
-one pull-down action in the 30 us of rest before the rising edge. The drive was
+With the current-mode path on the extracted core at typical and 10 mOhm of ESR
+the loadstep bench counted one pull-down action in the 30 us of rest before the rising edge. The drive was
 not a pulse: the pull-down sense node settles slowly after enable (its 1 uA
 sink on 20 pF), so when the stage arms near 45 us the drive jumps to 0.515 V and
 then falls to its rest level of 0.327 V over some 40 us, and VOUT moves 12 mV
 peak to peak between 70 and 100 us. The window's mean is the rest level that the
 bench compares with, so the drive's start in the window reads 132 mV above it.
-The start-up row (2% in 30 us) is met. The slow settling is not fixed in this
-change, and the own row ffwd_rest is listed in signoff/pending with this cause.
+The start-up row (2% in 30 us) was met. The model bench's own load step,
+25 us after the stage armed, dipped 26 mV in the same state.
+
+42. Current-mode fast path held back by the phase margin
+--------------------------------------------------------
+
+With the current-mode path drawn (entries 40 and 41), the loop bench on the
+extracted core read 25.3 deg at tt and 20.1 deg at fast_hot at 1 mA with
+10 mOhm of ESR, and 35.7 and 34.0 deg at 10 mA, against the specification's
+45 deg. The schematic had given at least 51.4 deg. The pull-up diode rests at
+some 0.2 uA, so its 150 kOhm source resistor gives the path small-signal gain
+at rest, and the extra delay of the drawn nodes moved its phase inside the
+crossover. A 75 kOhm pull-up resistor, tried on the extracted netlist, raised
+tt at 1 mA to 49.3 deg and fast_hot at 10 mA only to 44.2 deg (47.2 deg at
+46 kOhm), and the model bench's fit of the fall-rate path missed its own load
+step by 24% at tt. With no time left to close the margin, the model and the
+start after arming, the first release's feed-forward stage and driver were
+restored beside the new current limit, and the current-mode path stays at
+commit 40bdf2e for the next attempt. The fast path's own rows are measured on
+the restored stage and listed in signoff/pending.
+
+43. Accuracy from DC operating points
+-------------------------------------
+
+The accuracy rows were to be read from DC operating points with resistive loads
+(18 kOhm and 180 Ohm) at both line ends, to replace the 180 us transients. Run
+at tt on mismatch samples 1 to 10 at -40, 27 and 85 C, 81 of the 120 points
+needed gmin stepping and 10 of the 30 runs voided themselves: nine ended on a
+false point with VOUT between 0 and 4.15 V (one with VFB at -559 V), and one
+stopped on an overflow in the res_xhigh_po model. With gmin and source stepping
+off, ngspice fell back to a short transient and returned points up to 2.4% off,
+inside the 1.7 to 1.9 V window that voids a run. Node sets on some 25 inner
+nodes still failed 16% of the points at -40 C. The accuracy bench therefore
+stays a transient, with its time step allowed to grow to 200 ns: its figures
+equal the 20 ns run's to the last printed digit at every corner and on every
+sample tried, at a quarter of the CPU time. A 1 us step let sample 3 at -40 C
+run away after the load edge (VFB at -1.6 V), so the step is held at 200 ns.
+The figures of both methods, on the circuit of commit 79329de, are in README
+section 2.4.

@@ -33,8 +33,8 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 |---|---|---|
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
-| ffwd | src/ffwd.spice | current-mode class-AB sense: NMOS and PMOS common-gate flipped followers coupled to VOUT by 2 x 20 pF, expanding outputs, arm latch |
-| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB mirror outputs of the feed-forward stage |
+| ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
+| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up) |
 | limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair |
 | core | src/core.spice | ea, ffwd, driver and limit, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, limit sense finger with its drain on VOUT, 360 kOhm res_xhigh_po divider, 1 pF MIM |
@@ -61,25 +61,17 @@ The macro's ports, in the subcircuit's order, are listed below.
 
 ### 1.1 Feed-forward path
 
-The feed-forward stage works in current mode. The 40 pF of coupling is split by
-MIM layer into two 20 pF halves stacked in one area, one for each direction.
-A fall of VOUT draws Cc dV/dt from the pull-down sense node (sdn), the source of
-an NMOS common-gate device. A PMOS shunt returns that current to sdn in a
-flipped-follower loop, so sdn stays at a low impedance and the shunt current is
-not bounded by its rest value of 0.4 uA. A copy of the shunt, less a fixed
-0.35 uA, feeds a diode with a 300 kOhm source resistor, and the driver's
-pull-down mirror of that diode expands the signal: a few nA into the pass gate
-at rest and some 150 uA on the 0.1 to 10 mA step at typical. The pull-up side is
-the mirror image, a PMOS common-gate device with its gate at ground, an NMOS
-shunt, and a 150 kOhm diode that the driver's pull-up mirrors. It rests at
-about 3.5 uA and peaks near 26 uA, well under the plan's 200 uA, because a
-larger pull-up expansion raised the quiescent current and cut the phase margin
-at 0.1 mA (doc/failures.rst, entry 36).
-
-The stage has no comparator, so its drive follows the slope of VOUT and ends
-when VOUT stops moving. It is held off (dn low, upb high) until UV has been
-low for some 20 us after enable, and UV rising or EN falling holds it off again,
-so it stays out of start-up, re-enable and recovery from a short.
+VOUT reaches the source of the sense PMOS through 40 pF (two stacked MIM
+layers), and a fixed current feeds that source. Charge balance on the
+capacitor sets the sense current to the fixed current at rest, so the
+thresholds are current ratios that only the mirrors of the comparisons have to
+match. A dip of VOUT cuts the sense current, and below 7/8 of its rest value the
+pull-down boost sinks 20 uA from the pass gate (3 mA more in the pass device).
+A rise above about 1.06 of the rest value fires the pull-up boost (210 uA into
+the gate). The sense gm over 40 pF is a high-pass of about 2 us, which ends a
+boost once VOUT stops moving. The stage is armed only once UV has been low for
+some 20 us with the sense current between its thresholds, and UV rising
+disarms it, so it stays out of start-up, re-enable and recovery from a short.
 
 ### 1.2 Current limit
 
@@ -96,6 +88,27 @@ The comparator's own bias flows through an equal resistor on each side, so it
 cancels from the threshold. The limit follows the poly resistors' absolute
 value (±15% over the corners) and not the bias current, and the replica's
 ratio holds at any drain voltage.
+
+### 1.3 Current-mode fast path, not in this release
+
+A current-mode, class-AB fast path was designed and drawn to act ahead of the
+error amplifier: NMOS and PMOS common-gate senses in flipped-follower loops on
+two 20 pF halves of the coupling capacitor, with copies of their shunt currents
+expanded by diodes with source resistors into mirrors on the pass gate. It is
+kept in the history at commit 40bdf2e (src/ffwd.spice, src/driver.spice,
+layout/ffwd.tcl, layout/driver.tcl and the model of its fall-rate path), and
+doc/failures.rst (entries 34 to 42) records each attempt. On the schematic it
+held the 0.1 to 10 mA step to 7.6 mV (tt), 9.9 mV (slow_cold) and 8.9 mV
+(fast_hot), against 11.9, 11.4 and 20.8 mV with its outputs tied off
+(studies/ffwd_removed.sh on that commit). On the extracted core its drive came
+4 to 27 ns after the error amplifier's first tenth, the dip with 10 mOhm of ESR
+was 11.8 to 13.2 mV, and the loop bench read 20 to 25 deg of phase margin at
+1 mA at tt and fast_hot, because the wire capacitance of its high-impedance
+nodes slowed the path inside the loop's crossover. The locked phase-margin row
+forbids that, so the first release's feed-forward stage stays in the product
+and the own rows of the fast path (ffwd_lead, undershoot_target,
+overshoot_target, settle_rise, settle_fall) are measured on it and listed in
+signoff/pending.
 
 ## 2 Results
 
@@ -289,7 +302,8 @@ overflow in the res_xhigh_po body model. Direct Newton iteration stalled on the
 hysteresis of the window comparators and on the error amplifier. Without gmin
 and source stepping, ngspice's own fallback, a 10 us transient, returned
 points up to 2.4% high, which a window on VOUT does not catch. Where they
-converged, the DC points serve as a reference in the table below, which gives
+converged, the DC points serve as a reference in the table below, run once on
+the circuit of commit 79329de with the seed of each sample. It gives
 the error figures in percent.
 
 | Corner, sample | High, 20 ns | High, 200 ns | High, DC | Low, 20 ns | Low, 200 ns | Low, DC |
