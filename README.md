@@ -461,7 +461,7 @@ the row that must catch it.
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| tests/faults/sense_gate_on_pref.patch | the pull-down common-gate sense device's gate on its own source track, in the netlist and the layout | ffwd_boost |
+| tests/faults/sense_gate_on_pref.patch | the sense device's gate on the wrong track, in the netlist and the layout | ffwd_boost |
 | tests/faults/eaout_via_missing.patch | a missing via on the error amplifier's output in the core | the core's LVS |
 | tests/faults/divider_unit_short.patch | the top divider unit 64 um long in place of 84 um, VOUT about 4% low; it moves the model's balance point and error budget | regulation_typ |
 | tests/faults/seq_load_wait_long.patch | the sequencer's load-on wait loaded one cycle long | sequencer_bench |
