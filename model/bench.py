@@ -100,8 +100,8 @@ def rest_voltage(settings, folder, load, vin):
 
 
 def step_record(settings, folder, v_rest, amplitude, vin):
-    """Forced step with UV low, so the stage is armed and the limit bypassed
-    as in regulation. Returns t, vout, iout and the time the boost fired."""
+    """Forced step with UV low, so the stage is armed as in regulation.
+    Returns t, vout, iout and the time the boost fired."""
     text = deck(settings, "step", VIN=vin, VREST=f"{v_rest:.9g}", VSTEP=amplitude)
     path, _ = simulate(settings, folder, text)
     table = model.read_table(os.path.join(path, "step.txt"),

@@ -131,16 +131,14 @@ XM60 upn upa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XM33 arm trk vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 XM34 arm trk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
 
-* limit relaxation
-* Near dropout the pass device leaves saturation and needs far more replica
-* current than the start-up limit allows. Once UV has stayed low for about
-* 30 us, limb falls and the driver bypasses its limit. UV rising restores the
-* limit at once, so start-up and overload stay limited.
+* arm delay
+* The timer runs from UV falling, with a weak source into 2 pF, and clears the
+* arm latch some 20 us later. UV rising or EN falling resets it at once. Its
+* limb output drove the first release's limit bypass and now drives nothing.
 XM39 relaxc uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset while UV is high
 XM40 relaxc enhb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while disabled
 XM41 rlxs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.1 uA
 XM42 relaxc enhb rlxs vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source only while enabled
-* 2 pF, 30 us with the weak source
 XC2a relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2b relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2c relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16

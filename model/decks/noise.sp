@@ -14,7 +14,7 @@ vrefs vrefs 0 1.2
 rref  vrefs vref 1k
 vens  ens 0 {vdig}
 ren   ens en 1k
-* UV low arms the feed-forward stage and bypasses the start-up limit
+* UV low arms the feed-forward stage, as in regulation
 vuv   uv 0 0
 vforce vout 0 dc {v_force} ac 1
 

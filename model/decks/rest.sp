@@ -14,7 +14,7 @@ vrefs vrefs 0 1.2
 rref  vrefs vref 1k
 vens  ens 0 pwl(0 0 5u 0 5.1u {vdig})
 ren   ens en 1k
-* UV low arms the feed-forward stage and, 30 us on, bypasses the start-up limit
+* UV low arms the feed-forward stage, as in regulation
 vuv   uv 0 pwl(0 {vdig} 10u {vdig} 10.1u 0)
 
 * output capacitor and load, from a discharged output
