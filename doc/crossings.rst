@@ -349,3 +349,40 @@ once at slow_cold and fast_hot with `signoff sim signoff/guestrail.toml accuracy
 The limit cycle that the review of the feed-forward change found at slow,
 -40 C and 3.6 V with 1 mA (finding F3) is held by the row ffwd_rest_startup at
 slow_cold_highvin above, which counted no boost after start-up.
+
+Current limit at the crossings
+------------------------------
+
+The short bench ran once at the four crossings of its list with the current
+limit of this release on the schematic (commit 9f1a80c, before the limit's
+Miller capacitor of doc/failures.rst entry 38, which leaves the settled
+current unchanged). The table gives the settled current into the 1 Ohm short,
+which the own row short_current holds to 17.5 to 32.5 mA, and the peak VIN
+current at start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Short current
+     - Start-up inrush
+     - Result
+   * - slow_cold_rlow
+     - 27.0 mA
+     - 28.8 mA
+     - met
+   * - fast_hot_lowvin
+     - 27.8 mA
+     - 29.0 mA
+     - met
+   * - fast_hot_rhigh
+     - 21.3 mA
+     - 22.7 mA
+     - met
+   * - slow_cold_highvin
+     - 20.7 mA
+     - 22.4 mA
+     - met
+
+The resistor corner sets most of the spread, because the limit follows the
+poly's absolute value.
