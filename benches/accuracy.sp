@@ -32,10 +32,11 @@ iload vout 0 pwl(0 0.1m 100u 0.1m 100.1u 10m)
 set num_threads=1
 save v(vout)
 * The figures are settled levels, which do not depend on the time step, so the
-* step may grow to 200 ns. Keep it there: with 1 us steps one mismatch sample
-* at -40 C ran away after the load edge (VFB at -1.6 V), as the divider's
-* res_xhigh_po does at a false operating point.
-tran 200n 180u
+* step may grow to 50 ns. Keep it there: one mismatch sample at -40 C ran away
+* after the load edge with 1 us steps (VFB at -1.6 V) and another with 200 ns
+* steps (VOUT 235% off), as the divider's res_xhigh_po does at a false
+* operating point.
+tran 50n 180u
 meas tran v_light_low  avg v(vout) from=55u  to=60u
 meas tran v_light_high avg v(vout) from=95u  to=100u
 meas tran v_heavy_high avg v(vout) from=135u to=140u

@@ -289,9 +289,14 @@ garbled input.
 
 The accuracy bench reads its four settled levels from one transient in which
 the supply and the load are stepped, as before, but its time step may now grow
-to 200 ns in place of 20 ns. The figures are averages over settled windows, so
+to 50 ns in place of 20 ns. The figures are averages over settled windows, so
 they do not change. With 1 us steps one mismatch sample at -40 C ran away
-after the load edge (VFB at -1.6 V), so the limit stays at 200 ns.
+after the load edge (VFB at -1.6 V). With 200 ns steps, the limit first
+chosen, sample 24 at -40 C ran away in the clean-clone CI run of commit 69c28f7
+(VOUT 235% low) on the circuit with the new current limit, and the same deck
+with 100, 50 or 20 ns steps gave -0.3849%. The limit is therefore 50 ns. The
+table below was run on the circuit of commit 79329de with the seed of each
+sample, with 20 and 200 ns steps.
 
 DC operating points at the same four conditions, with the load as a resistor
 (18 kOhm and 180 Ohm), were tried in place of the transient and are not used.
@@ -302,8 +307,7 @@ overflow in the res_xhigh_po body model. Direct Newton iteration stalled on the
 hysteresis of the window comparators and on the error amplifier. Without gmin
 and source stepping, ngspice's own fallback, a 10 us transient, returned
 points up to 2.4% high, which a window on VOUT does not catch. Where they
-converged, the DC points serve as a reference in the table below, run once on
-the circuit of commit 79329de with the seed of each sample. It gives
+converged, the DC points serve as a reference in the table below, which gives
 the error figures in percent.
 
 | Corner, sample | High, 20 ns | High, 200 ns | High, DC | Low, 20 ns | Low, 200 ns | Low, DC |
