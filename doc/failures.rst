@@ -503,6 +503,9 @@ nodes still failed 16% of the points at -40 C. The accuracy bench therefore
 stays a transient, with its time step allowed to grow to 200 ns: its figures
 equal the 20 ns run's to the last printed digit at every corner and on every
 sample tried, at a quarter of the CPU time. A 1 us step let sample 3 at -40 C
-run away after the load edge (VFB at -1.6 V), so the step is held at 200 ns.
+run away after the load edge (VFB at -1.6 V). With the new current limit, the
+200 ns step let sample 24 at -40 C run away too (VOUT 235% low, in the
+clean-clone CI run of commit 69c28f7), while 100, 50 and 20 ns gave the same
+-0.3849%. The step is held at 50 ns, about half the CPU time of 20 ns.
 The figures of both methods, on the circuit of commit 79329de, are in README
 section 2.4.
