@@ -138,10 +138,6 @@ namespace eval core_layout {
     via2 $lane(ssen) 94.3
     upright metal3 $lane(ssen) 94.3 $topY
 
-    # enh from its lane, above ssen
-    level metal2 95.3 [expr {$eaRight - 0.5}] $lane(enh)
-    via2 $lane(enh) 95.3
-
     # --------------------------------------------------------------------------
     # Enable to the feed-forward block, over its top
     # --------------------------------------------------------------------------

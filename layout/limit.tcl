@@ -7,8 +7,7 @@
 # sit in the right half, NMOS above the gnd rail and PMOS under the vin rail,
 # each in its own ring. NMOS strips run down to metal2 tracks above the gnd
 # rail, PMOS strips down to a channel between the rows, and metal3 risers join
-# the two. The shutdown PMOS XM6 sits in a ring of its own right of the NMOS
-# row. The signal ports leave on metal2 at the right edge.
+# the two. The signal ports leave on metal2 at the right edge.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -53,7 +52,7 @@ namespace eval limit_layout {
     set nTop 14.0
     set pTop 25.4
 
-    # NMOS tracks above the gnd rail; the last five run out to the ports
+    # NMOS tracks above the gnd rail; the last four run out to the ports
     set track(cg)    2.7
     set track(tail)  3.3
     set track(d1)    3.9
@@ -62,7 +61,6 @@ namespace eval limit_layout {
     set track(ib)    6.3
     set track(vref)  7.3
     set track(ssen)  8.3
-    set track(enh)   9.3
 
     # channel between the rows, PMOS strips and NMOS gates; plim and d1 share
     # the sb height on stretches of their own
@@ -102,10 +100,6 @@ namespace eval limit_layout {
     set capY    9.0
     set capHalf 8.0
 
-    # XM6 diffusion, left and bottom edges
-    set shutX 80.9
-    set shutY 11.5
-
     # --------------------------------------------------------------------------
     # Cells
     # --------------------------------------------------------------------------
@@ -121,7 +115,6 @@ namespace eval limit_layout {
     generate limit_rmatch sky130_fd_pr__res_high_po_0p69 w 0.69 l 36 nx 4
     generate limit_rvi    sky130_fd_pr__res_xhigh_po_0p35 l 35 nx 3
     generate limit_cap    sky130_fd_pr__cap_mim_m3_1 w 16 l 16
-    generate limit_pshut  sky130_fd_pr__pfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0 topc 0 botc 1
 
     load limit
 
@@ -209,36 +202,6 @@ namespace eval limit_layout {
     riser xm5 $xGate5 $channel(d2)
 
     # --------------------------------------------------------------------------
-    # Shutdown device
-    # --------------------------------------------------------------------------
-
-    # XM6 has its gate contact below, so that its strips climb to the channel
-    # and the gate drops to the enh track. The generator puts the cell origin
-    # 0.18 um below the middle of the diffusion.
-    set shutRight  [expr {$shutX + 1.08}]
-    set shutTop    [expr {$shutY + 1.0}]
-    set xShutSrc   [expr {$shutX + 0.145}]
-    set xShutDrn   [expr {$shutRight - 0.145}]
-    set xShutGate  [expr {$shutX + 0.54}]
-    place limit_pshut xm6 $xShutGate [expr {$shutY + 0.32}]
-
-    set left   [expr {$shutX - 1.21}]
-    set right  [expr {$shutRight + 1.21}]
-    set bottom [expr {$shutY - 1.5}]
-    set top    [expr {$shutTop + 1.21}]
-    ring $left $bottom $right $top mvnsubdiff mvnsubdiffcont
-    rect nwell [expr {$left - 0.33}] [expr {$bottom - 0.33}] [expr {$right + 0.33}] [expr {$top + 0.33}]
-
-    upright metal1 $xShutSrc [expr {$shutTop - 0.1}] [expr {$channel(vin) + 0.16}] 0.115 0
-    via1 $xShutSrc $channel(vin)
-    rect mcon [expr {$xShutSrc - 0.085}] [expr {$top - 0.29}] [expr {$xShutSrc + 0.085}] [expr {$top - 0.12}]
-    upright metal1 $xShutDrn [expr {$shutTop - 0.1}] [expr {$channel(d2) + 0.16}] 0.115 0
-    via1 $xShutDrn $channel(d2)
-
-    upright metal1 $xShutGate $track(enh) [expr {$shutY - 0.3}] 0.13 0
-    via1 $xShutGate $track(enh) h v
-
-    # --------------------------------------------------------------------------
     # Tracks and risers
     # --------------------------------------------------------------------------
 
@@ -250,7 +213,6 @@ namespace eval limit_layout {
     level metal2 $track(ib)   [expr {$xIb - 0.16}] $width 0.16 0
     level metal2 $track(vref) [expr {$xVref - 0.16}] $width 0.16 0
     level metal2 $track(ssen) [expr {$xSsen - 0.15}] $width 0.16 0
-    level metal2 $track(enh)  [expr {$xShutGate - 0.16}] $width 0.16 0
 
     level metal2 $channel(vfl) [expr {$resX + $r1Head + 0.34}] [expr {[sx xm5 1] + 0.16}] 0.16 0
     level metal2 $channel(d2)  [expr {$xCap - 0.2}] [expr {[sx xm4 1] + 0.16}] 0.16 0
@@ -355,7 +317,7 @@ namespace eval limit_layout {
     caption vin metal2 0 [expr {$height - 2.0}] $width $height 1
     caption gnd metal2 0 0 $width 2.0 2
     set index 3
-    foreach net {vref enh ib ssen plim} {
+    foreach net {vref ib ssen plim} {
         pin $net metal2 [expr {$width - 0.8}] [expr {$track($net) - 0.16}] $width [expr {$track($net) + 0.16}] $index
         incr index
     }
