@@ -2,7 +2,7 @@
 * limit.spice  output current limit from a source-sensed replica
 * ------------------------------------------------------------------------------
 
-.subckt limit vin gnd vref enh ib ssen plim
+.subckt limit vin gnd vref ib ssen plim
 
 * bias mirrors of the driver's 1 uA diode
 XMB1 cg   ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, sense side of the comparator
@@ -32,9 +32,4 @@ XRT vin thr gnd sky130_fd_pr__res_high_po w=0.69 l=36 $ 17 kOhm, 30 mV at the li
 XMA plim cg  thr  thr sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ threshold side, drives plim
 XRB ssen sb gnd sky130_fd_pr__res_high_po w=0.69 l=36 $ equal to RT, so the comparator's own bias cancels
 XMB cg   cg  sb   sb   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ sense side diode
-
-* shutdown
-* With the bias off d2 floats, and the control device can then leak 2 uA from
-* VIN through RT and R1.
-XM6 d2  enh  vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the control device off
 .ends limit
