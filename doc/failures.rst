@@ -509,3 +509,18 @@ clean-clone CI run of commit 69c28f7), while 100, 50 and 20 ns gave the same
 -0.3849%. The step is held at 50 ns, about half the CPU time of 20 ns.
 The figures of both methods, on the circuit of commit 79329de, are in README
 section 2.4.
+
+44. Shutdown current through the limit's V-to-I stage
+-----------------------------------------------------
+
+The shutdown bench read 1.79 uA at fast_hot with EN low (the stretch row's
+limit is 1 uA, and the first release read 0.005 uA). With the bias off, the
+limit's amplifier output d2 floats, and the control device can then pass
+current from VIN through RT and the 600 kOhm R1. A PMOS that pulled d2 to VIN
+while disabled brought the schematic back to 0.005 uA and was drawn, but in the
+clean-clone CI run of commit fa00343 seven of the 90 accuracy runs at -40 C
+stopped on an overflow in the res_xhigh_po model (ngspice "out of range for ^")
+at both 50 and 20 ns steps, and the same deck without that device ran clean.
+There was no time left in this change to find why, so the device was taken out
+again and the shutdown current stays at 1.79 uA at fast_hot, printed as a missed
+stretch row. The next attempt should cut the leak at R1 rather than hold d2.
