@@ -87,7 +87,8 @@ is a plain switch. Above it, plim rises and starves the driver's input device.
 The comparator's own bias flows through an equal resistor on each side, so it
 cancels from the threshold. The limit follows the poly resistors' absolute
 value (±15% over the corners) and not the bias current, and the replica's
-ratio holds at any drain voltage.
+ratio holds at any drain voltage. With EN low the limit's V-to-I stage still
+leaks about 1.8 uA from VIN at fast_hot (doc/failures.rst, entry 44).
 
 ### 1.3 Current-mode fast path, not in this release
 
@@ -114,43 +115,47 @@ signoff/pending.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-71ecf15. Every transistor bench simulated the extracted core (ea, ffwd and
-driver, with Magic's wiring capacitance) together with the schematics of bias,
-pass, window and testload, on the kit's combined models with junction areas.
-signoff's table words each status as "on the schematic" because those four
-cells are not drawn. The model rows come from the model bench (section 2.3),
-and the sequencer rows from Icarus and the OpenROAD flow (section 3). The
-corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C, resistors and
-capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run ends SIGNOFF
-OPEN, because the own row testmode_low_reference is missed and listed in
-signoff/pending (section 3). Every other row is met.
+69c28f7 with an empty HOME, whose circuits equal those of f3250a3. The two
+accuracy rows come from a run of the accuracy bench with its present 50 ns
+step on the same circuit, because that CI run's 200 ns step let one mismatch
+sample run away (section 2.4). Every transistor bench simulated the extracted core
+(ea, ffwd, driver and limit, with Magic's wiring capacitance) together with the
+schematics of bias, pass, window and testload, on the kit's combined models
+with junction areas. signoff's table words each status as "on the schematic"
+because those four cells are not drawn. The model rows come from the model
+bench (section 2.3), and the sequencer rows from Icarus and the OpenROAD flow
+(section 3). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
+resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run
+ends SIGNOFF OPEN. Every locked row is met. The misses are the own rows of the
+fast path (section 1.3) and testmode_low_reference (section 3), each listed in
+signoff/pending, and the stretch row shutdown (doc/failures.rst, entry 44),
+which gates nothing.
 
-The whole of .ci/run took 39 minutes on 8 cores (the spec group of
-signoff/guestrail.toml 29 minutes, its faults 6 minutes), which misses the
-30-minute aim. The previous landing's run took 20 minutes. The model bench
-(about 4 CPU minutes a corner), the five testmode runs, the flow (twice, once
-for the testmode gates and once as a bench) and the two new faults added the
-other 19.
+The whole of .ci/run took 27 minutes on 8 cores in that run (the spec group of
+signoff/guestrail.toml 17 minutes, its faults 8 minutes), which meets the
+30-minute aim and misses this change's aim of 20 minutes. The first release's
+run took 39 minutes. The faults rerun the load step at every corner, and the
+five testmode runs and the two flow runs are the next cuts.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| dropout | at most 200 | 83.965 | mV | slow_cold temp=85 | met |
-| undershoot | at most 60 | 25.052 | mV | fast_hot esr=0.01 | met |
-| overshoot | at most 60 | 14.301 | mV | fast_hot esr=0.01 | met |
+| dropout | at most 200 | 82.779 | mV | slow_cold temp=85 | met |
+| undershoot | at most 60 | 25.074 | mV | fast_hot esr=0.01 | met |
+| overshoot | at most 60 | 14.277 | mV | fast_hot esr=0.01 | met |
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
-| phase_margin | at least 45 | 57.571 | deg | tt esr=0.01 iload=0.0001 | met |
-| startup | at most 30 | 13.276 | us | slow_cold | met |
-| accuracy_high | at least -2, at most 2 | 1.0911 | % | tt temp=85, 3sigma of 30 samples | met |
-| accuracy_low | at least -2, at most 2 | -0.83196 | % | tt temp=-40, 3sigma of 30 samples | met |
+| phase_margin | at least 45 | 57.425 | deg | tt esr=0.01 iload=0.0001 | met |
+| startup | at most 30 | 11.139 | us | slow_cold | met |
+| accuracy_high | at least -2, at most 2 | 1.0176 | % | tt temp=85, 3sigma of 30 samples | met (50 ns run) |
+| accuracy_low | at least -2, at most 2 | -0.88948 | % | tt temp=-40, 3sigma of 30 samples | met (50 ns run) |
 | pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
 | pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
-| psrr | at least 45 | 46.473 | dB | slow_cold | met |
-| quiescent | at most 60 | 51.298 | uA | tt | met |
-| regulation_typ | at least -2, at most 2 | 0.22958 | % | tt | met |
-| regulation | at least -2, at most 2 | 0.812 | % | fast_hot | met |
+| psrr | at least 45 | 46.628 | dB | slow_cold | met |
+| quiescent | at most 60 | 51.957 | uA | tt | met |
+| regulation_typ | at least -2, at most 2 | 0.22987 | % | tt | met |
+| regulation | at least -2, at most 2 | 0.81451 | % | fast_hot | met |
 | bias_start | at least 1 | 1 |  | tt | met |
 | testmode | at least 1 | 1 |  | tt | met |
-| model_agreement | at least -20, at most 20 | 4.589 | % | slow_cold | met |
+| model_agreement | at least -20, at most 20 | 4.3962 | % | slow_cold | met |
 | sequencer_bench | at most 0 | 0 |  | tt | met |
 | sequencer_reset | at most 0 | 0 |  | tt | met |
 | sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met |
@@ -158,16 +163,22 @@ other 19.
 | sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met |
 | sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met |
 | sequencer_routing | at most 0 | 0 |  | tt | met |
-| shutdown (stretch) | at most 1 | 0.0053182 | uA | fast_hot | met |
-| noise (stretch) | at most 60 | 36.818 | uV | fast_hot | met |
-| reenable_overshoot_noload (own) | at most 60 | 53.168 | mV | fast_hot | met |
-| reenable_overshoot_1ma (own) | at most 86 | 19.254 | mV | fast_hot | met |
+| shutdown (stretch) | at most 1 | 1.7879 | uA | fast_hot | missed |
+| noise (stretch) | at most 60 | 36.823 | uV | fast_hot | met |
+| reenable_overshoot_noload (own) | at most 60 | 46.769 | mV | fast_hot | met |
+| reenable_overshoot_1ma | at most 86 | 30.167 | mV | fast_hot | met |
 | ffwd_boost (own) | at least 1 | 1 |  | tt esr=0.01 | met |
 | ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met |
 | ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met |
-| undershoot_mismatch (own) | at most 60 | 15.657 | mV | tt esr=0.01 sample 3 | met |
-| overshoot_mismatch (own) | at most 60 | 11.816 | mV | tt esr=0.01 sample 3 | met |
-| short_recovery (own) | at least -36, at most 36 | -0.003 | mV | slow_cold | met |
+| ffwd_lead (own) | at most 0 | 879.2 | ns | fast_hot esr=0.2 | missed |
+| undershoot_target (own) | at most 10 | 25.074 | mV | fast_hot esr=0.01 | missed |
+| overshoot_target (own) | at most 10 | 14.277 | mV | fast_hot esr=0.01 | missed |
+| settle_rise (own) | at most 1 | 2.1841 | us | fast_hot esr=0.01 | missed |
+| settle_fall (own) | at most 1 | 1.7083 | us | slow_cold esr=0.01 | missed |
+| undershoot_mismatch (own) | at most 60 | 16.118 | mV | tt esr=0.01 sample 2 | met |
+| overshoot_mismatch (own) | at most 60 | 12.069 | mV | tt esr=0.01 sample 2 | met |
+| short_recovery (own) | at least -36, at most 36 | 0 | mV | tt | met |
+| short_current (own) | at least 17.5, at most 32.5 | 20.346 | mA | slow_cold | met |
 | testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed |
 | testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met |
 
@@ -179,18 +190,17 @@ planted faults of both configurations were caught (section 6).
 
 The loadstep bench prints, for each edge, the number of boost pulses, the time
 from the load edge to the first boost and the time to the error amplifier's
-first tenth of its move. The table gives them from the CI run of commit
-28375f8 (the circuit is unchanged since), on the
-extracted core.
+first tenth of its move, and the own row ffwd_lead takes the later of the two
+differences. The table gives them from the same CI run, on the extracted core.
 
-| Corner, ESR | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge |
-|---|---|---|---|---|
-| tt, 10 mOhm | 431 ns | 85 ns | 720 ns | 85 ns |
-| tt, 200 mOhm | 428 ns | 65 ns | 754 ns | 65 ns |
-| slow_cold, 10 mOhm | 406 ns | 85 ns | 600 ns | 85 ns |
-| slow_cold, 200 mOhm | 398 ns | 65 ns | 610 ns | 65 ns |
-| fast_hot, 10 mOhm | 380 ns | 125 ns | 890 ns | 85 ns |
-| fast_hot, 200 mOhm | 366 ns | 100 ns | 951 ns | 75 ns |
+| Corner, ESR | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge | ffwd_lead |
+|---|---|---|---|---|---|
+| tt, 10 mOhm | 432 ns | 85 ns | 723 ns | 85 ns | 638 ns |
+| tt, 200 mOhm | 429 ns | 65 ns | 760 ns | 65 ns | 695 ns |
+| slow_cold, 10 mOhm | 406 ns | 85 ns | 600 ns | 85 ns | 515 ns |
+| slow_cold, 200 mOhm | 399 ns | 65 ns | 610 ns | 65 ns | 545 ns |
+| fast_hot, 10 mOhm | 380 ns | 125 ns | 898 ns | 85 ns | 813 ns |
+| fast_hot, 200 mOhm | 365 ns | 100 ns | 954 ns | 75 ns | 879 ns |
 
 One boost fires on each edge at every corner and ESR end, and none in the 30 us
 of rest before either edge. None fires in the rest before the rising edge in
@@ -199,7 +209,8 @@ boost does not move the pass gate ahead of the error amplifier: the amplifier's
 output has made a tenth of its move 65 to 125 ns after the edge, while the
 comparators, which run on about 1 uA each, fire 0.37 to 0.95 us after it. The
 dip has turned before the boost fires, so the boost shortens the settling tail
-after the edge rather than the first dip.
+after the edge rather than the first dip. The current-mode path of section 1.3
+is the attempt to change that.
 
 The figures with and without the path come from studies/ffwd_removed.sh, which
 ties the driver's boost inputs off in a copy and runs the load step on the
@@ -223,24 +234,21 @@ no longer reach the driver.)
 ### 2.2 Figures without a row
 
 The benches print further figures that no row holds. They are listed below
-from the CI run of commit 28375f8, as worst case over the corners.
+from the same CI run, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
-| output current into a 1 Ohm short, settled | short | 50.9 mA (18.1 at slow_cold, 35.5 at tt) | fast_hot |
-| peak VIN current as the short is applied | short | 242 mA | fast_hot |
-| VOUT rise on release of the short | short | 51 mV | fast_hot |
-| start-up overshoot, 1 mA | startup | 45 mV | fast_hot |
-| start-up peak above 1.8 V, no load | startup | 55 mV | fast_hot |
-| peak VIN current during start-up | startup | 104 mA (72 mA at tt) | fast_hot |
-| settling within 5 mV after the rising load edge | loadstep | 2.2 us | tt |
-| settling within 5 mV after the falling load edge | loadstep | 1.7 us | slow_cold |
+| peak VIN current as the short is applied | short | 240 mA (72 mA at slow_cold) | fast_hot |
+| VOUT rise on release of the short | short | 43 mV | fast_hot |
+| peak VIN current during start-up | short | 29.3 mA (21.4 at slow_cold, 24.8 at tt) | fast_hot |
+| start-up overshoot, 1 mA | startup | 42 mV | fast_hot |
+| start-up peak above 1.8 V, no load | startup | 53 mV | fast_hot |
 
-The short-circuit current and the start-up inrush miss the plan's current-limit
-budget of 25 mA ±30% (guestrail architecture, section 4): the limit follows the
-constant-gm bias current and the replica's channel-length modulation, so it is
-18 to 51 mA into a short, and the start-up inrush peaks at 24 to 104 mA. No row
-of the specification holds them. Their repair comes with the soft-start.
+The settled current into a 1 Ohm short is now the own row short_current, 20.3
+to 28.1 mA against 25 mA ±30%. The start-up inrush follows the same limit and
+stays above the plan's 25 mA at tt and fast_hot until the soft-start is built.
+The peak as the short is applied comes from the charge on the pass gate before
+the limit moves.
 
 ### 2.3 Model
 
@@ -250,7 +258,8 @@ regulator in closed loop at 0.1 mA and 10 mA, and at 1 mA with VIN at 2.2 and
 3.6 V, which gives the load and line regulation and the balance point of the
 error budget. It then forces VOUT with a source at the 0.1 mA level and steps
 it down by 5, 10, 15, 20 and 30 mV in 100 ns, with UV low as in regulation,
-and records the regulator's current. The path from the error to the pass
+and records the regulator's current. The new current limit has no bypass, so
+the steps see it as the regulator does. The path from the error to the pass
 current is fitted to those records as a delay, a first-order lag towards the
 settled current of each step, and a slow part that integrates the error (the
 EA's lag section). The boost's extra current is the part of the smallest
@@ -272,9 +281,9 @@ below. The predicted and simulated undershoot are for ESR = 10 mOhm.
 
 | Corner | Predicted | Simulated | Model error | Path delay, lag | Boost fires after | Noise (estimate from .noise) | Error budget, worst case / RSS |
 |---|---|---|---|---|---|---|---|
-| tt | 14.49 mV | 14.73 mV | -1.6% | 31 ns, 12 ns | 569 ns | 34.7 uV | 1.17% / 0.95% |
-| slow_cold | 15.09 mV | 14.43 mV | +4.6% | 30 ns, 13 ns | 958 ns | 31.1 uV | 1.16% / 0.95% |
-| fast_hot | 25.42 mV | 25.29 mV | +0.5% | 36 ns, 86 ns | 508 ns | 36.8 uV | 1.86% / 1.64% |
+| tt | 14.44 mV | 14.72 mV | -1.9% | 33 ns, 10 ns | 569 ns | 34.7 uV | 1.17% / 0.95% |
+| slow_cold | 14.95 mV | 14.32 mV | +4.4% | 32 ns, 11 ns | 958 ns | 31.0 uV | 1.16% / 0.94% |
+| fast_hot | 25.49 mV | 25.29 mV | +0.8% | 33 ns, 170 ns | 509 ns | 36.8 uV | 1.86% / 1.64% |
 
 In the model the lowest point of the dip comes 250 to 345 ns after the edge,
 before the boost fires, which agrees with the boost delays of section 2.1. The
