@@ -115,10 +115,12 @@ signoff/pending.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-69c28f7 with an empty HOME, whose circuits equal those of f3250a3. The two
-accuracy rows come from a run of the accuracy bench with its present 50 ns
-step on the same circuit, because that CI run's 200 ns step let one mismatch
-sample run away (section 2.4). Every transistor bench simulated the extracted core
+69c28f7 with an empty HOME, whose circuits equal those of f3250a3. In that run
+one mismatch sample at -40 C ran away in the accuracy transient, and
+accuracy_low read -136.89%. A clean-clone run of f3250a3, with the accuracy
+step at 50 ns, read -137.37% the same way. A separate run of all 90 accuracy
+runs at 50 ns gave 1.0176% and -0.8895%. The row is listed in signoff/pending
+until the runaway is cured (doc/failures.rst, entry 43). Every transistor bench simulated the extracted core
 (ea, ffwd, driver and limit, with Magic's wiring capacitance) together with the
 schematics of bias, pass, window and testload, on the kit's combined models
 with junction areas. signoff's table words each status as "on the schematic"
@@ -126,7 +128,7 @@ because those four cells are not drawn. The model rows come from the model
 bench (section 2.3), and the sequencer rows from Icarus and the OpenROAD flow
 (section 3). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
 resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run
-ends SIGNOFF OPEN. Every locked row is met. The misses are the own rows of the
+ends SIGNOFF OPEN. Every locked row is met except accuracy_low. The misses are the own rows of the
 fast path (section 1.3) and testmode_low_reference (section 3), each listed in
 signoff/pending, and the stretch row shutdown (doc/failures.rst, entry 44),
 which gates nothing.
@@ -145,8 +147,8 @@ five testmode runs and the two flow runs are the next cuts.
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
 | phase_margin | at least 45 | 57.425 | deg | tt esr=0.01 iload=0.0001 | met |
 | startup | at most 30 | 11.139 | us | slow_cold | met |
-| accuracy_high | at least -2, at most 2 | 1.0176 | % | tt temp=85, 3sigma of 30 samples | met (50 ns run) |
-| accuracy_low | at least -2, at most 2 | -0.88948 | % | tt temp=-40, 3sigma of 30 samples | met (50 ns run) |
+| accuracy_high | at least -2, at most 2 | 1.0176 | % | tt temp=85, 3sigma of 30 samples | met |
+| accuracy_low | at least -2, at most 2 | -136.89 | % | tt temp=-40, 3sigma of 30 samples | missed |
 | pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
 | pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
 | psrr | at least 45 | 46.628 | dB | slow_cold | met |
