@@ -506,7 +506,11 @@ sample tried, at a quarter of the CPU time. A 1 us step let sample 3 at -40 C
 run away after the load edge (VFB at -1.6 V). With the new current limit, the
 200 ns step let sample 24 at -40 C run away too (VOUT 235% low, in the
 clean-clone CI run of commit 69c28f7), while 100, 50 and 20 ns gave the same
--0.3849%. The step is held at 50 ns, about half the CPU time of 20 ns.
+-0.3849%. The step is held at 50 ns, about half the CPU time of 20 ns. A
+separate run of all 90 accuracy runs at 50 ns was clean, but the clean-clone CI
+run of commit f3250a3 at 50 ns again had one sample at -40 C run away (-137%),
+so the runaway is not a matter of the step alone. accuracy_low is listed in
+signoff/pending until it is cured.
 The figures of both methods, on the circuit of commit 79329de, are in README
 section 2.4.
 

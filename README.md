@@ -127,8 +127,9 @@ with junction areas. signoff's table words each status as "on the schematic"
 because those four cells are not drawn. The model rows come from the model
 bench (section 2.3), and the sequencer rows from Icarus and the OpenROAD flow
 (section 3). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
-resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The run
-ends SIGNOFF OPEN. Every locked row is met except accuracy_low. The misses are the own rows of the
+resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). That run
+ended SIGNOFF FAIL on accuracy_low alone, which is now listed in
+signoff/pending. Every other locked row is met. The other misses are the own rows of the
 fast path (section 1.3) and testmode_low_reference (section 3), each listed in
 signoff/pending, and the stretch row shutdown (doc/failures.rst, entry 44),
 which gates nothing.
