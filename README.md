@@ -137,7 +137,9 @@ which gates nothing.
 The whole of .ci/run took 27 minutes on 8 cores in that run (the spec group of
 signoff/guestrail.toml 17 minutes, its faults 8 minutes), which meets the
 30-minute aim and misses this change's aim of 20 minutes. The first release's
-run took 39 minutes. The faults rerun the load step at every corner, and the
+run took 39 minutes. The run of f3250a3 took 35 minutes while the datasheet's
+benches ran on the same machine, so the time with the machine to itself is
+not yet measured for the final commit. The faults rerun the load step at every corner, and the
 five testmode runs and the two flow runs are the next cuts.
 
 | Row | Limit | Worst | Unit | At | Status |
