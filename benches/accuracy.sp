@@ -30,13 +30,16 @@ iload vout 0 pwl(0 0.1m 100u 0.1m 100.1u 10m)
 
 .control
 set num_threads=1
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+* The feed-forward flags and its arm latch are kept for the count of boosts at
+* rest, which covers every temperature and mismatch sample at 0.1 mA. The arm
+* latch is named as Magic extracts it, so the bench needs the drawn core.
+save v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.xffwd_arm)
 * The figures are settled levels, which do not depend on the time step, so the
-* step may grow to 50 ns. Keep it there: one mismatch sample at -40 C ran away
-* after the load edge with 1 us steps (VFB at -1.6 V) and another with 200 ns
-* steps (VOUT 235% off), as the divider's res_xhigh_po does at a false
-* operating point.
+* step may grow to 50 ns.
 tran 50n 180u
+wrdata accuracy.txt v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.xffwd_arm)
 meas tran v_light_low  avg v(vout) from=55u  to=60u
 meas tran v_light_high avg v(vout) from=95u  to=100u
 meas tran v_heavy_high avg v(vout) from=135u to=140u

@@ -161,7 +161,9 @@ def boost_flags(table):
     return pulldown, pullup
 
 
-def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
+def loadstep(table, edges, stop, rest=30e-6, rest_before=None, watch=5e-6):
+    """Figures of the load step. rest_before names the edges whose rest windows
+    count towards rest_boosts, every edge by default."""
     names = ("time", "v(vout)", "v(pg)", "v(vdig)", "v(xdut.xcore.eaout)")
     time, vout, pg, vdig, eaout = (column(table, name) for name in names)
     dip, rise = excursions(time, vout, edges, stop, before=5e-6)
@@ -174,12 +176,12 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
     pulldown, pullup = boost_flags(table)
     either = [down or up for down, up in zip(pulldown, pullup)]
     counts = []
-    figures["rest_boosts"] = 0
+    quiet = edges if rest_before is None else rest_before
+    figures["rest_boosts"] = sum(pulses(time, either, edge - rest, edge) for edge in quiet)
     for side, edge, until, asserted in zip(("down", "up"), edges, [*edges[1:], stop], (pulldown, pullup)):
         count = pulses(time, asserted, edge, until)
         counts.append(count)
         figures[f"boosts_{side}"] = count
-        figures["rest_boosts"] += pulses(time, either, edge - rest, edge)
         delay = first_assertion(time, asserted, edge, until)
         if delay is not None:
             figures[f"boost_delay_{side}_ns"] = 1e9 * delay
@@ -195,11 +197,19 @@ def loadstep(table, edges, stop, rest=30e-6, watch=5e-6):
     return figures
 
 
-def rest_boosts(table, edges, rest):
-    """Boost pulses of either side in the rest window ahead of each given edge."""
-    time = column(table, "time")
+def accuracy(table, edge):
+    """Boost pulses of either side from the stage's arming to the load edge.
+
+    The arm latch's output is high once the stage is armed. A stage that has
+    not armed by the edge leaves nothing to count, which is an error.
+    """
+    time, vin, arm = (column(table, name) for name in ("time", "v(vin)", "v(xdut.xcore.xffwd_arm)"))
+    armed = first_assertion(time, [volts > 0.5 * supply for volts, supply in zip(arm, vin)], time[0], edge)
+    if armed is None:
+        raise MeasureError(f"the feed-forward stage is not armed before {edge:g} s")
     either = [down or up for down, up in zip(*boost_flags(table))]
-    return sum(pulses(time, either, edge - rest, edge) for edge in edges)
+    return {"rest_boosts": pulses(time, either, time[0] + armed, edge),
+            "armed_us": 1e6 * (time[0] + armed)}
 
 
 def startup(table, enable, stop, quiet=40e-6):
@@ -243,9 +253,9 @@ def _window_pair(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("loadstep", "startup", "regulate"))
+    parser.add_argument("bench", choices=("loadstep", "startup", "regulate", "accuracy"))
     parser.add_argument("--table", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
-    parser.add_argument("--edges", type=float, nargs="+", help="load edges, s (loadstep)")
+    parser.add_argument("--edges", type=float, nargs="+", help="load edges, s (loadstep, accuracy)")
     parser.add_argument("--enable", type=float, help="EN crossing, s (startup)")
     parser.add_argument("--stop", type=float, help="end of the watched record, s")
     parser.add_argument("--rest", type=float, default=30e-6, help="rest window ahead of a load edge, s (loadstep)")
@@ -256,7 +266,8 @@ def main(argv=None):
     parser.add_argument("--load-edges", type=float, nargs="+", default=(), help="load edges, s (regulate)")
     parser.add_argument("--line-edge", type=float, help="supply edge, s (regulate)")
     arguments = parser.parse_args(argv)
-    needed = {"loadstep": ("edges", "stop"), "startup": ("enable", "stop"), "regulate": ("windows",)}
+    needed = {"loadstep": ("edges", "stop"), "startup": ("enable", "stop"), "regulate": ("windows",),
+              "accuracy": ("edges",)}
     for name in needed[arguments.bench]:
         if getattr(arguments, name) is None:
             parser.error(f"{arguments.bench} needs --{name}")
@@ -264,9 +275,12 @@ def main(argv=None):
     try:
         table = read_table(path)
         if arguments.bench == "loadstep":
-            figures = loadstep(table, arguments.edges, arguments.stop, rest=arguments.rest)
-            if arguments.rest_before:
-                figures["rest_boosts"] = rest_boosts(table, arguments.rest_before, arguments.rest)
+            figures = loadstep(table, arguments.edges, arguments.stop, rest=arguments.rest,
+                               rest_before=arguments.rest_before)
+        elif arguments.bench == "accuracy":
+            if len(arguments.edges) != 1:
+                parser.error("accuracy takes one load edge")
+            figures = accuracy(table, arguments.edges[0])
         elif arguments.bench == "startup":
             figures = startup(table, arguments.enable, arguments.stop)
         else:

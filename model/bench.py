@@ -32,7 +32,18 @@ T_READ    = 400e-9                     # s, end of a record's fast part
 OFFSET_3SIGMA  = 6e-3                  # V at the EA input, 0.50% of VOUT through the gain of 1.5
 DIVIDER_3SIGMA = 0.003
 
-SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+# Bodies that ngspice's .noise leaves silent (res_xhigh_po), besides the
+# divider, which is read from the netlist: the EA's load RL and its lag
+# resistor, in squares of the divider's unit, and the EA's gain at the floor
+# that ea_gain holds. RL's source reaches the EA input divided by the gain and
+# the lag resistor's by the gain over its share of the whole load.
+DIVIDER_UNITS   = 6
+DIVIDER_SQUARES = 84 / 2.85
+LOAD_SQUARES    = 60 / 0.35
+LAG_SQUARES     = 130 / 0.35
+EA_GAIN         = 10 ** (31 / 20)
+
+SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 # The kit's models need ngspice's HSPICE compatibility, as in signoff's runs.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -54,10 +65,11 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(settings[name]):
             raise BenchError(f"{name} names no file: {settings[name]}")
-    try:
-        settings["vdd"] = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD is not a number")
+    for name, key in (("SIGNOFF_VDD", "vdd"), ("SIGNOFF_TEMP", "temp")):
+        try:
+            settings[key] = float(settings[name])
+        except ValueError:
+            raise BenchError(f"{name} is not a number")
     return settings
 
 
@@ -169,12 +181,26 @@ def run(settings):
     if abs(i_force - 10e-3) > 3e-3:
         raise BenchError(f"the noise point carries {i_force * 1e3:.2f} mA, not about 10 mA")
     noise = model.read_table(os.path.join(nz_path, "noise.txt"), ["frequency", "inoise_spectrum"])
+
+    # the silent bodies' thermal noise, added to the loop's
+    _, log = simulate(settings, "divider", deck(settings, "divider", VFORCE=f"{v_heavy:.9g}"))
+    point = model.read_figures(log, ["i_divider", "v_fb"])
+    thevenin, divider_gain = model.divider_noise_terms(v_heavy, point["v_fb"], point["i_divider"])
+    sheet = v_heavy / point["i_divider"] / DIVIDER_UNITS / DIVIDER_SQUARES
+    load, lag = sheet * LOAD_SQUARES, sheet * LAG_SQUARES
+    silent_terms = [(thevenin, divider_gain),
+                    (load, divider_gain / EA_GAIN),
+                    (lag, divider_gain / EA_GAIN * load / (load + lag))]
+    silent = model.silent_noise(silent_terms, settings["temp"])
+    loop_density = noise["inoise_spectrum"]
+    density = model.with_silent_noise(loop_density, silent)
+
     error_for_heavy = np.interp(STEP, path.currents, path.steps)
     du = 1e-4
     gm = (path.settled(error_for_heavy + du) - path.settled(error_for_heavy - du)) / (2 * du)
-    noise_rms = model.closed_loop_noise(noise["frequency"], noise["inoise_spectrum"], gm,
-                                        path.k_slow, path.delay, path.tau, CAPACITOR, ESR,
-                                        1.8 / 10e-3)
+    shaping = (gm, path.k_slow, path.delay, path.tau, CAPACITOR, ESR, 1.8 / 10e-3)
+    noise_rms = model.closed_loop_noise(noise["frequency"], density, *shaping)
+    loop_rms = model.closed_loop_noise(noise["frequency"], loop_density, *shaping)
 
     budget = model.error_budget(v_light, v_heavy, v_line_low, v_line_high,
                                 OFFSET_3SIGMA, DIVIDER_3SIGMA)
@@ -185,6 +211,10 @@ def run(settings):
         "undershoot_simulated_mv": simulated * 1e3,
         "predicted_lowest_ns": t_lowest * 1e9,
         "noise_uvrms": noise_rms * 1e6,
+        "noise_loop_uvrms": loop_rms * 1e6,
+        "noise_silent_nv_rthz": silent * 1e9,
+        "divider_thevenin_kohm": thevenin * 1e-3,
+        "load_shift_mv": abs(v_light - v_heavy) * 1e3,
         "path_delay_ns": path.delay * 1e9,
         "path_tau_ns": path.tau * 1e9,
         "path_limit_ma": path.limit * 1e3,

@@ -293,6 +293,51 @@ def closed_loop_noise(frequency, density, transconductance, k_slow, delay, tau,
     return integrate_rms(frequency[inside], shaped[inside])
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def thermal_density(resistance, temperature_c):
+    """Thermal noise of a resistor, 4kTR, as V/sqrt(Hz)."""
+    if not resistance > 0 or not math.isfinite(resistance):
+        raise ModelError(f"resistance {resistance!r} is not a positive value")
+    if not temperature_c > -273.15:
+        raise ModelError(f"temperature {temperature_c!r} C lies below absolute zero")
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance)
+
+
+def silent_noise(resistors, temperature_c):
+    """Output noise of the resistors that .noise leaves silent, V/sqrt(Hz) at VOUT.
+
+    Each entry is (resistance, gain), the gain taking the resistor's own 4kTR
+    source to VOUT inside the loop's bandwidth. The sources are independent, so
+    they add in quadrature.
+    """
+    total = 0.0
+    for resistance, gain in resistors:
+        if not math.isfinite(gain):
+            raise ModelError(f"gain {gain!r} is not finite")
+        total += (gain * thermal_density(resistance, temperature_c)) ** 2
+    return math.sqrt(total)
+
+
+def with_silent_noise(density, silent):
+    """The .noise density with a flat silent part added in quadrature."""
+    density = np.asarray(density, dtype=float)
+    if not silent >= 0 or not math.isfinite(silent):
+        raise ModelError(f"silent noise {silent!r} is not a density")
+    return np.sqrt(density ** 2 + silent ** 2)
+
+
+def divider_noise_terms(v_out, v_fb, current):
+    """Thevenin resistance of the divider at VFB and its gain to VOUT, from one
+    operating point: VOUT, VFB and the divider's current."""
+    if not (0 < v_fb < v_out) or not current > 0:
+        raise ModelError(f"divider point VOUT {v_out!r}, VFB {v_fb!r}, {current!r} A is not a divider")
+    upper = (v_out - v_fb) / current
+    lower = v_fb / current
+    return upper * lower / (upper + lower), v_out / v_fb
+
+
 def integrate_rms(frequency, density):
     """Square root of the integral of density squared over frequency."""
     return math.sqrt(np.trapezoid(np.asarray(density) ** 2, np.asarray(frequency)))

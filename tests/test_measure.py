@@ -373,7 +373,8 @@ def test_rest_boosts_need_the_boost_columns(tmp_path):
     names = ["time", "v(vout)", "v(pg)", "v(vdig)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.eaout)"]
     short_loadstep_table(tmp_path / "loadstep_mc.txt", [], [], names)
     with pytest.raises(measure.MeasureError):
-        measure.rest_boosts(measure.read_table(tmp_path / "loadstep_mc.txt"), [85e-6], 30e-6)
+        measure.loadstep(measure.read_table(tmp_path / "loadstep_mc.txt"), [85e-6, 110e-6], 130e-6,
+                         rest_before=[85e-6])
 
 
 def test_garbled_rest_edge_is_refused(tmp_path):
@@ -381,3 +382,73 @@ def test_garbled_rest_edge_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         measure.main(["loadstep", "--table", "loadstep_mc.txt", "--edges", "85e-6", "110e-6", "--stop", "130e-6",
                       "--rest-before", "85us"])
+
+
+# ------------------------------------------------------------------------------
+# Boosts at rest in the accuracy record
+# ------------------------------------------------------------------------------
+
+def accuracy_table(path, arm_at, dn_pulses, upb_pulses, names=None):
+    """Arm latch rising at arm_at (None: never), boosts as (start, stop) in s,
+    VIN stepped from 2.2 to 3.6 V at 70 us."""
+    time = ramp_time(180e-6, 0.05e-6)
+    vin = [2.2 if t < 70e-6 else 3.6 for t in time]
+    arm = [supply if arm_at is not None and t >= arm_at else 0.0 for t, supply in zip(time, vin)]
+    dn = [supply if any(start <= t < stop for start, stop in dn_pulses) else 0.0 for t, supply in zip(time, vin)]
+    upb = [0.0 if any(start <= t < stop for start, stop in upb_pulses) else supply for t, supply in zip(time, vin)]
+    vout = [1.8] * len(time)
+    columns = {"time": time, "v(vout)": vout, "v(vin)": vin, "v(xdut.xcore.dn)": dn,
+               "v(xdut.xcore.upb)": upb, "v(xdut.xcore.xffwd_arm)": arm}
+    names = names or list(columns)
+    write_table(path, names, [columns[name] for name in names])
+
+
+def run_accuracy(tmp_path, capsys):
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_accuracy_counts_boosts_from_arming_to_the_load_edge(tmp_path, capsys):
+    # One pulse before arming, three pull-downs 4.3 us apart and one pull-up
+    # after it, and the load edge's own boost after 100 us.
+    short = [(20e-6, 20.2e-6), (35e-6, 35.2e-6), (39.3e-6, 39.5e-6), (43.6e-6, 43.8e-6), (100.3e-6, 100.6e-6)]
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, short, [(80e-6, 80.1e-6)])
+    printed = run_accuracy(tmp_path, capsys)
+    assert printed["rest_boosts"] == 4
+    assert printed["armed_us"] == pytest.approx(31.5, abs=0.06)
+
+
+def test_accuracy_reads_the_flags_against_the_supply(tmp_path, capsys):
+    # the arm latch at 1.0 V is low against VIN = 2.2 V, so it arms at 70 us
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [(50e-6, 50.2e-6), (90e-6, 90.2e-6)], [])
+    table = measure.read_table(tmp_path / "accuracy.txt")
+    table["v(xdut.xcore.xffwd_arm)"] = [1.0 if t < 70e-6 else 3.6 for t in table["time"]]
+    figures = measure.accuracy(table, 100e-6)
+    assert figures["rest_boosts"] == 1
+    assert figures["armed_us"] == pytest.approx(70, abs=0.06)
+
+
+def test_accuracy_quiet_record_reads_zero(tmp_path, capsys):
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [(100.3e-6, 100.6e-6)], [])
+    assert run_accuracy(tmp_path, capsys)["rest_boosts"] == 0
+
+
+def test_accuracy_fails_when_the_stage_never_arms(tmp_path):
+    accuracy_table(tmp_path / "accuracy.txt", None, [(50e-6, 50.2e-6)], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 1
+
+
+def test_accuracy_fails_without_the_arm_column(tmp_path):
+    names = ["time", "v(vout)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"]
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [], names)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 1
+
+
+def test_accuracy_takes_one_edge(tmp_path):
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    with pytest.raises(SystemExit):
+        measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "140e-6"])

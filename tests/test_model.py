@@ -196,3 +196,60 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(vout)\n0 1.8\n1e-9 1.79\n")
     with pytest.raises(model.ModelError):
         model.read_table(str(path), ["time", "i(vforce)"])
+
+
+# ------------------------------------------------------------------------------
+# Thermal noise of the bodies that .noise leaves silent
+# ------------------------------------------------------------------------------
+
+def test_divider_known_answer():
+    # 80 kOhm at 27 C, gained by 1.5, is 54.6 nV/sqrt(Hz) at VOUT
+    assert model.silent_noise([(80e3, 1.5)], 27.0) == pytest.approx(54.6e-9, rel=2e-3)
+
+
+def test_thermal_density_follows_temperature_and_value():
+    room = model.thermal_density(80e3, 27.0)
+    assert model.thermal_density(320e3, 27.0) == pytest.approx(2 * room, rel=1e-9)
+    assert model.thermal_density(80e3, 85.0) == pytest.approx(room * math.sqrt(358.15 / 300.15), rel=1e-9)
+
+
+def test_silent_terms_add_in_quadrature():
+    one = model.silent_noise([(80e3, 1.5)], 27.0)
+    two = model.silent_noise([(80e3, 1.5), (80e3, 1.5)], 27.0)
+    assert two == pytest.approx(math.sqrt(2) * one, rel=1e-9)
+    small = model.silent_noise([(349e3, 0.04)], 27.0)
+    assert model.silent_noise([(80e3, 1.5), (349e3, 0.04)], 27.0) == pytest.approx(math.hypot(one, small), rel=1e-9)
+
+
+def test_silent_noise_raises_the_rms():
+    frequency = np.logspace(1, 5, 401)
+    density = np.full_like(frequency, 100e-9)
+    total = model.with_silent_noise(density, 54.6e-9)
+    assert total[0] == pytest.approx(math.hypot(100e-9, 54.6e-9), rel=1e-9)
+    assert model.integrate_rms(frequency, total) > model.integrate_rms(frequency, density)
+
+
+def test_divider_terms_from_an_operating_point():
+    # 120 kOhm over 240 kOhm at 5 uA: VFB 1.2 V, Thevenin 80 kOhm, gain 1.5
+    thevenin, gain = model.divider_noise_terms(1.8, 1.2, 5e-6)
+    assert thevenin == pytest.approx(80e3, rel=1e-9)
+    assert gain == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("v_out, v_fb, current", [(1.8, 1.9, 5e-6), (1.8, 1.2, 0.0), (1.8, -0.1, 5e-6),
+                                                  (1.8, 1.2, float("nan"))])
+def test_bad_divider_point_fails(v_out, v_fb, current):
+    with pytest.raises(model.ModelError):
+        model.divider_noise_terms(v_out, v_fb, current)
+
+
+@pytest.mark.parametrize("resistors, temperature", [([(-80e3, 1.5)], 27.0), ([(80e3, float("inf"))], 27.0),
+                                                    ([(80e3, 1.5)], -300.0), ([(float("nan"), 1.5)], 27.0)])
+def test_bad_silent_terms_fail(resistors, temperature):
+    with pytest.raises(model.ModelError):
+        model.silent_noise(resistors, temperature)
+
+
+def test_bad_silent_density_fails():
+    with pytest.raises(model.ModelError):
+        model.with_silent_noise(np.ones(3), -1e-9)
