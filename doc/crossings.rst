@@ -386,3 +386,180 @@ current at start-up.
 
 The resistor corner sets most of the spread, because the limit follows the
 poly's absolute value.
+
+Run-time comparisons
+--------------------
+
+The accuracy and load-step mismatch benches were shortened to hold the CI
+time. The runs below compare each shortened bench with the one it replaced,
+outside CI, and were written by reading each run's log.
+
+The accuracy bench reads its four settled levels from one transient in which
+the supply and the load are stepped, as before, but its time step may now grow
+to 50 ns in place of 20 ns. The figures are averages over settled windows, so
+they do not change. With 1 us steps one mismatch sample at -40 C ran away
+after the load edge (VFB at -1.6 V). With 200 ns steps, the limit first
+chosen, sample 24 at -40 C ran away in the clean-clone CI run of commit 69c28f7
+(VOUT 235% low) on the circuit with the new current limit, and the same deck
+with 100, 50 or 20 ns steps gave -0.3849%. The limit is therefore 50 ns. The
+table below was run on the circuit of commit 79329de with the seed of each
+sample, with 20 and 200 ns steps.
+
+DC operating points at the same four conditions, with the load as a resistor
+(18 kOhm and 180 Ohm), were tried in place of the transient and are not used.
+In the 30 runs of samples 1 to 10 at -40, 27 and 85 C, ngspice needed gmin
+stepping at 81 of the 120 points, and 10 runs were void: 9 ended on a false
+point (VOUT from 0 to 4.15 V, once with VFB at -559 V) and 1 stopped on an
+overflow in the res_xhigh_po body model. Direct Newton iteration stalled on the
+hysteresis of the window comparators and on the error amplifier. Without gmin
+and source stepping, ngspice's own fallback, a 10 us transient, returned
+points up to 2.4% high, which a window on VOUT does not catch. Where they
+converged, the DC points serve as a reference in the table below, which gives
+the error figures in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - High, 20 ns
+     - High, 200 ns
+     - High, DC
+     - Low, 20 ns
+     - Low, 200 ns
+     - Low, DC
+   * - tt
+     - 0.2547
+     - 0.2547
+     - 0.2541
+     - -0.2174
+     - -0.2174
+     - -0.2171
+   * - slow_cold
+     - 0.1649
+     - 0.1649
+     - 0.1649
+     - -0.2436
+     - -0.2436
+     - -0.2428
+   * - fast_hot
+     - 0.8108
+     - 0.8108
+     - 0.8086
+     - -0.1769
+     - -0.1769
+     - -0.1766
+   * - tt -40 C, sample 1
+     - 0.0681
+     - 0.0681
+     - 0.0680
+     - -0.3693
+     - -0.3693
+     - -0.3685
+   * - tt -40 C, sample 2
+     - 0.0514
+     - 0.0514
+     - 0.0514
+     - -0.3846
+     - -0.3846
+     - -0.3837
+   * - tt 27 C, sample 1
+     - 0.1456
+     - 0.1456
+     - 0.1454
+     - -0.3419
+     - -0.3419
+     - -0.3412
+   * - tt 27 C, sample 2
+     - 0.1158
+     - 0.1158
+     - 0.1158
+     - -0.3713
+     - -0.3713
+     - -0.3704
+   * - tt 85 C, sample 1
+     - 0.3625
+     - 0.3625
+     - 0.3621
+     - -0.3209
+     - -0.3209
+     - -0.3201
+   * - tt 85 C, sample 2
+     - 0.3229
+     - 0.3229
+     - 0.3227
+     - -0.3586
+     - -0.3586
+     - -0.3577
+
+The two step limits agree to the last printed digit, and over all 90 runs of
+the rows they give the same 3 sigma figures (1.0911% and -0.8320%). The
+transient reads up to 0.0022% (39 uV) above the DC point after the supply
+rises at 0.1 mA, and up to 0.0009% below it after the supply falls at 10 mA,
+because its windows end 20 us after each supply ramp, where VOUT is still
+settling by some tens of uV.
+
+The 30 mismatch samples of the load step run the loadstep_mc bench, whose
+record is that of the loadstep bench up to a rising edge at 85 us, with the
+falling edge at 110 us and the end at 130 us. Its rest window is the 30 us
+before the rising edge (measure.py's ``--rest-before``). The locked rows keep
+the full record. The table compares the two records in millivolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Undershoot, 260 us
+     - Undershoot, 130 us
+     - Overshoot, 260 us
+     - Overshoot, 130 us
+     - Rest boosts
+   * - tt
+     - 14.7101
+     - 14.7102
+     - 11.0875
+     - 11.0894
+     - 0, 0
+   * - tt, sample 1
+     - 15.1652
+     - 15.1652
+     - 11.5207
+     - 11.5218
+     - 0, 0
+   * - tt, sample 2
+     - 15.1663
+     - 15.1661
+     - 11.2729
+     - 11.2743
+     - 0, 0
+   * - worst of 30 samples
+     - 15.657
+     - 15.6565
+     - 11.816
+     - 11.8172
+     - 0, 0
+
+The overshoot of the short record is 1 to 2 uV larger, because its falling
+edge comes 25 us after the rising edge, where VOUT at 10 mA is still some
+3 uV below its final level.
+
+The CPU time of one run, measured with the two versions side by side on the
+shared machine (ngspice alone, one thread), is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - Before
+     - Now
+     - Saved
+   * - accuracy
+     - 90
+     - 34 s
+     - 9 s
+     - about 37 CPU minutes
+   * - loadstep, mismatch samples
+     - 30
+     - 114 to 130 s
+     - 58 to 71 s
+     - about 28 CPU minutes

@@ -281,8 +281,8 @@ that covers it.
      - 0.1 to 10 mA step, extracted core. The comparator boost fires 380 to
        431 ns after the rising edge, after the dip's lowest point.
      - high
-     - Not fixed in this release. A current-mode class-AB path (README
-       section 1.3) acted within 45 to 100 ns and cut the dip on the
+     - Not fixed in this release. A current-mode class-AB path
+       (doc/failures.rst, entry 42) acted within 45 to 100 ns and cut the dip on the
        schematic, but on the extracted core it still lagged the error
        amplifier by 4 to 27 ns and took the phase margin to 20 deg at 1 mA.
        Its attempts are doc/failures.rst entries 34 to 42, and the own rows
@@ -294,13 +294,15 @@ that covers it.
      - medium
      - Traced (doc/failures.rst, entry 33): the error amplifier's output
        cascode runs in triode at light load at ff and 85 C. The repair goes
-       with the fast path's next attempt.
+       with the fast path's next attempt, and was made in the next change
+       (section 5, G4).
      - loadstep bench at fast_hot
    * - D3
      - The whole CI took 39 minutes.
      - medium
      - The accuracy transient's step may grow to 200 ns, and the load step's
-       mismatch samples run a 130 us record (README section 2.4). DC operating
+       mismatch samples run a 130 us record (doc/crossings.rst, run-time
+       comparisons). DC operating
        points were tried for the accuracy rows and voided a third of the runs
        (doc/failures.rst, entry 43).
      - CI time of each landing, README section 2

@@ -488,6 +488,17 @@ restored beside the new current limit, and the current-mode path stays at
 commit 40bdf2e for the next attempt. The fast path's own rows are measured on
 the restored stage and listed in signoff/pending.
 
+The path that is held back used NMOS and PMOS common-gate senses in
+flipped-follower loops on two 20 pF halves of the coupling capacitor, with
+copies of their shunt currents expanded by diodes with source resistors into
+mirrors on the pass gate. Commit 40bdf2e keeps its src/ffwd.spice,
+src/driver.spice, layout/ffwd.tcl, layout/driver.tcl and the model of its
+fall-rate path. On the schematic it held the 0.1 to 10 mA step to 7.6 mV (tt),
+9.9 mV (slow_cold) and 8.9 mV (fast_hot), against 11.9, 11.4 and 20.8 mV with
+its outputs tied off (studies/ffwd_removed.sh on that commit). On the extracted
+core its drive came 4 to 27 ns after the error amplifier's first tenth and the
+dip with 10 mOhm of ESR was 11.8 to 13.2 mV.
+
 43. Accuracy from DC operating points
 -------------------------------------
 
@@ -509,10 +520,9 @@ clean-clone CI run of commit 69c28f7), while 100, 50 and 20 ns gave the same
 -0.3849%. The step is held at 50 ns, about half the CPU time of 20 ns. A
 separate run of all 90 accuracy runs at 50 ns was clean, but the clean-clone CI
 run of commit f3250a3 at 50 ns again had one sample at -40 C run away (-137%),
-so the runaway is not a matter of the step alone. accuracy_low is listed in
-signoff/pending until it is cured.
-The figures of both methods, on the circuit of commit 79329de, are in README
-section 2.4.
+so the runaway is not a matter of the step alone. Entry 45 traces it to the
+error amplifier's drawn load segments. The figures of both methods, on the
+circuit of commit 79329de, are in doc/crossings.rst (run-time comparisons).
 
 44. Shutdown current through the limit's V-to-I stage
 -----------------------------------------------------
@@ -528,3 +538,33 @@ at both 50 and 20 ns steps, and the same deck without that device ran clean.
 There was no time left in this change to find why, so the device was taken out
 again and the shutdown current stays at 1.79 uA at fast_hot, printed as a missed
 stretch row. The next attempt should cut the leak at R1 rather than hold d2.
+
+45. Runaway in the error amplifier's drawn load segments
+--------------------------------------------------------
+
+The accuracy bench at tt and -40 C, mismatch sample 3 of the default draw, was
+rerun on commit 9c97edc with signoff's settings (``signoff sim
+signoff/guestrail.toml accuracy --corner tt --at temp=-40 --samples 3``, then
+the same run.sp in ngspice with signoff's start-up file and every node saved).
+It read error_low_pct = -236.22%, as in the clean-clone CI run. Nothing moved
+before the fault: VIN had settled at 3.6 V at 80 us, the load was 0.1 mA, and
+VOUT sat at 1.7974 V. In the one time step from 82.418 to 82.434 us the five
+nodes between the drawn 10 um segments of RL (the error amplifier's load, six
+segments of res_xhigh_po) left 2.81 V for -2.04e4, +246, +2.22e4, +1835 and
++864 V. The EA output jumped from 2.83 to 4.83 V, above VIN, the lag node fell
+from 2.80 to -2.31 V and the level node from 2.58 to 0.30 V. The nodes of the
+lag resistor's segments followed over the next steps to -67 to -788 V. By
+100 us the inner nodes of RL stood at up to 3e7 V and grew to 1.6e8 V at the
+end of the run. VOUT still regulated, because the driver's input device was
+simply cut off by an EA output above VIN and the pass gate held its charge at
+0.1 mA, so VOUT read 1.8068 V at 100 us. The 10 mA load edge at 100 us then
+found no driver, and VOUT fell through 1.43 V at 105 us to -2.45 V at 180 us.
+The divider, the limit's R1 and every other node of the macro stayed at their
+levels, so the entry 43 attribution to the divider was wrong.
+
+The cause is the res_xhigh_po body model, whose resistance falls with the
+voltage across it and turns negative above about 130 V across a 10 um segment.
+An inner node between two segments has nothing but the two bodies and about
+1 fF of wire, so one Newton step that lands far off can settle on the model's
+spurious branch, where the pair of segments then holds any voltage. A node on
+a device terminal or a capacitor of some size cannot jump that way in one step.
