@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # The blocks sit left to right on a common gnd rail: ffwd, ea, a routing
-# channel and the driver. The limit block sits above ea, under the vin rail.
+# channel and the driver. The limit block sits above the right end of ea,
+# under the vin rail.
 # The feed-forward outputs cross between ea and the limit block on metal2,
 # every net in the channel runs upright on metal3, and the error amplifier's
 # output climbs the channel on metal2 so that it crosses the metal3 jogs into
@@ -21,7 +22,7 @@ namespace eval core_layout {
     # --------------------------------------------------------------------------
 
     # The blocks are read back from their own GDS, drawn each in a Magic of its
-    # own. Drawn in one session with the core, the xhigh_po segments of ea lost
+    # own. Drawn in one session with the core, the xhigh_po resistors of ea lost
     # their urpm layer in the core's GDS and extracted as generic poly.
     gds readonly true
     foreach block {ffwd ea driver limit} {
@@ -32,8 +33,9 @@ namespace eval core_layout {
 
     set ffwdX    0.0
     set eaX      138.0
-    set eaRight  226.0
-    set driverX  242.0
+    set eaRight  276.0
+    set limitX   188.0
+    set driverX  292.0
     set driverW  38.8
     set limitY   86.0
     set vinY     114.0
@@ -42,22 +44,22 @@ namespace eval core_layout {
     place ffwd   xffwd   $ffwdX   0
     place ea     xea     $eaX     0
     place driver xdriver $driverX 0
-    place limit  xlimit  $eaX     $limitY
+    place limit  xlimit  $limitX  $limitY
 
     # channel lanes, left to right
-    set lane(vfb)   227.5
-    set lane(vref)  229.0
-    set lane(iea)   230.5
-    set lane(idrv)  232.0
-    set lane(dn)    233.5
-    set lane(plim)  235.0
-    set lane(enh)   236.5
-    set lane(upb)   238.0
-    set lane(eaout) 239.5
-    set lane(gnd)   241.0
+    set lane(vfb)   277.5
+    set lane(vref)  279.0
+    set lane(iea)   280.5
+    set lane(idrv)  282.0
+    set lane(dn)    283.5
+    set lane(plim)  285.0
+    set lane(enh)   286.5
+    set lane(upb)   288.0
+    set lane(eaout) 289.5
+    set lane(gnd)   291.0
 
     # ssen comes down the dn lane's x from the top edge, above the end of dn
-    set lane(ssen)  233.5
+    set lane(ssen)  283.5
 
     # --------------------------------------------------------------------------
     # Supplies
@@ -80,8 +82,8 @@ namespace eval core_layout {
     rect metal1 135.0 74.0 137.0 $vinY
     rect metal1 135.0 74.0 $eaX 76.0
     rect metal1 $eaRight 74.0 [expr {$eaRight + 1.0}] $vinY
-    foreach x {250.0 270.0} {
-        rect metal1 [expr {$x - 1.0}] 75.4 [expr {$x + 1.0}] $vinY
+    foreach x {8.0 28.0} {
+        rect metal1 [expr {$driverX + $x - 1.0}] 75.4 [expr {$driverX + $x + 1.0}] $vinY
     }
 
     # --------------------------------------------------------------------------

@@ -4,9 +4,11 @@
 
 # Coordinates are in um with the cell origin at the lower left. Rows from the
 # top: vin rail, folding sources, metal1 tracks, input pair and PMOS cascodes,
-# metal1 tracks, NMOS mirrors and the load resistor, gnd rail. Source and drain
-# strips leave their devices on metal2 risers, tracks run on metal1, and the
-# MIM array sits over everything on metal3 and metal4.
+# metal1 tracks, the load resistors, NMOS mirrors, gnd rail. The load
+# resistors are single bodies and set the width of the cell, whose right end
+# holds only them and the port runs. Source and drain strips leave their
+# devices on metal2 risers, tracks run on metal1, and the MIM array sits over
+# everything on metal3 and metal4.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -49,7 +51,8 @@ namespace eval ea_layout {
     generate ea_bias2   $nfet w 2  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
     generate ea_mirror  $nfet w 8  l 4   topc 1 botc 0 viagb 100 grc 0
     generate ea_tail    $nfet w 8  l 4   nf 2 topc 1 botc 0 viagb 100 grc 0
-    generate ea_segment sky130_fd_pr__res_xhigh_po_0p35 l 10 viagb 100
+    generate ea_load    sky130_fd_pr__res_xhigh_po_0p35 l 60 grc 0
+    generate ea_lag     sky130_fd_pr__res_xhigh_po_0p35 l 130 viagr 100
     generate ea_cap     sky130_fd_pr__cap_mim_m3_1 w 16 l 16 nx 4 ny 4
 
     load ea
@@ -58,7 +61,7 @@ namespace eval ea_layout {
     # Outline, rails and tracks
     # --------------------------------------------------------------------------
 
-    set width  88.0
+    set width  138.0
     set height 76.0
 
     pin gnd metal1 0 0 $width 2.0 2
@@ -236,28 +239,40 @@ namespace eval ea_layout {
     via1 38.9 $track_y(pb) h v
 
     # --------------------------------------------------------------------------
-    # Load resistor
+    # Load resistors
     # --------------------------------------------------------------------------
 
-    # XR1 is segments 0 to 5 and XR2 segments 6 to 18, 10 um each, joined in a
-    # meander. out enters at the bottom of segment 0, lag is the bottom link
-    # of segments 5 and 6, lev leaves at the top of segment 18.
-    set segment_y 10.73
-    for {set index 0} {$index < 19} {incr index} {
-        place ea_segment r$index [expr {53.425 + 1.48 * $index}] $segment_y
-    }
-    for {set index 0} {$index < 18} {incr index} {
-        set x1 [expr {53.3 + 1.48 * $index}]
-        set x2 [expr {$x1 + 1.73}]
-        if {$index % 2 == 0} {
-            rect metal1 $x1 [expr {$segment_y + 6.27}] $x2 [expr {$segment_y + 6.77}]
-        } else {
-            rect metal1 $x1 [expr {$segment_y - 6.73}] $x2 [expr {$segment_y - 6.23}]
-        }
-    }
-    rect metal1 52.71 2.0 80.78 [expr {$segment_y - 7.53}]
-    drop 53.425 [expr {$segment_y - 5.93}] $track_y(out)
-    drop 80.065 [expr {$segment_y + 6.47}] $track_y(lev)
+    # XR1 and XR2 are one straight body each, side by side across the cell
+    # above the mirrors, XR2 below. A node between drawn segments would hang
+    # only on the body model, which can jump onto a spurious branch at
+    # thousands of volts within one time step. The rings share their middle
+    # side and are tied to gnd along the bottom one.
+
+    # strip origin and pitch, and the generated outline of each body
+    set strip_x     1.0
+    set strip_y     15.0
+    set strip_pitch 1.48
+    set load_y      [expr {$strip_y + $strip_pitch}]
+    set load_length 65.82
+    set lag_length  135.82
+    set load_right  [expr {$strip_x + $load_length}]
+    set lag_right   [expr {$strip_x + $lag_length}]
+
+    place ea_load xr1 [expr {$strip_x + $load_length / 2.0}] $load_y  90
+    place ea_lag  xr2 [expr {$strip_x + $lag_length / 2.0}]  $strip_y 90
+
+    # lag links the left heads
+    set lag_x [expr {$strip_x + 1.39}]
+    rect metal1 [expr {$lag_x - 0.25}] [expr {$strip_y - 0.25}] [expr {$lag_x + 0.25}] [expr {$load_y + 0.25}]
+
+    # ring tie down to the gnd rail
+    rect metal1 99.5 1.0 100.5 [expr {$strip_y - 0.7}]
+
+    # out from the right head of XR1 up to its track
+    set out_x [expr {$load_right - 2.3}]
+    via1 $out_x $load_y h
+    upright metal2 $out_x $load_y $track_y(out) 0.15 0.16
+    via1 $out_x $track_y(out) h v
 
     # --------------------------------------------------------------------------
     # Lag capacitor
@@ -270,49 +285,60 @@ namespace eval ea_layout {
     set cap_y 38.6
     place ea_cap xc1 $cap_x $cap_y
 
-    rect metal4 14.42 0.2 72.12 1.0
+    rect metal4 [expr {$lag_x - 0.25}] 0.2 72.12 1.0
     foreach x {14.42 33.48 52.54 71.6} {
         rect metal4 $x 0.2 [expr {$x + 0.52}] [expr {$cap_y - 35.1}]
     }
-    rect metal3 23.82 2.0 81.52 2.8
+    rect metal3 23.82 2.0 [expr {$lag_right - 2.05}] 2.8
     foreach x {23.82 42.88 61.94 81.0} {
         rect metal4 $x 2.0 [expr {$x + 0.52}] [expr {$cap_y - 35.1}]
         via3 [expr {$x + 0.26}] 2.4
     }
 
-    # lev from the metal3 strap up to segment 18
+    # lev from the metal3 strap up to its track and to the right head of XR2
     via2 80.065 2.4
-    upright metal2 80.065 2.4 [expr {$segment_y + 6.47}] 0.15 0.16
+    upright metal2 80.065 2.4 $track_y(lev) 0.15 0.16
+    via1 80.065 $track_y(lev) h v
 
-    # lag from the segment 5 to 6 link down to the metal4 strap
-    via1 61.565 [expr {$segment_y - 6.48}] h v
-    upright metal2 61.565 0.6 [expr {$segment_y - 6.48}] 0.15 0.16
-    via2 61.565 0.6
-    rect metal3 61.3 0.35 62.8 0.85
-    via3 62.5 0.6
+    set lev_x [expr {$lag_right - 2.3}]
+    via2 $lev_x 2.4
+    upright metal2 $lev_x 2.4 $strip_y 0.15 0.16
+    via1 $lev_x $strip_y h
+
+    # lag from the link of the left heads down to the metal4 strap
+    set link_y [expr {$strip_y + $strip_pitch / 2.0}]
+    via1 $lag_x $link_y h v
+    upright metal2 $lag_x 0.6 $link_y 0.15 0.16
+    via2 $lag_x 0.6
+    rect metal3 [expr {$lag_x - 0.25}] 0.35 [expr {$lag_x + 1.25}] 0.85
+    via3 [expr {$lag_x + 1.0}] 0.6
 
     # --------------------------------------------------------------------------
     # Signal ports on the right edge
     # --------------------------------------------------------------------------
 
+    # Each port is a 1 um square at the edge, reached by a narrow metal2 run
+    # across the resistors' end of the cell.
+    set edge [expr {$width - 1.0}]
+
     via1 86.0 $track_y(ib) h v
-    rect metal2 85.85 20.5 87.0 21.5
-    pin ib metal2 87.0 20.5 $width 21.5 5
+    level metal2 21.0 86.0 $edge 0.15 0.16
+    pin ib metal2 $edge 20.5 $width 21.5 5
 
     via1 85.0 $track_y(out) h v
     upright metal2 85.0 $track_y(out) 25.0 0.15 0.16
-    rect metal2 84.85 24.5 87.0 25.5
-    pin out metal2 87.0 24.5 $width 25.5 6
+    level metal2 25.0 85.0 $edge 0.15 0.16
+    pin out metal2 $edge 24.5 $width 25.5 6
 
     via1 84.0 $track_y(vref) h v
     upright metal2 84.0 $track_y(vref) 29.0 0.15 0.16
-    rect metal2 83.85 28.5 87.0 29.5
-    pin vref metal2 87.0 28.5 $width 29.5 3
+    level metal2 29.0 84.0 $edge 0.15 0.16
+    pin vref metal2 $edge 28.5 $width 29.5 3
 
     via1 83.0 $track_y(vfb) h v
     upright metal2 83.0 $track_y(vfb) 33.0 0.15 0.16
-    rect metal2 82.85 32.5 87.0 33.5
-    pin vfb metal2 87.0 32.5 $width 33.5 4
+    level metal2 33.0 83.0 $edge 0.15 0.16
+    pin vfb metal2 $edge 32.5 $width 33.5 4
 
     # --------------------------------------------------------------------------
     # Save
