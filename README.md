@@ -417,11 +417,14 @@ layout/limit.tcl, one Magic script a block, from the kit's device generators,
 and placed and wired by layout/core.tcl. The drawing helpers that they share (vias, wires, tap
 rings, labels and rows of transistors) are in layout/lib.tcl, which every
 script sources. `make layout` draws each block in a Magic of its own and the
-core from their GDS, into build/layout/. The core is 34,362 um²
-(283 x 121 um), against the plan's target of 200 x 150 um. The feed-forward
+core from their GDS, into build/layout/. The core is 40,432 um²
+(333 x 121 um), against the plan's target of 200 x 150 um. The feed-forward
 block is the widest part, because its 40 pF of coupling is 16 units of each
-MIM layer. The limit block sits above the error amplifier, under the vin rail,
-and the space above the driver is free.
+MIM layer. The error amplifier is 138 um wide because its load resistors are
+single straight bodies of 60 and 130 um, which leave no node between drawn
+segments for the body model to run away on. The limit block sits above the
+right end of the error amplifier, under the vin rail, and the space above the
+driver is free.
 
 ![Drawn core: ffwd, ea under the limit block, and driver from left to right](doc/core_layout.png)
 
