@@ -568,3 +568,21 @@ An inner node between two segments has nothing but the two bodies and about
 1 fF of wire, so one Newton step that lands far off can settle on the model's
 spurious branch, where the pair of segments then holds any voltage. A node on
 a device terminal or a capacitor of some size cannot jump that way in one step.
+
+46. Dip comparator firing at rest at -40 C
+------------------------------------------
+
+With the boosts at rest counted in every accuracy run (own row
+ffwd_rest_accuracy), the default draw on the circuit with the unbroken EA load
+(commit 69b4356) fired the pull-down boost after arming in 6 of the 30 samples
+at -40 C (samples 2, 4, 7, 13, 14 and 30, one to four pulses each), and in none
+at 27 or 85 C. Sample 7 fired at 34.6, 40.2, 45.6 and 51.2 us, at VIN = 2.2 V
+and 0.1 mA. A nominal probe on the schematic at tt and -40 C read a sense
+current of 0.824 uA against 0.741 uA in the seven reference fingers of the dip
+comparison. The fingers carry 0.899 of the feed rather than 7/8, because the
+comparison node rests low and gives them some 1.3 V more source-drain voltage
+than the feed fingers, so the rest margin is about 10% before mismatch.
+
+A threshold of 3/4 (eight diode fingers, six in the comparison) left all 30
+samples at -40 C quiet, but the pull-down boost then fired on no load edge at
+any corner or ESR end, which broke the own row ffwd_boost, so it was not kept.
