@@ -231,7 +231,7 @@ with the fix taken and the run that covers each.
        cycle of 13.7 mV peak to peak. At 10 mA the boosts fought the end of the
        start-up ramp.
      - high
-     - The stage arms only after UV has been low for some 20 us and with the
+     - The stage arms only after UV has been low for some 40 us and with the
        sense current between its thresholds.
      - own row ffwd_rest_startup (startup bench), every corner; the crossing
        run at slow, -40 C and 3.6 V

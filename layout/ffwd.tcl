@@ -145,6 +145,7 @@ namespace eval ffwd_layout {
     transistor ffwd_p2        p 2 0.5 1
     transistor ffwd_plong     p 1 4   1
     transistor ffwd_pweak     p 1 8   1
+    transistor ffwd_pslow     p 1 16  1
     transistor ffwd_precharge p 2 1   5
     transistor ffwd_sense     p 2 1   10
     generate ffwd_ref    sky130_fd_pr__pfet_g5v0d10v5 w 2 l 16 guard 0 topc 1 botc 0
@@ -273,7 +274,7 @@ namespace eval ffwd_layout {
         {xm28 ffwd_plong 1.2 {trk vin}      trkb}
         {xm25 ffwd_pweak 1.2 {uvs vin}      pref}
         {xm24 ffwd_p1    1.2 {uvl uvs}      enhb}
-        {xm41 ffwd_pweak 1.2 {rlxs vin}     pref}
+        {xm41 ffwd_pslow 1.2 {rlxs vin}     pref}
         {xm42 ffwd_p1    1.2 {relaxc rlxs}  enhb}
         {xm43 ffwd_p1    1.2 {limb vin}     relaxc}
         {xm53 ffwd_precharge 1.2 {preq vin preq vin preq vin} pref}

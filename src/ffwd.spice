@@ -104,7 +104,7 @@ XM22 ups arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * arm latch
 * Set while EN is low or UV is high. Cleared once UV has been low for some
-* 20 us with EN high and the sense current between its thresholds, so the stage
+* 40 us with EN high and the sense current between its thresholds, so the stage
 * never arms on the enable ramp or on the coasting after a start-up overshoot.
 * Armed on a ramp, the rise side fought a 10 mA start-up at slow and -40 C,
 * and armed on the coasting at 1 mA and 3.6 V it held the boosts in a limit
@@ -125,7 +125,7 @@ XM31 trk uvl clr gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XM32 clr enh clr2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and enabled
 XM47 clr2 dnx clr3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the sense current above its dip threshold
 XM58 clr3 upn clr4 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and under its rise threshold
-XM73 clr4 relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and UV low for some 20 us
+XM73 clr4 relaxc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and UV low for some 40 us
 XM59 upn upa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 XM60 upn upa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, minimum size
 XM33 arm trk vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm inverter, minimum size
@@ -133,11 +133,15 @@ XM34 arm trk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * arm delay
 * The timer runs from UV falling, with a weak source into 2 pF, and clears the
-* arm latch some 20 us later. UV rising or EN falling resets it at once. Its
+* arm latch some 40 us later. UV rising or EN falling resets it at once. Its
 * limb output drove the first release's limit bypass and now drives nothing.
+* At 0.1 mA a start-up overshoot coasts down at 1 mV/us for some 25 us, which
+* takes 40 nA from the sense current. Armed on that coast at -40 C, mismatch in
+* the sense mirror let it reach the dip threshold, and each boost set off the
+* next, so the timer waits out the coast.
 XM39 relaxc uv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset while UV is high
 XM40 relaxc enhb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while disabled
-XM41 rlxs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.1 uA
+XM41 rlxs pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak source, about 0.05 uA
 XM42 relaxc enhb rlxs vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source only while enabled
 XC2a relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2b relaxc gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
