@@ -586,3 +586,18 @@ than the feed fingers, so the rest margin is about 10% before mismatch.
 A threshold of 3/4 (eight diode fingers, six in the comparison) left all 30
 samples at -40 C quiet, but the pull-down boost then fired on no load edge at
 any corner or ESR end, which broke the own row ffwd_boost, so it was not kept.
+The edge takes the sense current only a little beyond 7/8, and any change that
+lowers the trip point spends the same margin.
+
+Sample 2 at -40 C, rerun in ngspice with more nodes saved, showed that the
+pulses were not fired at a flat rest. The start-up overshoot put VOUT at
+1.828 V at 16 us, and at 0.1 mA it coasted down at 1.05 mV/us until about
+39 us. Through the 40 pF that coast took some 40 nA (5%) from the sense current.
+The stage armed at 32.5 us, in the middle of the coast, and in the samples whose
+sense mirror sat low the coast crossed the dip threshold. Each boost lifted VOUT
+and started a new coast, which is why sample 7 fired every 5.5 us. The arm
+timer's weak source (XM41) was made twice as long (l = 16 um), so the stage now
+arms some 40 us after UV falls, after the coast, as the arm latch was meant to.
+With it the 30 samples at -40 C read no boost at rest and armed at 39.9 to
+54.6 us (``signoff sim signoff/guestrail.toml accuracy --corner tt --at
+temp=-40``, extracted core).
