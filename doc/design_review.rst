@@ -367,3 +367,135 @@ that covers it.
        slow_cold, which holds 46 dB against 45 dB. The own rows settle_rise
        and settle_fall are listed in signoff/pending.
      - own rows settle_rise and settle_fall
+
+5. Review of the current-limit release
+--------------------------------------
+
+The release with the current limit was reviewed on a clean clone with an empty
+HOME. The reviewer reran the run that voided accuracy_low, measured the noise
+of the kit's poly resistors in .noise, read the netlists of the limit, the
+driver and the held-back current-mode path, ran the held-out cases at nine
+corners on the extracted core, and ran the accuracy bench at -40 C on 150
+further draws of mismatch. The table lists each finding with its repair and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Accuracy bench, tt at -40 C, mismatch sample 3. One time step at
+       82.43 us put the nodes between the drawn segments of the error
+       amplifier's load at ±2e4 V and the EA output above VIN, and
+       accuracy_low read -236% (doc/failures.rst, entry 45).
+     - high
+     - Each res_xhigh_po resistor of the core is drawn as one straight,
+       unbroken body (the EA's RL and lag resistor, the limit's R1), so no
+       node hangs only on poly bodies. accuracy_low leaves signoff/pending.
+     - accuracy bench in CI; two further draws of 90 runs and 150 samples at
+       -40 C outside CI (README, section 2.4)
+   * - G2
+     - Output noise at 10 mA. The res_xhigh_po body is silent in .noise, so
+       the divider's 80 kOhm (about 17 uVrms at VOUT) was missing from the
+       estimate.
+     - medium
+     - The model adds the thermal noise of the divider, the EA's load and
+       its lag resistor, from their values at the corner and their gain to
+       VOUT (README, section 2.3).
+     - noise row (model); tests/test_model.py, 80 kOhm gained by 1.5 at
+       27 C is 54.6 nV/√Hz
+   * - G3
+     - EN low, fast_hot. The limit's V-to-I stage leaked 1.79 uA from VIN
+       through the threshold resistor and R1 (stretch limit 1 uA).
+     - medium
+     - An NMOS switch opens R1 while disabled (doc/failures.rst, entry 44).
+     - stretch row shutdown at fast_hot
+   * - G4
+     - 0.1 mA at fast_hot. The EA's output cascode ran in triode and the
+       static load regulation read 13.8 mV against 5.1 mV at tt.
+     - medium
+     - A floor under the driver's input current keeps the EA output low
+       enough for the cascode at every corner.
+     - own row load_regulation (model bench), every corner; ea_gain
+   * - G5
+     - Loop bench with the current-mode path armed, 1 mA: 20 to 25 deg of
+       phase margin.
+     - high
+     - Not in this change. The path stays held back, and its next attempt
+       takes the dead zone of the plan's section 13.1 with the own row
+       ffwd_pm_shift, which is not yet written.
+     - not yet run; ffwd_pm_shift on the loop bench with that path
+   * - G6
+     - The whole CI took 25.8 minutes against the 20 minutes that the drawn
+       blocks of the next releases need.
+     - low
+     - Not cut in this change. The README states the measured CI time.
+     - CI time of each landing
+   * - G7
+     - Accuracy bench at -40 C and 0.1 mA. In some mismatch samples the dip
+       comparator fired the pull-down boost every 4 to 6 us from the moment
+       the stage armed, and VOUT climbed.
+     - medium
+     - The accuracy bench counts the boosts from arming to the load edge
+       (own row ffwd_rest_accuracy). The stage armed while the start-up
+       overshoot was still coasting down, and now arms about 40 us after UV
+       falls (doc/failures.rst, entry 46).
+     - own row ffwd_rest_accuracy, 90 runs in CI and the further draws
+
+6. Review of the dead-zone plan and the repairs
+-----------------------------------------------
+
+The plan for the fast path's next attempt and the repairs of G1 to G4 were
+read against the netlists and the measured figures, with no simulation. The
+table lists each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - A dead-zone path with the first attempt's sensing first moves the gate
+       100 to 160 ns into the edge, after the EA's first tenth.
+     - high
+     - Taken into the plan for the next attempt (sense lag, opening and
+       charging budgeted at 36 to 44 ns). Not built in this change.
+     - not yet run; own row ffwd_lead, listed in signoff/pending
+   * - H2
+     - The dip is measured from the level before the edge, so the settled
+       shift from 0.1 to 10 mA is part of it.
+     - medium
+     - The settled shift is held by its own row.
+     - own row load_regulation; undershoot_target, listed in signoff/pending
+   * - H3
+     - A 40 Ohm overload at slow_cold opens an unbounded pull-down that
+       bypasses the limit.
+     - medium
+     - Applies to the dead-zone path, which is not built. The present
+       pull-down boost is 20 uA at the gate. The short bench's 40 Ohm case
+       comes with that path.
+     - not yet run; short bench with the next fast path
+   * - H4
+     - The EA's load moved to res_high_po drifts against the res_xhigh_po
+       bias resistor by 2 dB over temperature.
+     - medium
+     - RL and R_B stay res_xhigh_po. The runaway is cured by the drawing
+       (G1).
+     - ea_gain on the extracted core at every corner
+   * - H5
+     - A 443 um res_high_po load would lower the EA's output pole by its
+       sidewall capacitance.
+     - medium
+     - Not applicable: RL stays a 60 um res_xhigh_po body, the same length
+       of poly as the segments it replaces, whose model carries its
+       capacitance to the substrate.
+     - loop bench
