@@ -123,7 +123,7 @@ namespace eval core_layout {
     # --------------------------------------------------------------------------
 
     # from the channel lanes
-    foreach {net padY} {vref 93.3 idrv 92.3} {
+    foreach {net padY} {vref 93.3 idrv 92.3 enh 95.3} {
         level metal2 $padY [expr {$eaRight - 0.5}] $lane($net)
         via2 $lane($net) $padY
     }

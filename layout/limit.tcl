@@ -2,12 +2,14 @@
 # limit.tcl  current limit layout from the kit's generators
 # ------------------------------------------------------------------------------
 
-# Coordinates are in um with the cell origin at the lower left. The resistors
-# fill the left half, with the MIM over the right end of XR1. The transistors
-# sit in the right half, NMOS above the gnd rail and PMOS under the vin rail,
-# each in its own ring. NMOS strips run down to metal2 tracks above the gnd
-# rail, PMOS strips down to a channel between the rows, and metal3 risers join
-# the two. The signal ports leave on metal2 at the right edge.
+# Coordinates are in um with the cell origin at the lower left. The matched
+# resistors and the MIM fill the left half. The transistors sit in the right
+# half, NMOS above the gnd rail and PMOS under the vin rail, each in its own
+# ring. NMOS strips run down to metal2 tracks above the gnd rail, PMOS strips
+# down to a channel between the rows, and metal3 risers join the two. XR1 lies
+# above the vin rail and reaches out past the left edge, since its one body is
+# longer than the cell is wide. The signal ports leave on metal2 at the right
+# edge.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -52,7 +54,7 @@ namespace eval limit_layout {
     set nTop 14.0
     set pTop 25.4
 
-    # NMOS tracks above the gnd rail; the last four run out to the ports
+    # NMOS tracks above the gnd rail; the last five run out to the ports
     set track(cg)    2.7
     set track(tail)  3.3
     set track(d1)    3.9
@@ -61,6 +63,7 @@ namespace eval limit_layout {
     set track(ib)    6.3
     set track(vref)  7.3
     set track(ssen)  8.3
+    set track(enh)   9.3
 
     # channel between the rows, PMOS strips and NMOS gates; plim and d1 share
     # the sb height on stretches of their own
@@ -86,15 +89,21 @@ namespace eval limit_layout {
     set xSsen 0.6
     set xThr  39.9
     set xSb   41.1
+    set xVfl  20.0
+    set xTie  1.45
 
-    # resistor arrays, turned so that the bars lie along x
+    # XM6 at the right end of the NMOS row, its gate riser beside it
+    set switchX 79.0
+    set xEnh    81.4
+    set yFoot   10.6
+
+    # resistors, turned so that the bars lie along x
     set resX     21.5
     set rtY      23.6
-    set r1Y      15.37
+    set r1Y      30.6
     set rtPitch  1.17
-    set r1Pitch  0.83
     set rtHead   19.0
-    set r1Head   18.5
+    set r1Head   53.5
 
     set capX    33.9
     set capY    9.0
@@ -113,7 +122,8 @@ namespace eval limit_layout {
     transistor limit_pctrl   p 4 1 1
     transistor limit_pcg     p 5 2 2
     generate limit_rmatch sky130_fd_pr__res_high_po_0p69 w 0.69 l 36 nx 4
-    generate limit_rvi    sky130_fd_pr__res_xhigh_po_0p35 l 35 nx 3
+    generate limit_rvi    sky130_fd_pr__res_xhigh_po_0p35 l 105 guard 0
+    transistor limit_nswitch n 2 0.5 2
     generate limit_cap    sky130_fd_pr__cap_mim_m3_1 w 16 l 16
 
     load limit
@@ -129,6 +139,7 @@ namespace eval limit_layout {
     device xmb3 limit_nbias 57.79 $nTop
     device xm1  limit_npair 63.6  $nTop
     device xm2  limit_npair 69.7  $nTop
+    device xm6  limit_nswitch $switchX $nTop
 
     foreach inst {xmb1 xmb2 xmb3} { ground $inst 0 }
     strip xmb1 1 $track(cg)
@@ -148,7 +159,14 @@ namespace eval limit_layout {
     bar xm2 {} [expr {$xVref + 0.13}]
     riser xm2 $xVref $track(vref)
 
-    set nRingRight [expr {$dev(xm2,right) + 1.21}]
+    # XM6 has its drain up a metal3 riser to the foot of XR1
+    ground xm6 0
+    ground xm6 2
+    strip xm6 1 $yFoot
+    bar xm6 {} [expr {$xEnh + 0.13}]
+    riser xm6 $xEnh $track(enh)
+
+    set nRingRight [expr {$dev(xm6,right) + 1.21}]
     ring 45.0 0.795 $nRingRight [expr {$nTop + 1.51}] mvpsubdiff mvpsubdiffcont
     rect mcon 45.12 0.915 [expr {$nRingRight - 0.12}] 1.085
 
@@ -213,8 +231,9 @@ namespace eval limit_layout {
     level metal2 $track(ib)   [expr {$xIb - 0.16}] $width 0.16 0
     level metal2 $track(vref) [expr {$xVref - 0.16}] $width 0.16 0
     level metal2 $track(ssen) [expr {$xSsen - 0.15}] $width 0.16 0
+    level metal2 $track(enh)  [expr {$xEnh - 0.16}] $width 0.16 0
 
-    level metal2 $channel(vfl) [expr {$resX + $r1Head + 0.34}] [expr {[sx xm5 1] + 0.16}] 0.16 0
+    level metal2 $channel(vfl) [expr {$xVfl - 0.2}] [expr {[sx xm5 1] + 0.16}] 0.16 0
     level metal2 $channel(d2)  [expr {$xCap - 0.2}] [expr {[sx xm4 1] + 0.16}] 0.16 0
     level metal2 $channel(thr) [expr {$xThr - 0.15}] [expr {[sx xm5 0] + 0.16}] 0.16 0
     level metal2 $channel(sb)  [expr {$xSb - 0.15}] [expr {[sx xmb 2] + 0.16}] 0.16 0
@@ -250,6 +269,11 @@ namespace eval limit_layout {
         rect locali [expr {$x - 0.5}] [expr {$rtY - 2.6}] [expr {$x + 0.5}] $yDummy1
     }
 
+    # ring to the gnd rail, with an mcon on its bottom side
+    set ringBottom [expr {$rtY - 2.75}]
+    rect metal1 [expr {$xTie - 0.15}] 1.0 [expr {$xTie + 0.15}] [expr {$ringBottom + 0.25}]
+    rect mcon [expr {$xTie - 0.085}] $ringBottom [expr {$xTie + 0.085}] [expr {$ringBottom + 0.17}]
+
     via1 $xThr $yRt h v
     upright metal2 $xThr $channel(thr) $yRt 0.15 0.16
     via1 $xSb $yRb h v
@@ -263,22 +287,22 @@ namespace eval limit_layout {
     # V-to-I resistor
     # --------------------------------------------------------------------------
 
-    # XR1 is three bars in series from vfl at the top right down to gnd at the
-    # bottom left.
-    place limit_rvi xr1 $resX $r1Y 90
-    set left  [expr {$resX - $r1Head}]
-    set right [expr {$resX + $r1Head}]
-    set yBar0 [expr {$r1Y - $r1Pitch}]
-    set yBar2 [expr {$r1Y + $r1Pitch}]
+    # XR1 is one straight body. A node between drawn segments is held only by
+    # poly bodies and wire, and can jump onto the body model's spurious branch.
+    # The vfl head is taken back over the body on metal2 to a riser left of the
+    # MIM, and the foot head sits straight above the XM6 drain. The kit's guard
+    # ring is left off, since no gnd reaches the top edge to tie it to.
+    set r1X [expr {[sx xm6 1] - $r1Head}]
+    place limit_rvi xr1 $r1X $r1Y 90
+    set left  [expr {$r1X - $r1Head}]
+    set right [expr {$r1X + $r1Head}]
 
-    rect metal1 [expr {$left - 1.05}] [expr {$r1Y - 0.125}] [expr {$left + 1.05}] [expr {$yBar2 + 0.125}]
-    rect metal1 [expr {$right - 1.05}] [expr {$yBar0 - 0.125}] [expr {$right + 1.05}] [expr {$r1Y + 0.125}]
-    via1 [expr {$right + 0.5}] $yBar2 h v
+    via1 $left $r1Y h v
+    level metal2 $r1Y $left $xVfl 0.15 0.16
+    climb $xVfl $channel(vfl) $r1Y
 
-    # gnd end to the rail, and both rings tied to it
-    rect metal1 [expr {$left - 0.3}] 1.0 [expr {$left + 0.3}] $yBar0
-    rect locali [expr {$left - 0.5}] [expr {$r1Y - 1.7}] [expr {$left + 0.5}] $yBar0
-    rect locali 1.3 [expr {$r1Y + 1.6}] 1.6 [expr {$rtY - 2.6}]
+    via1 $right $r1Y h v
+    climb $right $yFoot $r1Y
 
     # --------------------------------------------------------------------------
     # Miller capacitor
@@ -317,7 +341,7 @@ namespace eval limit_layout {
     caption vin metal2 0 [expr {$height - 2.0}] $width $height 1
     caption gnd metal2 0 0 $width 2.0 2
     set index 3
-    foreach net {vref ib ssen plim} {
+    foreach net {vref enh ib ssen plim} {
         pin $net metal2 [expr {$width - 0.8}] [expr {$track($net) - 0.16}] $width [expr {$track($net) + 0.16}] $index
         incr index
     }

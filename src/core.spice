@@ -7,6 +7,6 @@
 xea     vin gnd vref vfb iea eaout                   ea
 xffwd   vin gnd vout enh enhb uv iffwd upb dn limb   ffwd
 xdriver vin gnd enh idrv eaout upb dn plim gate      driver
-xlimit  vin gnd vref idrv ssen plim                   limit
+xlimit  vin gnd vref enh idrv ssen plim               limit
 
 .ends core

@@ -2,7 +2,7 @@
 * limit.spice  output current limit from a source-sensed replica
 * ------------------------------------------------------------------------------
 
-.subckt limit vin gnd vref ib ssen plim
+.subckt limit vin gnd vref enh ib ssen plim
 
 * bias mirrors of the driver's 1 uA diode
 XMB1 cg   ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, sense side of the comparator
@@ -19,7 +19,10 @@ XM2 d2  vref tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.
 XM3 d1  d1   vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
 XM4 d2  d1   vin  vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XM5 vfl d2   thr  thr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ control device, source on the threshold resistor
-XR1 vfl gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=105 $ 600 kOhm, 2 uA
+XR1 vfl foot gnd sky130_fd_pr__res_xhigh_po w=0.35 l=105 $ 600 kOhm, 2 uA
+* The switch opens R1 while disabled. With the bias off d2 floats, and the
+* control device would otherwise pass 2 uA from VIN through RT and R1.
+XM6 foot enh  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kOhm at 2.2 V, moves the threshold 0.1%
 * Miller capacitor across the control device. A 0.13 pF load on d2 alone left
 * the d2 and vfl poles close together and the loop rang at 8.5 MHz.
 XC1 d2  vfl sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, splits the d2 and vfl poles
