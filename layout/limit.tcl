@@ -67,6 +67,7 @@ namespace eval limit_layout {
 
     # channel between the rows, PMOS strips and NMOS gates; plim and d1 share
     # the sb height on stretches of their own
+    set channel(foot) 15.6
     set channel(vfl)  16.2
     set channel(d2)   16.8
     set channel(thr)  17.4
@@ -92,9 +93,12 @@ namespace eval limit_layout {
     set xVfl  20.0
     set xTie  1.45
 
-    # XM6 at the right end of the NMOS row, its gate riser beside it
+    # XM6 at the right end of the NMOS row and XM7 at the right end of the
+    # PMOS row, each with its gate riser beside it
     set switchX 79.0
+    set keepX   85.2
     set xEnh    81.4
+    set xKeep   87.5
     set yFoot   10.6
 
     # resistors, turned so that the bars lie along x
@@ -119,6 +123,7 @@ namespace eval limit_layout {
     transistor limit_nbias   n 2 4 1
     transistor limit_npair   n 5 2 2
     transistor limit_pmirror p 4 4 1
+    transistor limit_pkeep   p 1 0.5 1
     transistor limit_pctrl   p 4 1 1
     transistor limit_pcg     p 5 2 2
     generate limit_rmatch sky130_fd_pr__res_high_po_0p69 w 0.69 l 36 nx 4
@@ -175,17 +180,18 @@ namespace eval limit_layout {
     # --------------------------------------------------------------------------
 
     # XMA and XMB sit side by side in one orientation, each in a well of its
-    # own on its source. XM5 has a well on thr too, and XM3 and XM4 share the
-    # vin well. The wells are kept 2.5 um apart.
+    # own on its source. XM5 has a well on thr too, and XM3, XM4 and XM7 share
+    # the vin well. The wells are kept 2.5 um apart.
     device xmb limit_pcg     46.21 $pTop
     device xma limit_pcg     56.66 $pTop
     device xm5 limit_pctrl   67.11 $pTop
     device xm3 limit_pmirror 74.27 $pTop
     device xm4 limit_pmirror 80.05 $pTop
+    device xm7 limit_pkeep   $keepX $pTop
 
     set pRingBottom [expr {$pTop - 5.0 - 1.21}]
     set pRingTop    [expr {$pTop + 1.5}]
-    foreach {first last} {xmb xmb xma xma xm5 xm5 xm3 xm4} {
+    foreach {first last} {xmb xmb xma xma xm5 xm5 xm3 xm7} {
         set left  [expr {$dev($first,left) - 1.21}]
         set right [expr {$dev($last,right) + 1.21}]
         ring $left $pRingBottom $right $pRingTop mvnsubdiff mvnsubdiffcont
@@ -198,6 +204,7 @@ namespace eval limit_layout {
         xm5 0 thr  xm5 1 vfl
         xm3 0 vin  xm3 1 d1
         xm4 0 vin  xm4 1 d2
+        xm7 0 vfl  xm7 1 foot
     } {
         strip $inst $i $channel($net)
     }
@@ -219,6 +226,10 @@ namespace eval limit_layout {
     bar xm5 [expr {$xGate5 - 0.13}]
     riser xm5 $xGate5 $channel(d2)
 
+    # enh down the right edge to the XM7 gate
+    bar xm7 {} [expr {$xKeep + 0.13}]
+    riser xm7 $xKeep $track(enh)
+
     # --------------------------------------------------------------------------
     # Tracks and risers
     # --------------------------------------------------------------------------
@@ -233,7 +244,8 @@ namespace eval limit_layout {
     level metal2 $track(ssen) [expr {$xSsen - 0.15}] $width 0.16 0
     level metal2 $track(enh)  [expr {$xEnh - 0.16}] $width 0.16 0
 
-    level metal2 $channel(vfl) [expr {$xVfl - 0.2}] [expr {[sx xm5 1] + 0.16}] 0.16 0
+    level metal2 $channel(foot) [sx xm6 1] [expr {[sx xm7 1] + 0.16}] 0.16 0
+    level metal2 $channel(vfl) [expr {$xVfl - 0.2}] [expr {[sx xm7 0] + 0.16}] 0.16 0
     level metal2 $channel(d2)  [expr {$xCap - 0.2}] [expr {[sx xm4 1] + 0.16}] 0.16 0
     level metal2 $channel(thr) [expr {$xThr - 0.15}] [expr {[sx xm5 0] + 0.16}] 0.16 0
     level metal2 $channel(sb)  [expr {$xSb - 0.15}] [expr {[sx xmb 2] + 0.16}] 0.16 0
@@ -303,6 +315,7 @@ namespace eval limit_layout {
 
     via1 $right $r1Y h v
     climb $right $yFoot $r1Y
+    via2 $right $channel(foot) narrow
 
     # --------------------------------------------------------------------------
     # Miller capacitor

@@ -23,6 +23,10 @@ XR1 vfl foot gnd sky130_fd_pr__res_xhigh_po w=0.35 l=105 $ 600 kOhm, 2 uA
 * The switch opens R1 while disabled. With the bias off d2 floats, and the
 * control device would otherwise pass 2 uA from VIN through RT and R1.
 XM6 foot enh  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kOhm at 2.2 V, moves the threshold 0.1%
+* An open switch leaves both ends of R1 on junctions alone, and a false
+* operating point can then hold kilovolts across its body on the model's
+* spurious branch. A PMOS shorts R1 while disabled.
+XM7 foot enh  vfl  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest, only holds the two ends together
 * Miller capacitor across the control device. A 0.13 pF load on d2 alone left
 * the d2 and vfl poles close together and the loop rang at 8.5 MHz.
 XC1 d2  vfl sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, splits the d2 and vfl poles
