@@ -538,6 +538,8 @@ at both 50 and 20 ns steps, and the same deck without that device ran clean.
 There was no time left in this change to find why, so the device was taken out
 again and the shutdown current stays at 1.79 uA at fast_hot, printed as a missed
 stretch row. The next attempt should cut the leak at R1 rather than hold d2.
+Entry 48 does so, and entry 45 found the overflows' cause in the error
+amplifier's drawn load segments.
 
 45. Runaway in the error amplifier's drawn load segments
 --------------------------------------------------------
@@ -601,3 +603,36 @@ arms some 40 us after UV falls, after the coast, as the arm latch was meant to.
 With it the 30 samples at -40 C read no boost at rest and armed at 39.9 to
 54.6 us (``signoff sim signoff/guestrail.toml accuracy --corner tt --at
 temp=-40``, extracted core).
+
+47. Guard-ring contacts of two unbroken bodies
+----------------------------------------------
+
+The EA's RL (60 um) and lag resistor (130 um), drawn as one body each for
+entry 45, were first placed at the meander's 1.48 um pitch with their guard
+rings sharing a side. Magic's full rules reported 191 contact spacing and
+partial-overlap errors (licon.2), because bodies of different length get their
+ring contacts at different places along the side. RL is now generated with no
+contacts on that side, and its ring joins the lag resistor's through the
+shared tap.
+
+48. Shutdown leak cut at R1, and a false point with R1 open
+-----------------------------------------------------------
+
+The leak of entry 44 is cut at R1: an NMOS switch on enh (w = 4 um, under
+1 kOhm at 2.2 V, which moves the threshold by about 0.1%) opens R1's lower end
+while disabled, and R1 is drawn as one body of l = 105 um. The first extracted
+shutdown run at slow_cold then read 292 uA, from an operating point with R1's
+lower end at +460 V and the upper at -2046 V. The open switch left both ends
+of R1 on reverse-biased junctions alone, and the solver found the body model's
+spurious branch. A minimum PMOS on enh now shorts R1's ends while disabled.
+The shutdown bench reads 0.0055 uA at fast_hot, 0.0007 uA at tt and 0.0003 uA
+at slow_cold (``signoff sim signoff/guestrail.toml shutdown``, extracted core).
+
+The start-up inrush, which no row holds yet, rose by 2 to 5 mA (29.7, 26.2 and
+31.5 mA at tt, slow_cold and fast_hot, against 24.8, 21.4 and 29.3 mA). While
+disabled, the limit's amplifier output now floats higher, the 0.5 pF Miller
+capacitor holds about 1.9 V in place of 1 V, and the V-to-I loop recovers
+while the pass device turns on, so the threshold drop peaks near 40 mV against
+35.5 mV settled. Tying d2 to vfl or holding d2 at VIN while disabled was tried
+on the extracted netlist and gave 37.6 and 34.9 mA at fast_hot, so neither was
+kept. The soft-start bounds the inrush in its own right.
