@@ -538,8 +538,8 @@ at both 50 and 20 ns steps, and the same deck without that device ran clean.
 There was no time left in this change to find why, so the device was taken out
 again and the shutdown current stays at 1.79 uA at fast_hot, printed as a missed
 stretch row. The next attempt should cut the leak at R1 rather than hold d2.
-Entry 48 does so, and entry 45 found the overflows' cause in the error
-amplifier's drawn load segments.
+Entry 48 does so. The overflows of commit fa00343 were not rerun, and the
+segmented poly bodies of entry 45 are their likely seat.
 
 45. Runaway in the error amplifier's drawn load segments
 --------------------------------------------------------
