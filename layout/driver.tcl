@@ -47,13 +47,15 @@ namespace eval driver_layout {
     set xr1X       22.45
 
     # N channel and P channel tracks
-    set nGate 2.8
-    set nDnb  3.7
-    set pVin  35.8
-    set pLim  36.4
-    set pSrc  37.0
-    set pUpp  37.6
-    set pGate 38.4
+    set nGate  2.8
+    set nDnb   3.7
+    set nSplit 11.8
+    set nNd    12.5
+    set pVin   35.8
+    set pLim   36.4
+    set pSrc   37.0
+    set pUpp   37.6
+    set pGate  38.4
 
     # port lanes from the left edge
     set laneDn   27.0
@@ -88,6 +90,8 @@ namespace eval driver_layout {
     transistor driver_nbias1      n 1  1   1
     transistor driver_nbias2      n 2  1   1
     transistor driver_nsink       n 20 1   1
+    transistor driver_ncap        n 3  1   1
+    transistor driver_nsplit      n 11 0.5 5
     transistor driver_ndn         n 5  0.5 2
     transistor driver_npull       n 5  1   9
     transistor driver_plim        p 10 1   10
@@ -112,10 +116,17 @@ namespace eval driver_layout {
     device xm7  driver_ndn    18.7  $nTop
     # XM4 and XM5 on fingers 0 to 7, the XM3 diode on finger 8
     device xm3  driver_npull  21.6  $nTop
+    # The split's cap sits under the ib bar, which then contacts its gate.
+    device xm13 driver_ncap   5.6   $nTop
+    device xm12 driver_nsplit 13.6  $nTop
 
     foreach inst {xmb1 xmb4} { ground $inst 0 }
     ground xm6 0
     strip xm6 1 $nDnb
+    ground xm13 0
+    strip xm13 1 $nSplit
+    foreach i {0 2 4} { strip xm12 $i $nSplit }
+    strip xm12 1 $nNd
     foreach i {0 2} { strip xm7 $i $nDnb }
     strip xm7 1 $nGate
     foreach i {0 2 4 6 8} { ground xm3 $i }
@@ -123,6 +134,8 @@ namespace eval driver_layout {
 
     level metal2 $nDnb [expr {[sx xm6 1] - 0.16}] [expr {[sx xm7 2] + 0.16}] 0.16 0
     level metal2 $nGate [expr {[sx xm7 1] - 0.16}] $width 0.4 0
+    level metal2 $nSplit [expr {[sx xm13 1] - 0.16}] [expr {[sx xm12 4] + 0.16}] 0.16 0
+    level metal2 $nNd [expr {[sx xm12 1] - 0.16}] [expr {$xNd + 0.185}] 0.16 0
 
     # ib bar from the port over the bias gates
     rect metal1 0.4 $dev(xmb1,bar1) [expr {[sx xm6 1] - 0.3}] $dev(xmb1,bar2)
@@ -133,6 +146,7 @@ namespace eval driver_layout {
     stack [sx xmb4 1] [expr {$nTop - 1.0}] v
     bar xm7
     diode xm3 9
+    foreach i {1 3 5} { diode xm12 $i }
 
     ring 1.8 0.795 34.71 [expr {$nTop + 1.51}] mvpsubdiff mvpsubdiffcont
     rect mcon 1.92 0.915 34.59 1.085
@@ -252,8 +266,9 @@ namespace eval driver_layout {
     via2 $xLim $pLim narrow
     upright metal3 $xSrc $xr1Y $pSrc 0.2
     via2 $xSrc $pSrc narrow
-    upright metal3 $xNd $nBar [expr {$pTop - 2.5}] 0.2
+    upright metal3 $xNd $nNd [expr {$pTop - 2.5}] 0.2
     stack $xNd $nBar
+    via2 $xNd $nNd narrow
 
     upright metal3 $xDn $nBar $laneDn 0.2
     stack $xDn $nBar

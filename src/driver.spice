@@ -23,6 +23,14 @@ XM1 lim plim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=14.
 XM2 nd ea src vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half the replica finger
 XR1 lim src gnd sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kOhm, holds the 10 mA crossover near 3 MHz
 XM3 nd nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pull-down mirror diode
+* XM12 beside the mirror diode takes about 22 parts of the input current for its
+* one, up to the 3 uA of XM13, so at 0.1 mA the input device carries some 2 uA
+* in place of 90 nA and holds the EA output low enough for the EA's output
+* cascode at ff and 85 C. The split leaves the driver's gain at light load as it
+* was. A fixed sink of 1 uA on nd raised it tenfold and left 21 deg of phase
+* margin at 0.1 mA.
+XM12 nd nd split gnd sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.7 ps=67.7 $ split diode, 22 times the W/L of XM3
+XM13 split ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA cap on the split, so heavy load adds little
 XM4 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ half of the x8 pull-down into the replica
 XM5 gate nd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ second half of the x8 pull-down
 

@@ -35,7 +35,7 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
 | ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
 | driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up) |
-| limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair |
+| limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair, off with EN low |
 | core | src/core.spice | ea, ffwd, driver and limit, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, limit sense finger with its drain on VOUT, 360 kOhm res_xhigh_po divider, 1 pF MIM |
 | window | src/window.spice | res_high_po ladder, two comparators against VREF, VDIG outputs forced safe |
@@ -70,8 +70,10 @@ pull-down boost sinks 20 uA from the pass gate (3 mA more in the pass device).
 A rise above about 1.06 of the rest value fires the pull-up boost (210 uA into
 the gate). The sense gm over 40 pF is a high-pass of about 2 us, which ends a
 boost once VOUT stops moving. The stage is armed only once UV has been low for
-some 20 us with the sense current between its thresholds, and UV rising
+some 40 us with the sense current between its thresholds, and UV rising
 disarms it, so it stays out of start-up, re-enable and recovery from a short.
+The 40 us also outlast the coasting after a start-up overshoot at 0.1 mA, which
+takes a few percent from the sense current while it lasts.
 
 ### 1.2 Current limit
 
@@ -87,8 +89,9 @@ is a plain switch. Above it, plim rises and starves the driver's input device.
 The comparator's own bias flows through an equal resistor on each side, so it
 cancels from the threshold. The limit follows the poly resistors' absolute
 value (±15% over the corners) and not the bias current, and the replica's
-ratio holds at any drain voltage. With EN low the limit's V-to-I stage still
-leaks about 1.8 uA from VIN at fast_hot (doc/failures.rst, entry 44).
+ratio holds at any drain voltage. With EN low an NMOS switch opens the
+600 kOhm resistor and a PMOS shorts its two ends, so the V-to-I stage draws no
+current from VIN and neither end of the resistor is left on junctions alone.
 
 ## 2 Results
 
