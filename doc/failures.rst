@@ -636,3 +636,21 @@ while the pass device turns on, so the threshold drop peaks near 40 mV against
 35.5 mV settled. Tying d2 to vfl or holding d2 at VIN while disabled was tried
 on the extracted netlist and gave 37.6 and 34.9 mA at fast_hot, so neither was
 kept. The soft-start bounds the inrush in its own right.
+
+49. A fixed floor under the driver's input current
+--------------------------------------------------
+
+To give the EA's output cascode its headroom at 0.1 mA and fast_hot (entry
+33), a fixed 1 uA sink was first put on the driver's mirror node, so that the
+input device could never carry less than 1 uA. The EA output moved down as
+intended, but the input device's gm at light load rose about tenfold while the
+mirror into the gate still saw the whole change, so the driver's gain at
+0.1 mA rose with it and the loop bench read 18.2 deg of phase margin at
+fast_hot, 0.1 mA and 10 mOhm (extracted core). The sink was replaced by a split
+diode beside the mirror diode, 22 times its W/L and capped at 3 uA by a
+current source. At light load the input device carries some 2 uA, of which
+the mirror sees one part in 23, so the driver's gain is as before, and above
+about 3 uA of input current the split adds nothing. The worst phase margin
+then read 55.1 deg at fast_hot and 10 mA, the settled shift from 0.1 to 10 mA
+5.3 mV at fast_hot against 14.0 mV, and the load step's dip there 14.4 mV
+against 25.3 mV (model bench, extracted core).

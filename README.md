@@ -259,7 +259,19 @@ for the 0.1 to 10 mA step with a 100 ns edge, and the bench runs the same
 step on the extracted macro for the comparison. The output noise is the
 loop's noise at the pass gate from .noise, referred to VOUT at the 10 mA
 point, shaped by the closed loop of the fitted path and integrated from 10 Hz
-to 100 kHz. It is an estimate from .noise. The random parts of the error
+to 100 kHz. It is an estimate from .noise.
+
+ngspice's .noise gives the res_xhigh_po body no thermal noise, so the bench
+adds the thermal noise of each such body in the loop's signal path to the
+.noise density, in quadrature and before the closed-loop shaping. The
+divider's Thevenin resistance at VFB and its gain to VOUT come from an
+operating point of the divider at the corner (model/decks/divider.sp), and
+4kTR is taken at the corner's temperature, so 80 kOhm gained by 1.5 gives
+54.6 nV/√Hz at 27 C. The EA's load RL and its lag resistor are sized from the
+divider's sheet resistance and reach VOUT divided by the EA's gain, taken at
+the 31 dB floor of ea_gain, and together add under 3 nV/√Hz. The bias
+resistor, the limit's R1 and the test load's slew resistor only carry bias or
+are off in regulation, so they are left out. The random parts of the error
 budget (EA offset 6 mV and divider mismatch 0.3%, both 3 sigma) are the sizes
 the input pair and the divider units were drawn for, not a simulation.
 
