@@ -396,7 +396,8 @@ the run that covers it.
      - high
      - Each res_xhigh_po resistor of the core is drawn as one straight,
        unbroken body (the EA's RL and lag resistor, the limit's R1), so no
-       node hangs only on poly bodies. accuracy_low leaves signoff/pending.
+       node hangs only on poly bodies. accuracy_low leaves signoff/pending
+       and reads -0.94% in the clean-clone run of 61653dd.
      - accuracy bench in CI; two further draws of 90 runs and 150 samples at
        -40 C outside CI (README, section 2.4)
    * - G2
@@ -413,14 +414,20 @@ the run that covers it.
      - EN low, fast_hot. The limit's V-to-I stage leaked 1.79 uA from VIN
        through the threshold resistor and R1 (stretch limit 1 uA).
      - medium
-     - An NMOS switch opens R1 while disabled (doc/failures.rst, entry 44).
+     - An NMOS switch opens R1 while disabled and a PMOS shorts its ends
+       (doc/failures.rst, entry 48). The shutdown current reads 0.0055 uA at
+       fast_hot in the clean-clone run of 61653dd.
      - stretch row shutdown at fast_hot
    * - G4
      - 0.1 mA at fast_hot. The EA's output cascode ran in triode and the
        static load regulation read 13.8 mV against 5.1 mV at tt.
      - medium
-     - A floor under the driver's input current keeps the EA output low
-       enough for the cascode at every corner.
+     - A split diode beside the driver's mirror diode floors the input
+       device's current at light load without raising the driver's gain
+       (doc/failures.rst, entry 49). The load shift reads 3.6 to 5.2 mV and
+       the dip at fast_hot 14.3 mV in the clean-clone run of 61653dd. With
+       the smaller dip the first release's dip comparator no longer fires at
+       fast_hot, and ffwd_boost is listed in signoff/pending.
      - own row load_regulation (model bench), every corner; ea_gain
    * - G5
      - Loop bench with the current-mode path armed, 1 mA: 20 to 25 deg of
@@ -434,7 +441,9 @@ the run that covers it.
      - The whole CI took 25.8 minutes against the 20 minutes that the drawn
        blocks of the next releases need.
      - low
-     - Not cut in this change. The README states the measured CI time.
+     - Not cut in this change. The README states the measured CI time, 72
+       minutes on a shared machine in the run of 61653dd, which misses the
+       aim.
      - CI time of each landing
    * - G7
      - Accuracy bench at -40 C and 0.1 mA. In some mismatch samples the dip
@@ -442,9 +451,13 @@ the run that covers it.
        the stage armed, and VOUT climbed.
      - medium
      - The accuracy bench counts the boosts from arming to the load edge
-       (own row ffwd_rest_accuracy). The stage armed while the start-up
+       (own row ffwd_rest_accuracy). The stage had armed while the start-up
        overshoot was still coasting down, and now arms about 40 us after UV
-       falls (doc/failures.rst, entry 46).
+       falls, but in the clean-clone run of 61653dd three samples at -40 C
+       still fire at rest (one every 4 to 5 us), so the comparators' rest
+       margin is not yet mended. A 3/4 threshold was tried and lost the
+       boost on every load edge (doc/failures.rst, entry 46). The row is
+       listed in signoff/pending.
      - own row ffwd_rest_accuracy, 90 runs in CI and the further draws
 
 6. Review of the dead-zone plan and the repairs

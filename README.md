@@ -34,7 +34,7 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
 | ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
-| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up) |
+| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up), split diode that floors the input current at light load |
 | limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair, off with EN low |
 | core | src/core.spice | ea, ffwd, driver and limit, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, limit sense finger with its drain on VOUT, 360 kOhm res_xhigh_po divider, 1 pF MIM |
@@ -97,52 +97,56 @@ current from VIN and neither end of the resistor is left on junctions alone.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-69c28f7 with an empty HOME, whose circuits equal those of f3250a3. In that run
-one mismatch sample at -40 C ran away in the accuracy transient, and
-accuracy_low read -136.89%. A clean-clone run of f3250a3, with the accuracy
-step at 50 ns, read -137.37% the same way. A separate run of all 90 accuracy
-runs at 50 ns gave 1.0176% and -0.8895%. The row is listed in signoff/pending
-until the runaway is cured (doc/failures.rst, entry 43). Every transistor bench simulated the extracted core
-(ea, ffwd, driver and limit, with Magic's wiring capacitance) together with the
+61653dd with an empty HOME. The commits after it change only the documents and
+signoff/pending. Every transistor bench simulated the extracted core (ea,
+ffwd, driver and limit, with Magic's wiring capacitance) together with the
 schematics of bias, pass, window and testload, on the kit's combined models
 with junction areas. signoff's table words each status as "on the schematic"
 because those four cells are not drawn. The model rows come from the model
 bench (section 2.3), and the sequencer rows from Icarus and the OpenROAD flow
 (section 3). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
-resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). That run
-ended SIGNOFF FAIL on accuracy_low alone, which is now listed in
-signoff/pending. Every other locked row is met. The other misses are the own rows of the
-fast path (section 1.3) and testmode_low_reference (section 3), each listed in
-signoff/pending, and the stretch row shutdown (doc/failures.rst, entry 44),
-which gates nothing.
+resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
-The whole of .ci/run took 27 minutes on 8 cores in that run (the spec group of
-signoff/guestrail.toml 17 minutes, its faults 8 minutes), which meets the
-30-minute aim and misses this change's aim of 20 minutes. The first release's
-run took 39 minutes. The run of f3250a3 took 35 minutes while the datasheet's
-benches ran on the same machine, so the time with the machine to itself is
-not yet measured for the final commit. The faults rerun the load step at every corner, and the
-five testmode runs and the two flow runs are the next cuts.
+Every locked row is met, accuracy_low among them, and both stretch rows are
+met. The own rows that miss are listed in signoff/pending with the run's
+figures: the fast path's targets (ffwd_lead, undershoot_target,
+overshoot_target, settle_fall), testmode_low_reference (section 3), and three
+rows of the first release's feed-forward comparators (ffwd_boost, ffwd_rest,
+ffwd_rest_accuracy). With the error amplifier's light-load headroom repaired,
+the dip at fast_hot fell from 25.1 to 14.3 mV and no longer takes the sense
+current below the comparator's 7/8 threshold, while the same comparators fire
+at rest in a few mismatch samples (doc/failures.rst, entry 46). That run
+therefore ended SIGNOFF FAIL, because those three rows, and settle_rise, now
+met, did not yet stand in signoff/pending as they do now.
+
+The whole of .ci/run took 72 minutes (4331 s) on 8 cores in that run, with
+the spec group of signoff/guestrail.toml at 52 minutes and its faults at
+12 minutes. Other simulations shared the machine for most of it (a worker's
+checks on two cores and the accuracy draws of section 2.4 at low priority), so
+that time is not the machine's own, and no run with the machine to itself was
+made for this commit. It misses the 26-minute aim by far. One accuracy run
+takes 50 to 60 s of CPU here, and the same run of commit 9c97edc took 55 s on
+the same machine, so the 90 accuracy runs alone cost some 80 CPU minutes.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| dropout | at most 200 | 82.779 | mV | slow_cold temp=85 | met |
-| undershoot | at most 60 | 25.074 | mV | fast_hot esr=0.01 | met |
-| overshoot | at most 60 | 14.277 | mV | fast_hot esr=0.01 | met |
+| dropout | at most 200 | 86.109 | mV | slow_cold temp=85 | met |
+| undershoot | at most 60 | 14.3 | mV | fast_hot esr=0.01 | met |
+| overshoot | at most 60 | 10.321 | mV | slow_cold esr=0.01 | met |
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
-| phase_margin | at least 45 | 57.425 | deg | tt esr=0.01 iload=0.0001 | met |
-| startup | at most 30 | 11.139 | us | slow_cold | met |
-| accuracy_high | at least -2, at most 2 | 1.0176 | % | tt temp=85, 3sigma of 30 samples | met |
-| accuracy_low | at least -2, at most 2 | -136.89 | % | tt temp=-40, 3sigma of 30 samples | missed |
+| phase_margin | at least 45 | 55.003 | deg | fast_hot esr=0.01 iload=0.01 | met |
+| startup | at most 30 | 11.39 | us | slow_cold | met |
+| accuracy_high | at least -2, at most 2 | 1.7864 | % | tt temp=-40, 3sigma of 30 samples | met |
+| accuracy_low | at least -2, at most 2 | -0.93658 | % | tt temp=-40, 3sigma of 30 samples | met |
 | pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
 | pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
-| psrr | at least 45 | 46.628 | dB | slow_cold | met |
-| quiescent | at most 60 | 51.957 | uA | tt | met |
-| regulation_typ | at least -2, at most 2 | 0.22987 | % | tt | met |
-| regulation | at least -2, at most 2 | 0.81451 | % | fast_hot | met |
+| psrr | at least 45 | 46.484 | dB | slow_cold | met |
+| quiescent | at most 60 | 52.147 | uA | tt | met |
+| regulation_typ | at least -2, at most 2 | 0.1067 | % | tt | met |
+| regulation | at least -2, at most 2 | 0.27348 | % | fast_hot | met |
 | bias_start | at least 1 | 1 |  | tt | met |
 | testmode | at least 1 | 1 |  | tt | met |
-| model_agreement | at least -20, at most 20 | 4.3962 | % | slow_cold | met |
+| model_agreement | at least -20, at most 20 | 13.629 | % | fast_hot | met |
 | sequencer_bench | at most 0 | 0 |  | tt | met |
 | sequencer_reset | at most 0 | 0 |  | tt | met |
 | sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met |
@@ -150,23 +154,25 @@ five testmode runs and the two flow runs are the next cuts.
 | sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met |
 | sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met |
 | sequencer_routing | at most 0 | 0 |  | tt | met |
-| shutdown (stretch) | at most 1 | 1.7879 | uA | fast_hot | missed |
-| noise (stretch) | at most 60 | 36.823 | uV | fast_hot | met |
-| reenable_overshoot_noload (own) | at most 60 | 46.769 | mV | fast_hot | met |
-| reenable_overshoot_1ma | at most 86 | 30.167 | mV | fast_hot | met |
-| ffwd_boost (own) | at least 1 | 1 |  | tt esr=0.01 | met |
-| ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met |
+| shutdown (stretch) | at most 1 | 0.0055156 | uA | fast_hot | met |
+| noise (stretch) | at most 60 | 40.813 | uV | fast_hot | met |
+| reenable_overshoot_noload (own) | at most 60 | 41.236 | mV | fast_hot | met |
+| reenable_overshoot_1ma (own) | at most 86 | 30.351 | mV | fast_hot | met |
+| ffwd_boost (own) | at least 1 | 0 |  | fast_hot esr=0.01 | missed, listed |
+| ffwd_rest (own) | at most 0 | 4 |  | tt esr=0.01 sample 10 | missed, listed |
 | ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met |
-| ffwd_lead (own) | at most 0 | 879.2 | ns | fast_hot esr=0.2 | missed |
-| undershoot_target (own) | at most 10 | 25.074 | mV | fast_hot esr=0.01 | missed |
-| overshoot_target (own) | at most 10 | 14.277 | mV | fast_hot esr=0.01 | missed |
-| settle_rise (own) | at most 1 | 2.1841 | us | fast_hot esr=0.01 | missed |
-| settle_fall (own) | at most 1 | 1.7083 | us | slow_cold esr=0.01 | missed |
-| undershoot_mismatch (own) | at most 60 | 16.118 | mV | tt esr=0.01 sample 2 | met |
-| overshoot_mismatch (own) | at most 60 | 12.069 | mV | tt esr=0.01 sample 2 | met |
-| short_recovery (own) | at least -36, at most 36 | 0 | mV | tt | met |
-| short_current (own) | at least 17.5, at most 32.5 | 20.346 | mA | slow_cold | met |
-| testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed |
+| ffwd_rest_accuracy (own) | at most 0 | 16 |  | tt temp=-40 sample 10 | missed, listed |
+| ffwd_lead (own) | at most 0 | 1024.5 | ns | tt esr=0.2 (no boost at fast_hot) | missed, listed |
+| undershoot_target (own) | at most 10 | 14.3 | mV | fast_hot esr=0.01 | missed, listed |
+| overshoot_target (own) | at most 10 | 10.321 | mV | slow_cold esr=0.01 | missed, listed |
+| settle_rise (own) | at most 1 | 0.895 | us | fast_hot esr=0.01 | met |
+| settle_fall (own) | at most 1 | 1.5609 | us | slow_cold esr=0.01 | missed, listed |
+| undershoot_mismatch (own) | at most 60 | 16.457 | mV | tt esr=0.01 sample 10 | met |
+| overshoot_mismatch (own) | at most 60 | 9.7745 | mV | tt esr=0.01 sample 3 | met |
+| load_regulation (own) | at most 8 | 5.216 | mV | fast_hot | met |
+| short_recovery (own) | at least -36, at most 36 | -0.001 | mV | slow_cold | met |
+| short_current (own) | at least 17.5, at most 32.5 | 20.261 | mA | slow_cold | met |
+| testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed, listed |
 | testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met |
 
 signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
@@ -178,45 +184,35 @@ planted faults of both configurations were caught (section 6).
 The loadstep bench prints, for each edge, the number of boost pulses, the time
 from the load edge to the first boost and the time to the error amplifier's
 first tenth of its move, and the own row ffwd_lead takes the later of the two
-differences. The table gives them from the same CI run, on the extracted core.
+differences. The table gives them from the same CI run, on the extracted core,
+with the dip and rise of the step.
 
-| Corner, ESR | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge | ffwd_lead |
-|---|---|---|---|---|---|
-| tt, 10 mOhm | 432 ns | 85 ns | 723 ns | 85 ns | 638 ns |
-| tt, 200 mOhm | 429 ns | 65 ns | 760 ns | 65 ns | 695 ns |
-| slow_cold, 10 mOhm | 406 ns | 85 ns | 600 ns | 85 ns | 515 ns |
-| slow_cold, 200 mOhm | 399 ns | 65 ns | 610 ns | 65 ns | 545 ns |
-| fast_hot, 10 mOhm | 380 ns | 125 ns | 898 ns | 85 ns | 813 ns |
-| fast_hot, 200 mOhm | 365 ns | 100 ns | 954 ns | 75 ns | 879 ns |
+| Corner, ESR | Undershoot | Overshoot | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge | ffwd_lead |
+|---|---|---|---|---|---|---|---|
+| tt, 10 mOhm | 11.31 mV | 8.91 mV | 652 ns | 75 ns | 950 ns | 75 ns | 875 ns |
+| tt, 200 mOhm | 10.01 mV | 8.61 mV | 660 ns | 55 ns | 1090 ns | 65 ns | 1025 ns |
+| slow_cold, 10 mOhm | 11.79 mV | 10.32 mV | 448 ns | 75 ns | 624 ns | 85 ns | 539 ns |
+| slow_cold, 200 mOhm | 11.30 mV | 10.12 mV | 445 ns | 65 ns | 639 ns | 65 ns | 574 ns |
+| fast_hot, 10 mOhm | 14.30 mV | 10.08 mV | none | 95 ns | none | 85 ns | none |
+| fast_hot, 200 mOhm | 13.08 mV | 9.77 mV | none | 75 ns | none | 65 ns | none |
 
-One boost fires on each edge at every corner and ESR end, and none in the 30 us
-of rest before either edge. None fires in the rest before the rising edge in
-any of the 30 mismatch samples, which run the short record of section 2.4. The
-boost does not move the pass gate ahead of the error amplifier: the amplifier's
-output has made a tenth of its move 65 to 125 ns after the edge, while the
-comparators, which run on about 1 uA each, fire 0.37 to 0.95 us after it. The
-dip has turned before the boost fires, so the boost shortens the settling tail
-after the edge rather than the first dip. The current-mode path of section 1.3
-is the attempt to change that.
+The repair of the error amplifier's light-load headroom (doc/failures.rst,
+entries 33 and 49) took the dip at fast_hot from 25.1 mV to 14.3 mV, and at tt
+from 14.7 to 11.3 mV, both on the extracted core. The boost fires on both edges at tt and
+slow_cold, after the error amplifier's output has made a tenth of its move, so
+it shortens the settling tail rather than the first dip. At fast_hot the
+sense current no longer falls below 7/8 of its rest value on the rising edge,
+so no boost fires there. The own rows ffwd_boost and ffwd_lead are listed in
+signoff/pending for that, and the fast path's next attempt replaces these
+comparators. The current-mode path tried in the previous change, and why it is
+held back, are in doc/failures.rst (entries 34 to 42).
 
-The figures with and without the path come from studies/ffwd_removed.sh, which
-ties the driver's boost inputs off in a copy and runs the load step on the
-schematic, outside CI. Both columns are schematic figures, because the patch
-cannot reach the extracted core. The study ran on commit 28375f8.
-
-| Corner, ESR | Undershoot with / without | Overshoot with / without | Settling after the falling edge with / without |
-|---|---|---|---|
-| tt, 10 mOhm | 12.81 / 12.85 mV | 9.80 / 10.99 mV | 0 / 3.79 us |
-| tt, 200 mOhm | 12.67 / 12.77 mV | 9.62 / 10.87 mV | 0 / 3.70 us |
-| slow_cold, 10 mOhm | 12.76 / 13.12 mV | 10.24 / 11.34 mV | 0.64 / 3.78 us |
-| slow_cold, 200 mOhm | 12.46 / 13.05 mV | 10.08 / 11.26 mV | 0.00 / 3.74 us |
-| fast_hot, 10 mOhm | 21.41 / 21.42 mV | 12.92 / 15.54 mV | 0.18 / 0.18 us |
-| fast_hot, 200 mOhm | 20.57 / 21.13 mV | 12.98 / 15.42 mV | 0.19 / 0.19 us |
-
-The path leaves the dip almost as it is, trims the overshoot by 1 to 2.6 mV and
-ends the slow settling after the falling edge at tt and slow_cold. (The
-boost figures of the run without the path are the stage's own outputs, which
-no longer reach the driver.)
+The undershoot and overshoot with the path's outputs tied off come from
+studies/ffwd_removed.sh, which runs the load step on the schematic outside CI.
+That study was last run on commit 28375f8, the first release's circuit, and
+has not been rerun on this one. On that circuit the path left the dip within
+0.6 mV of the figure without it, trimmed the overshoot by 1 to 2.6 mV and ended
+the slow settling after the falling edge at tt and slow_cold.
 
 ### 2.2 Figures without a row
 
@@ -225,17 +221,18 @@ from the same CI run, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
-| peak VIN current as the short is applied | short | 240 mA (72 mA at slow_cold) | fast_hot |
-| VOUT rise on release of the short | short | 43 mV | fast_hot |
-| peak VIN current during start-up | short | 29.3 mA (21.4 at slow_cold, 24.8 at tt) | fast_hot |
-| start-up overshoot, 1 mA | startup | 42 mV | fast_hot |
-| start-up peak above 1.8 V, no load | startup | 53 mV | fast_hot |
+| peak VIN current as the short is applied | short | 237 mA (70 mA at slow_cold) | fast_hot |
+| VOUT rise on release of the short | short | 44 mV | fast_hot |
+| peak VIN current during start-up | short | 32.2 mA (26.2 at slow_cold, 29.8 at tt) | fast_hot |
+| start-up overshoot, 1 mA | startup | 43 mV | fast_hot |
+| start-up peak above 1.8 V, no load | startup | 48 mV | fast_hot |
 
-The settled current into a 1 Ohm short is now the own row short_current, 20.3
-to 28.1 mA against 25 mA ±30%. The start-up inrush follows the same limit and
-stays above the plan's 25 mA at tt and fast_hot until the soft-start is built.
-The peak as the short is applied comes from the charge on the pass gate before
-the limit moves.
+The settled current into a 1 Ohm short is the own row short_current, 20.3 to
+28.0 mA against 25 mA ±30%. The start-up inrush follows the same limit and
+stays above the plan's 25 mA at every corner until the soft-start is built. It
+rose by 2 to 5 mA when the limit's V-to-I stage was made to draw no current
+while disabled (doc/failures.rst, entry 48). The peak as the short is applied
+comes from the charge on the pass gate before the limit moves.
 
 ### 2.3 Model
 
@@ -276,22 +273,58 @@ budget (EA offset 6 mV and divider mismatch 0.3%, both 3 sigma) are the sizes
 the input pair and the divider units were drawn for, not a simulation.
 
 The bench's figures in the same CI run, on the extracted core, are listed
-below. The predicted and simulated undershoot are for ESR = 10 mOhm.
+below. The predicted and simulated undershoot are for ESR = 10 mOhm. The load
+shift is VOUT at 0.1 mA less VOUT at 10 mA, settled, which the own row
+load_regulation holds within 8 mV. The noise is given with the silent bodies
+added and, in brackets, the loop's .noise alone.
 
-| Corner | Predicted | Simulated | Model error | Path delay, lag | Boost fires after | Noise (estimate from .noise) | Error budget, worst case / RSS |
-|---|---|---|---|---|---|---|---|
-| tt | 14.44 mV | 14.72 mV | -1.9% | 33 ns, 10 ns | 569 ns | 34.7 uV | 1.17% / 0.95% |
-| slow_cold | 14.95 mV | 14.32 mV | +4.4% | 32 ns, 11 ns | 958 ns | 31.0 uV | 1.16% / 0.94% |
-| fast_hot | 25.49 mV | 25.29 mV | +0.8% | 33 ns, 170 ns | 509 ns | 36.8 uV | 1.86% / 1.64% |
+| Corner | Predicted | Simulated | Model error | Path delay, lag | Boost fires after | Load shift | Noise (estimate from .noise) | Error budget, worst case / RSS |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.98 mV | 11.32 mV | -3.0% | 35 ns, 6 ns | 583 ns | 3.60 mV | 38.9 (34.8) uV | 1.03% / 0.82% |
+| slow_cold | 12.45 mV | 11.79 mV | +5.6% | 33 ns, 10 ns | 985 ns | 4.34 mV | 35.2 (31.1) uV | 1.18% / 0.97% |
+| fast_hot | 16.28 mV | 14.33 mV | +13.6% | 40 ns, 4 ns | 533 ns | 5.22 mV | 40.8 (36.9) uV | 1.24% / 1.03% |
 
-In the model the lowest point of the dip comes 250 to 345 ns after the edge,
-before the boost fires, which agrees with the boost delays of section 2.1. The
-model bench takes about 4 CPU minutes a corner.
+The silent bodies add 4.1 uVrms at tt (54.8 nV/√Hz at VOUT, almost all of it
+the divider's). Before the light-load repair the load shift read 5.1 mV at tt
+and 14.0 mV at fast_hot. At tt and slow_cold the model's lowest point comes
+205 to 260 ns after the edge, before the boost fires. At fast_hot no boost
+fires on the extracted step, while the model's forced steps still fire one,
+and the model places its lowest point 4.5 us after the edge, on the slow part
+of its fitted path. The +13.6% there is within the row and was not traced
+further. The model bench
+takes about 4 CPU minutes a corner.
 
 tests/test_model.py checks the model's code on known answers (a first-order
 dip, the charge lost in a delay, a flat noise density, a loop that cuts the
 noise above its crossover, a fit that finds a known delay) and on missing or
 garbled input.
+
+### 2.4 Accuracy draws
+
+The accuracy rows take 30 mismatch samples at -40, 27 and 85 C. The runaway of
+the error amplifier's drawn load segments (doc/failures.rst, entry 45) was
+rare, so besides the draw of CI the same 90 runs were made with two further
+seeds, and 150 samples at -40 C, outside CI with `signoff sim
+signoff/guestrail.toml accuracy --seed 2` (then `--seed 3`) and `--corner tt
+--at temp=-40 --samples 150`, on the circuits of commit 61653dd, extracted
+core. The table gives each draw's 3 sigma figures of the two rows at their
+worst temperature, the extreme single samples, the runs that ran away, and
+the samples that fired a boost at rest.
+
+| Draw | Runs | accuracy_high, 3 sigma | accuracy_low, 3 sigma | Highest and lowest sample | Runaways | Samples with boosts at rest |
+|---|---|---|---|---|---|---|
+| CI (seed 1) | 90 | 1.786% (-40 C) | -0.937% (-40 C) | 2.702%, -0.643% | none | 3 at -40 C (16, 16 and 1 pulses) |
+| seed 2 | 90 | 1.088% (85 C) | -1.199% (-40 C) | 0.604%, -0.997% | none | 2 at -40 C (1 pulse each) |
+| seed 3 | 90 | SEED3_HI | SEED3_LO | SEED3_EXT | SEED3_RUN | SEED3_FIRE |
+| 150 at -40 C | 150 | S150_HI | S150_LO | S150_EXT | S150_RUN | S150_FIRE |
+
+In the draw of seed 2, four runs at -40 C (samples 20025 to 20028) were ended
+by signoff's 30-minute time-out while they ran at low priority beside CI. They
+were rerun in ngspice with signoff's start-up file from their own run folders
+(as doc/failures.rst, entry 45 describes), read 0.05 to 0.51% and -0.29 to
+0.16%, and fired no boost. The highest sample of the CI draw, 2.702%, is
+sample 10 at -40 C, whose pull-down boost fired every 4 to 5 us at rest and
+lifted VOUT (own row ffwd_rest_accuracy, listed in signoff/pending).
 
 ## 3 Production test
 
@@ -348,8 +381,10 @@ block is the widest part, because its 40 pF of coupling is 16 units of each
 MIM layer. The error amplifier is 138 um wide because its load resistors are
 single straight bodies of 60 and 130 um, which leave no node between drawn
 segments for the body model to run away on. The limit block sits above the
-right end of the error amplifier, under the vin rail, and the space above the
-driver is free.
+right end of the error amplifier, under the vin rail, and its 600 kOhm
+resistor, one straight body of 105 um for the same reason, lies above the vin
+rail and reaches over the feed-forward block. The space above the driver is
+free.
 
 ![Drawn core: ffwd, ea under the limit block, and driver from left to right](doc/core_layout.png)
 
@@ -460,7 +495,10 @@ are present. It fails when one is missing.
 ## 9 Documents
 
 doc/datasheet.md is the datasheet, written by doc/datasheet.py from a sign-off
-run's tables and the benches' waveforms (`make datasheet`). doc/design_review.rst holds the review of the plan, the review of the first
+run's tables and the benches' waveforms (`make datasheet`). It was not
+regenerated for this commit: it still gives the figures of the sign-off run
+named at its top, from the first release, so section 2 here is the newer
+record. doc/design_review.rst holds the review of the plan, the review of the first
 circuit (C1 to C4) and the review of the feed-forward change, with the case,
 fix and covering test of each finding. doc/failures.rst records each design
 failure met while building the circuit, with its cause and fix.

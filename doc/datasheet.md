@@ -38,7 +38,7 @@ driver) is drawn, and the other blocks are simulated from their schematics.
  CLK TEST RST_N ──► sequencer ──► LOAD_ON SO BUSY      (PG UV OV in)
 ```
 
-The feed-forward stage is armed once UV has been low for about 40 us with its
+The feed-forward stage is armed once UV has been low for about 20 us with its
 sense current at rest, and UV rising disarms it. It therefore stays out of
 start-up, re-enable and recovery from a short.
 
