@@ -369,7 +369,7 @@ which raises the driver's gain at heavy load, and a pull-down expanding
 resistor of 300 kOhm.
 
 36. Larger pull-up resistor
---------------------------
+---------------------------
 
 With both expanding resistors at 450 kOhm the step dipped 7.4 mV and rose
 6.6 mV at slow and -40 C, but the phase margin at 0.1 mA and 10 mOhm fell to

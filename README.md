@@ -177,7 +177,11 @@ the same machine, so the 90 accuracy runs alone cost some 80 CPU minutes.
 
 signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
 decks, an LVS match, and the own row ea_gain met on the extracted core. The
-planted faults of both configurations were caught (section 6).
+planted layout fault of signoff/core.toml was caught. Of the three in
+signoff/guestrail.toml, divider_unit_short and seq_load_wait_long were caught.
+sense_gate_on_pref is aimed at ffwd_boost, which now fails without it at
+fast_hot, so signoff counts it as catching nothing, and it is listed in
+signoff/pending (section 6).
 
 ### 2.1 The feed-forward path on the load step
 
@@ -442,7 +446,7 @@ the row that must catch it.
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| tests/faults/sense_gate_on_pref.patch | the sense device's gate on the wrong track, in the netlist and the layout | ffwd_boost |
+| tests/faults/sense_gate_on_pref.patch | the sense device's gate on the wrong track, in the netlist and the layout | ffwd_boost (listed in signoff/pending, because the row fails without it at fast_hot) |
 | tests/faults/eaout_via_missing.patch | a missing via on the error amplifier's output in the core | the core's LVS |
 | tests/faults/divider_unit_short.patch | the top divider unit 64 um long in place of 84 um, VOUT about 4% low; it moves the model's balance point and error budget | regulation_typ |
 | tests/faults/seq_load_wait_long.patch | the sequencer's load-on wait loaded one cycle long | sequencer_bench |
