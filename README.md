@@ -319,8 +319,8 @@ the samples that fired a boost at rest.
 |---|---|---|---|---|---|---|
 | CI (seed 1) | 90 | 1.786% (-40 C) | -0.937% (-40 C) | 2.702%, -0.643% | none | 3 at -40 C (16, 16 and 1 pulses) |
 | seed 2 | 90 | 1.088% (85 C) | -1.199% (-40 C) | 0.604%, -0.997% | none | 2 at -40 C (1 pulse each) |
-| seed 3 | 90 | SEED3_HI | SEED3_LO | SEED3_EXT | SEED3_RUN | SEED3_FIRE |
-| 150 at -40 C | 150 | S150_HI | S150_LO | S150_EXT | S150_RUN | S150_FIRE |
+| seed 3 | 90 | 0.834% (85 C) | -0.878% (-40 C) | 0.526%, -0.877% | none | none |
+| 150 at -40 C | 150 | 1.111% | -0.908% | 2.702%, -0.829% | none | 6 (16, 16, 9, 1, 1 and 1 pulses) |
 
 In the draw of seed 2, four runs at -40 C (samples 20025 to 20028) were ended
 by signoff's 30-minute time-out while they ran at low priority beside CI. They
