@@ -5,9 +5,9 @@ accuracy: untrimmed VOUT error over line and load
 
 xdut vin gnd vout vref vdig en load_on pg uv ov guestrail
 
-* supply: 2.2 V, up to 3.6 V from 60 us and back from 140 us, in 20 us ramps
+* supply: 2.2 V, up to 3.6 V from 60 us and back from 420 us, in 20 us ramps
 * that disturb VOUT less than its light-load discharge can correct
-vsup vsup 0 pwl(0 2.2 60u 2.2 80u 3.6 140u 3.6 160u 2.2)
+vsup vsup 0 pwl(0 2.2 60u 2.2 80u 3.6 420u 3.6 440u 2.2)
 rsup vsup vin 0.1
 vdigs vdig 0 {vdig}
 vrefs vrefs 0 1.2
@@ -19,14 +19,17 @@ ren ens en 1k
 vlos los 0 0
 rlo los load_on 1k
 
-* output capacitor and load: 0.1 mA, then 10 mA from 100 us. The load only
-* rises, because at 0.1 mA a rise of VOUT decays at just 1 mV/us.
+* output capacitor and load: 0.1 mA, then 10 mA from 380 us. The load only
+* rises, because at 0.1 mA a rise of VOUT decays at just 1 mV/us. The light
+* load is held for 300 us after the feed-forward stage arms, which is 80 us
+* after enable at the latest, so that a sample whose boosts fire at rest has
+* time to show how far they lift VOUT.
 cout vout cesr 100n
 resr cesr 0 0.1
 * The divider's poly resistors can give a false operating point with VOUT
 * several volts off, so the transient starts from a discharged output.
 .ic v(vout)=0 v(cesr)=0
-iload vout 0 pwl(0 0.1m 100u 0.1m 100.1u 10m)
+iload vout 0 pwl(0 0.1m 380u 0.1m 380.1u 10m)
 
 .control
 set num_threads=1
@@ -38,12 +41,12 @@ set wr_vecnames
 save v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.xffwd_arm)
 * The figures are settled levels, which do not depend on the time step, so the
 * step may grow to 50 ns.
-tran 50n 180u
+tran 50n 460u
 wrdata accuracy.txt v(vout) v(vin) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.xffwd_arm)
 meas tran v_light_low  avg v(vout) from=55u  to=60u
-meas tran v_light_high avg v(vout) from=95u  to=100u
-meas tran v_heavy_high avg v(vout) from=135u to=140u
-meas tran v_heavy_low  avg v(vout) from=175u to=180u
+meas tran v_light_high avg v(vout) from=375u to=380u
+meas tran v_heavy_high avg v(vout) from=415u to=420u
+meas tran v_heavy_low  avg v(vout) from=455u to=460u
 let settled = vector(4)
 let settled[0] = v_light_low
 let settled[1] = v_heavy_low
@@ -54,5 +57,7 @@ let error_high_pct = vecmax(error)
 let error_low_pct = vecmin(error)
 echo "error_high_pct = $&error_high_pct"
 echo "error_low_pct = $&error_low_pct"
+let error_hold_pct = error[3]
+echo "error_hold_pct = $&error_hold_pct"
 .endc
 .end

@@ -197,19 +197,25 @@ def loadstep(table, edges, stop, rest=30e-6, rest_before=None, watch=5e-6):
     return figures
 
 
-def accuracy(table, edge):
+def accuracy(table, edge, hold=0.0):
     """Boost pulses of either side from the stage's arming to the load edge.
 
     The arm latch's output is high once the stage is armed. A stage that has
-    not armed by the edge leaves nothing to count, which is an error.
+    not armed by the edge leaves nothing to count, and one that arms less than
+    `hold` seconds ahead of the edge leaves the light load too short a watch.
+    Both are errors.
     """
     time, vin, arm = (column(table, name) for name in ("time", "v(vin)", "v(xdut.xcore.xffwd_arm)"))
     armed = first_assertion(time, [volts > 0.5 * supply for volts, supply in zip(arm, vin)], time[0], edge)
     if armed is None:
         raise MeasureError(f"the feed-forward stage is not armed before {edge:g} s")
+    armed += time[0]
+    if edge - armed < hold:
+        raise MeasureError(f"the stage armed {1e6 * (edge - armed):.3g} us ahead of the load edge, "
+                           f"short of the {1e6 * hold:.3g} us hold")
     either = [down or up for down, up in zip(*boost_flags(table))]
-    return {"rest_boosts": pulses(time, either, time[0] + armed, edge),
-            "armed_us": 1e6 * (time[0] + armed)}
+    return {"rest_boosts": pulses(time, either, armed, edge),
+            "armed_us": 1e6 * armed, "hold_us": 1e6 * (edge - armed)}
 
 
 def startup(table, enable, stop, quiet=40e-6):
@@ -258,6 +264,8 @@ def main(argv=None):
     parser.add_argument("--edges", type=float, nargs="+", help="load edges, s (loadstep, accuracy)")
     parser.add_argument("--enable", type=float, help="EN crossing, s (startup)")
     parser.add_argument("--stop", type=float, help="end of the watched record, s")
+    parser.add_argument("--hold", type=float, default=0.0,
+                        help="least light-load time from the stage's arming to the load edge, s (accuracy)")
     parser.add_argument("--rest", type=float, default=30e-6, help="rest window ahead of a load edge, s (loadstep)")
     parser.add_argument("--rest-before", type=float, nargs="+",
                         help="load edges whose rest windows count, s (loadstep; default every edge)")
@@ -280,7 +288,7 @@ def main(argv=None):
         elif arguments.bench == "accuracy":
             if len(arguments.edges) != 1:
                 parser.error("accuracy takes one load edge")
-            figures = accuracy(table, arguments.edges[0])
+            figures = accuracy(table, arguments.edges[0], hold=arguments.hold)
         elif arguments.bench == "startup":
             figures = startup(table, arguments.enable, arguments.stop)
         else:

@@ -654,3 +654,63 @@ about 3 uA of input current the split adds nothing. The worst phase margin
 then read 55.1 deg at fast_hot and 10 mA, the settled shift from 0.1 to 10 mA
 5.3 mV at fast_hot against 14.0 mV, and the load step's dip there 14.4 mV
 against 25.3 mV (model bench, extracted core).
+
+50. Pull-down boost pumping VOUT up at light load
+-------------------------------------------------
+
+The accuracy bench read its 0.1 mA windows within 60 us of the feed-forward
+stage's arming and then stepped to 10 mA, where the error amplifier absorbs a
+boost. With the light load held for 300 us after arming, the circuit of
+commit a941aa9 (``signoff sim signoff/guestrail.toml accuracy --corner tt
+--at temp=-40``, extracted core) read +21.99% at the end of the hold in
+sample 10, which fired 108 pull-down pulses, and accuracy_high read 12.85% as
+mean + 3 sigma. The dip comparison trips when the sense current falls 7/8 of
+its rest value. Current ramps into the sense source of the macro gave rest
+margins of 73 to 120 nA over 15 samples at -40 C, and sample 10 read a dip at
+rest. A coast with the pass device off takes C dV/dt from the sense current,
+40 nA at 0.1 mA and 400 nA at 1 mA. Each pulse put some 3 mA more into the
+pass device, the error amplifier was already at its top, and only UV disarmed
+the stage, so the pulses went on with OV high. With no mismatch the schematic
+did the same once VOUT was pulled toward VIN through 100 Ohm for 20 us and
+released with 1 mA, and stood at 2.68 V 280 us later.
+
+The pull-down boost now sinks three times the driver's mirror diode current,
+so it dies with the error amplifier's demand, and it fires only while that
+demand is above some 2 to 4 mA of load, from a copy of the same diode at the
+foot of the NAND that makes dn. The pull-up boost fired at rest too (sample 28
+at -40 C read a rise at rest at 2.2 V and gave 26 pulses), so it fires only
+while the demand is above about 1.5 mA or was within the last few us. The
+same pulled-up case then fell back to 1.800 V within 130 us at 1 mA, and a
+copy whose dip comparison reads a dip at rest (its sense copy 10% narrow) read
+1.800 to 1.803 V through the hold, where the old circuit climbed to 2.37 V
+(schematic, tt, -40 C).
+
+51. Qualified boost held part on
+--------------------------------
+
+The first qualifier compared a copy of the mirror diode with a fixed
+threshold and left the 20 uA boost as it was. The boost takes 2.5 uA off the
+diode, so with the dip comparison forced on the loop settled between about 2
+and 5 mA with the boost part on, and the NAND then acted as an amplifier in
+the loop. The loop bench read -59 deg at 2 mA, tt and 10 mOhm, against 67 deg
+(schematic). A second copy switched in by dn did not help, because that
+switch carries a fraction of a uA and is fully on before the boost switch
+starts. A copy of the replica's current in place of the demand let the
+boost's own 20 uA hold it on with no demand at all, and a w = 1 um copy does
+not scale with the replica (0.36 uA at 0.1 mA, 6.1 uA at 10 mA). With the
+boost proportional to the demand, both switches carry copies of the diode
+and switch together, and the forced case reads 58.5 deg at worst over the
+corners and from 1.5 to 10 mA (schematic).
+
+52. Error amplifier on a false operating point in sleep
+-------------------------------------------------------
+
+The first accuracy run of the change at -40 C had sample 29 start with VOUT
+rising to VIN and staying there (+100%). The transient's operating point, with
+EN low and the bias off, put the error amplifier's lag node at 872 V, its level
+node above VIN and its output at -1.03 V, and the output stayed there. Those
+nodes hang on res_xhigh_po bodies while the bias is off. Diodes to both rails
+on the lag node moved the false point rather than removing it (VOUT regulated
+3.3% high). A PMOS in the driver now holds the EA output at VIN while EN is
+low, and the same run then started from VIN on all three nodes and settled at
+1.800 V.

@@ -37,6 +37,7 @@ namespace eval core_layout {
     set limitX   188.0
     set driverX  292.0
     set driverW  38.8
+    set driverH  95.1
     set limitY   86.0
     set vinY     114.0
     set topY     121.0
@@ -83,7 +84,7 @@ namespace eval core_layout {
     rect metal1 135.0 74.0 $eaX 76.0
     rect metal1 $eaRight 74.0 [expr {$eaRight + 1.0}] $vinY
     foreach x {8.0 28.0} {
-        rect metal1 [expr {$driverX + $x - 1.0}] 75.4 [expr {$driverX + $x + 1.0}] $vinY
+        rect metal1 [expr {$driverX + $x - 1.0}] [expr {$driverH - 2.0}] [expr {$driverX + $x + 1.0}] $vinY
     }
 
     # --------------------------------------------------------------------------
@@ -112,6 +113,14 @@ namespace eval core_layout {
         via2 $lane($net) $busY
         upright metal3 $lane($net) $padY $busY
         level metal3 $padY $lane($net) [expr {$driverX + 0.5}]
+    }
+
+    # demand nets from the driver's top left to the feed-forward block, over ea
+    # below the boost buses, on metal3 only across the channel's gnd lane
+    foreach {net busY} {dem 78.5 recent 80.0} {
+        level metal2 $busY 133.5 $lane(eaout)
+        via2 $lane(eaout) $busY
+        level metal3 $busY $lane(eaout) [expr {$driverX + 0.5}]
     }
 
     # error amplifier output, on metal2 until its last jog

@@ -170,12 +170,12 @@ namespace eval ffwd_layout {
     set bandTop  80.51
 
     # The comparison and detector nets get empty tracks beside them to keep
-    # their coupling down. The empty first track of t2 keeps the uv pad at
-    # y 39.9, where the core reaches it.
+    # their coupling down. recent takes the first track of t2, which keeps the
+    # uv pad at y 39.9, where the core reaches it.
     channel b1 4.0  {pref sen}
     channel t1 17.9 {ib enhb}
-    channel b2 21.0 {gnd dna dns dn upb ups uvl trkb trk clr clr2 arm relaxc limb upn}
-    channel t2 36.3 {- enhb dip arm dna upa uv trk trkb uvl enh relaxc}
+    channel b2 21.0 {gnd dna dns dem dn upb ups upr uvl trkb trk clr clr2 arm relaxc limb upn}
+    channel t2 36.3 {recent enhb dip arm dna upa uv trk trkb uvl enh relaxc}
     channel b3 43.8 {vin pref dip dna dn upb arm trkb trk uvs uvl rlxs relaxc limb sen sense preq prer}
     channel t3 59.6 {enh dnx dip arm dna upa trk trkb pref enhb relaxc gnd}
     channel b4 67.0 {gnd dip clr2 xdnc clr3 xdn clr4 dnx - upa - xup}
@@ -190,8 +190,9 @@ namespace eval ffwd_layout {
         set trackLayer(p,$net) metal1
     }
 
-    # upn and prer are far apart in x and share a track
-    set trackY(b3,upn) $trackY(b3,prer)
+    # upn and prer, and gnd and recent, are far apart in x and share a track
+    set trackY(b3,upn)    $trackY(b3,prer)
+    set trackY(t3,recent) $trackY(t3,gnd)
 
     # left lanes, port nets outermost
     set index 0
@@ -199,10 +200,12 @@ namespace eval ffwd_layout {
         set laneX($net) [expr {2.5 + 0.6 * $index}]
         incr index
     }
-    # right lanes up to the driver outputs
-    set laneX(dn)   132.2
-    set laneX(upb)  132.8
-    set laneX(limb) 133.4
+    # right lanes, to and from the driver
+    set laneX(recent) 131.0
+    set laneX(dem)    131.6
+    set laneX(dn)     132.2
+    set laneX(upb)    132.8
+    set laneX(limb)   133.4
 
     # --------------------------------------------------------------------------
     # NMOS bias
@@ -224,13 +227,14 @@ namespace eval ffwd_layout {
     set logicRing 30.9
     set logicRight [row {
         {xm13 ffwd_n1    0   {dna dns}     dip}
-        {xm14 ffwd_n1    1.2 {dns gnd}     arm}
+        {xm14 ffwd_n1    1.2 {dns dem}     arm}
         {xm16 ffwd_n1    1.2 {dn gnd}      dna}
         {xm23 ffwd_n1    1.2 {uvl gnd}     uv}
         {xm27 ffwd_nlong 1.2 {trkb gnd}    trk}
         {xm21 ffwd_n2    1.74 {upb ups}    upa}
         {xm60 ffwd_n1    1.2 {upn gnd}     upa}
-        {xm22 ffwd_n2    1.2 {ups gnd}     arm}
+        {xm22 ffwd_n2    1.2 {ups upr}     arm}
+        {xm63 ffwd_n2    1.2 {upr gnd}     recent}
         {xm29 ffwd_nlong 1.2 {trk gnd}     trkb}
         {xm30 ffwd_n2    1.2 {trkb gnd}    enhb}
         {xm56 ffwd_n2    1.2 {trkb gnd}    uv}
@@ -260,27 +264,32 @@ namespace eval ffwd_layout {
     ring [expr {$rowLeft - 1.21}] $pmosRing $senseRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
     rect nwell [expr {$rowLeft - 1.54}] [expr {$pmosRing - 0.33}] [expr {$senseRingRight + 0.33}] [expr {$pmosRingTop + 0.33}]
 
+    # The vin row is spaced closer than the other rows, so that it ends clear
+    # of the delay capacitor. XM62 sits at its right end, nearest the recent
+    # lane, because t3 has a free track only there.
     set pmosLeft [expr {$senseRingRight + 0.33 + 2.5 + 0.33 + 1.21}]
     set pmosRight [row {
-        {xm19 ffwd_p1    0   {upb vin}      upa}
-        {xm59 ffwd_p1    1.2 {upn vin}      upa}
-        {xmb5 ffwd_p1    1.2 {pref vin}     enh}
-        {xm11 ffwd_p1    1.2 {dna vin}      dip}
-        {xm12 ffwd_p1    1.2 {dna vin}      arm}
-        {xm15 ffwd_p2    1.2 {dn vin}       dna}
-        {xm20 ffwd_p1    1.2 {upb vin}      arm}
-        {xm33 ffwd_p1    1.2 {arm vin}      trk}
-        {xm26 ffwd_plong 1.2 {trkb vin}     trk}
-        {xm28 ffwd_plong 1.2 {trk vin}      trkb}
-        {xm25 ffwd_pweak 1.2 {uvs vin}      pref}
-        {xm24 ffwd_p1    1.2 {uvl uvs}      enhb}
-        {xm41 ffwd_pslow 1.2 {rlxs vin}     pref}
-        {xm42 ffwd_p1    1.2 {relaxc rlxs}  enhb}
-        {xm43 ffwd_p1    1.2 {limb vin}     relaxc}
-        {xm53 ffwd_precharge 1.2 {preq vin preq vin preq vin} pref}
-        {xm54 ffwd_p2    1.2 {preq prer}    arm}
-        {xm55 ffwd_p2    1.2 {prer sen}     dnx}
-        {xm45 ffwd_p1    1.2 {dip vin}      dnx}
+        {xm19 ffwd_p1    0    {upb vin}     upa}
+        {xm59 ffwd_p1    0.75 {upn vin}     upa}
+        {xmb5 ffwd_p1    0.75 {pref vin}    enh}
+        {xm11 ffwd_p1    0.75 {dna vin}     dip}
+        {xm12 ffwd_p1    0.75 {dna vin}     arm}
+        {xm61 ffwd_plong 0.75 {dna vin}     pref}
+        {xm15 ffwd_p2    0.75 {dn vin}      dna}
+        {xm20 ffwd_p1    0.75 {upb vin}     arm}
+        {xm33 ffwd_p1    0.75 {arm vin}     trk}
+        {xm26 ffwd_plong 0.75 {trkb vin}    trk}
+        {xm28 ffwd_plong 0.75 {trk vin}     trkb}
+        {xm25 ffwd_pweak 0.75 {uvs vin}     pref}
+        {xm24 ffwd_p1    0.75 {uvl uvs}     enhb}
+        {xm41 ffwd_pslow 0.75 {rlxs vin}    pref}
+        {xm42 ffwd_p1    0.75 {relaxc rlxs} enhb}
+        {xm43 ffwd_p1    0.75 {limb vin}    relaxc}
+        {xm53 ffwd_precharge 0.75 {preq vin preq vin preq vin} pref}
+        {xm54 ffwd_p2    0.75 {preq prer}   arm}
+        {xm55 ffwd_p2    0.75 {prer sen}    dnx}
+        {xm45 ffwd_p1    0.75 {dip vin}     dnx}
+        {xm62 ffwd_p1    0.75 {upb vin}     recent}
     } $pmosLeft $pmosTop b3 t3 vin $pmosRing]
     set pmosRingRight [expr {$pmosRight + 1.21}]
     ring [expr {$pmosLeft - 1.21}] $pmosRing $pmosRingRight $pmosRingTop mvnsubdiff mvnsubdiffcont
@@ -429,14 +438,16 @@ namespace eval ffwd_layout {
     # Lanes, tracks and rails
     # --------------------------------------------------------------------------
 
-    set laneEnd(vin)  114.0
-    set laneEnd(gnd)  1.0
-    set laneEnd(sen)  2.9
-    set laneEnd(enhb) 75.0
-    set laneEnd(enh)  77.0
-    set laneEnd(dn)   82.0
-    set laneEnd(upb)  84.0
-    set laneEnd(limb) 86.0
+    set laneEnd(vin)    114.0
+    set laneEnd(gnd)    1.0
+    set laneEnd(sen)    2.9
+    set laneEnd(enhb)   75.0
+    set laneEnd(enh)    77.0
+    set laneEnd(dem)    78.5
+    set laneEnd(recent) 80.0
+    set laneEnd(dn)     82.0
+    set laneEnd(upb)    84.0
+    set laneEnd(limb)   86.0
 
     foreach key [array names trackX] {
         lassign [split $key ,] channel net
@@ -489,7 +500,7 @@ namespace eval ffwd_layout {
         rect metal2 0 [expr {$y - 0.4}] [expr {$laneX($net) + 0.15}] [expr {$y + 0.4}]
         pin $net metal2 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
     }
-    foreach net {dn upb limb} {
+    foreach net {dem recent dn upb limb} {
         set y $laneEnd($net)
         via1 $laneX($net) $y v h
         rect metal2 [expr {$laneX($net) - 0.15}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]

@@ -2,7 +2,7 @@
 * ffwd.spice  feed-forward common-gate sensor with arm latch
 * ------------------------------------------------------------------------------
 
-.subckt ffwd vin gnd vout enh enhb uv ib upb dn limb
+.subckt ffwd vin gnd vout enh enhb uv ib upb dn limb dem recent
 
 * bias mirrors
 XMB1 ib   ib   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2  l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA input diode
@@ -88,19 +88,30 @@ XM37 xdn   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.2
 XM50 dnx   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reads as a dip, so the stage cannot arm
 XM51 upa   enhb  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no rise
 
-* dn = dip and arm
+* dn = dip and arm and demand
+* The NAND's pull-down ends on dem, a copy of the driver's mirror current,
+* against a weak pull-up, so the boost fires only while the error amplifier
+* asks for more than some 2 to 4 mA. A coast with the pass device off, or a dip
+* comparator that trips at rest at light load, then cannot fire it.
 XM11 dna dip vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
 XM12 dna arm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM61 dna pref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ demand threshold, about 0.4 uA
 XM13 dna dip dns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, minimum size
-XM14 dns arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, minimum size
+XM14 dns arm dem gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, minimum size
 XM15 dn dna vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dn switch gate, 2x for a fast rise
 XM16 dn dna gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the dn switch gate
 
-* upb = not (rise and arm)
+* upb = not (rise and arm and recent)
+* recent comes from the driver and is high while the error amplifier asks for
+* more than some 1.5 mA or did so in the last few us, which covers the tail of
+* a falling load edge. At rest at light load it is low, so a rise comparator
+* that trips at rest cannot cut the pass device off there.
 XM19 upb upa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
 XM20 upb arm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
+XM62 upb recent vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, minimum size
 XM21 upb upa ups gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
-XM22 ups arm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
+XM22 ups arm upr gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
+XM63 upr recent gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, 2x to pull upb low fast
 
 * arm latch
 * Set while EN is low or UV is high. Cleared once UV has been low for some

@@ -440,6 +440,25 @@ def test_accuracy_fails_when_the_stage_never_arms(tmp_path):
     assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 1
 
 
+def test_accuracy_gives_the_hold_from_arming_to_the_edge(tmp_path, capsys):
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "60e-6"]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["hold_us"] == pytest.approx(68.5, abs=0.06)
+
+
+def test_accuracy_fails_on_a_hold_shorter_than_asked(tmp_path, capsys):
+    # armed at 31.5 us, 68.5 us ahead of the edge; 70 us asked fails, while
+    # an arming at 29.5 us would have passed
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 1
+    assert "short of the 70 us hold" in capsys.readouterr().err
+    accuracy_table(tmp_path / "accuracy.txt", 29.5e-6, [], [])
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 0
+
+
 def test_accuracy_fails_without_the_arm_column(tmp_path):
     names = ["time", "v(vout)", "v(vin)", "v(xdut.xcore.dn)", "v(xdut.xcore.upb)"]
     accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [], names)
@@ -452,3 +471,10 @@ def test_accuracy_takes_one_edge(tmp_path):
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     with pytest.raises(SystemExit):
         measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "140e-6"])
+
+
+def test_accuracy_refuses_a_garbled_hold(tmp_path):
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    with pytest.raises(SystemExit):
+        measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "300us"])

@@ -33,8 +33,8 @@ The blocks are one SPICE subcircuit each in src/. The drawn core is `core`
 |---|---|---|
 | bias | src/bias.spice | constant-gm reference with start-up, EN level shifter, bias-good, 1 uA outputs |
 | ea | src/ea.spice | folded-cascode OTA, NMOS pair, 32 dB set by RL over the bias resistor |
-| ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch |
-| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (20 uA down, 210 uA up), split diode that floors the input current at light load |
+| ffwd | src/ffwd.spice | common-gate sense coupled to VOUT by 40 pF, trips at 7/8 and 1.06 of its rest current, arm latch, boost gates qualified by the driver's demand |
+| driver | src/driver.spice | replica-diode gate driver, limit device, class-AB boost (three times the mirror current down, 210 uA up), demand qualifiers of both boosts, split diode that floors the input current at light load |
 | limit | src/limit.spice | current limit: VREF over 600 kOhm into a 17 kOhm threshold resistor, compared with the sense replica's drop by a common-gate pair, off with EN low |
 | core | src/core.spice | ea, ffwd, driver and limit, drawn |
 | pass | src/pass.spice | 3000/0.5 um PMOS, 1/150 replica finger, limit sense finger with its drain on VOUT, 360 kOhm res_xhigh_po divider, 1 pF MIM |
@@ -66,14 +66,27 @@ layers), and a fixed current feeds that source. Charge balance on the
 capacitor sets the sense current to the fixed current at rest, so the
 thresholds are current ratios that only the mirrors of the comparisons have to
 match. A dip of VOUT cuts the sense current, and below 7/8 of its rest value the
-pull-down boost sinks 20 uA from the pass gate (3 mA more in the pass device).
-A rise above about 1.06 of the rest value fires the pull-up boost (210 uA into
-the gate). The sense gm over 40 pF is a high-pass of about 2 us, which ends a
-boost once VOUT stops moving. The stage is armed only once UV has been low for
-some 40 us with the sense current between its thresholds, and UV rising
-disarms it, so it stays out of start-up, re-enable and recovery from a short.
-The 40 us also outlast the coasting after a start-up overshoot at 0.1 mA, which
-takes a few percent from the sense current while it lasts.
+pull-down boost adds three times the driver's mirror diode current to the
+pull-down on the pass gate (some 20 uA at 10 mA, 3 mA more in the pass
+device). A rise above about 1.06 of the rest value fires the pull-up boost
+(210 uA into the gate). The sense gm over 40 pF is a high-pass of about 2 us,
+which ends a boost once VOUT stops moving.
+
+Each boost is also qualified by the error amplifier's demand, read from
+copies of the driver's mirror diode. The pull-down fires only while the
+demand is above some 2 to 4 mA of load (about 3.3 mA at tt), and once running
+holds down to about two thirds of that. The pull-up fires only while the
+demand is above about 1.5 mA or was within the last few us, which covers the
+tail of a falling load edge. At light load neither boost can fire at rest,
+whatever its comparator reads, and a coast with the pass device off (VOUT
+above its level, the demand near zero) cannot fire the pull-down. Because the
+pull-down's current follows the demand, it also dies as soon as the error
+amplifier lets go, so no boost can hold the pass device on against a VOUT
+above its regulated level.
+
+The stage is armed only once UV has been low for some 40 us with the sense
+current between its thresholds, and UV rising disarms it, so it stays out of
+start-up, re-enable and recovery from a short.
 
 ### 1.2 Current limit
 
