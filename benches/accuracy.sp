@@ -21,9 +21,11 @@ rlo los load_on 1k
 
 * output capacitor and load: 0.1 mA, then 10 mA from 380 us. The load only
 * rises, because at 0.1 mA a rise of VOUT decays at just 1 mV/us. The light
-* load is held for 300 us after the feed-forward stage arms, which is 80 us
-* after enable at the latest, so that a sample whose boosts fire at rest has
-* time to show how far they lift VOUT.
+* load is held for at least 300 us after the feed-forward stage arms (the
+* post step fails a run that arms later than 80 us), so that a sample whose
+* boosts fire at rest has time to show how far they lift VOUT. The post step
+* also counts the boosts at rest at 10 mA, from 390 to 420 us at 3.6 V and
+* from 445 to 460 us at 2.2 V.
 cout vout cesr 100n
 resr cesr 0 0.1
 * The divider's poly resistors can give a false operating point with VOUT

@@ -197,25 +197,33 @@ def loadstep(table, edges, stop, rest=30e-6, rest_before=None, watch=5e-6):
     return figures
 
 
-def accuracy(table, edge, hold=0.0):
-    """Boost pulses of either side from the stage's arming to the load edge.
+def accuracy(table, edge, hold=0.0, heavy=()):
+    """Boost pulses of either side from the stage's arming to the load edge,
+    and in the settled windows `heavy` at the full load after it.
 
-    The arm latch's output is high once the stage is armed. A stage that has
-    not armed by the edge leaves nothing to count, and one that arms less than
-    `hold` seconds ahead of the edge leaves the light load too short a watch.
-    Both are errors.
+    The arm latch's output is high once the stage is armed, and both boosts
+    are gated by it. A stage that arms less than `hold` seconds ahead of the
+    edge leaves the light load too short a watch, which is an error. A stage
+    that has not armed by the edge (its sense current never sat between its
+    thresholds long enough) reads armed = 0, and its pulses are counted over
+    the whole record up to the edge, where there should be none.
     """
     time, vin, arm = (column(table, name) for name in ("time", "v(vin)", "v(xdut.xcore.xffwd_arm)"))
     armed = first_assertion(time, [volts > 0.5 * supply for volts, supply in zip(arm, vin)], time[0], edge)
+    either = [down or up for down, up in zip(*boost_flags(table))]
+    figures = {}
+    if heavy:
+        if any(start < edge for start, _ in heavy):
+            raise MeasureError(f"a full-load window starts before the load edge at {edge:g} s")
+        figures["heavy_boosts"] = sum(pulses(time, either, start, stop) for start, stop in heavy)
     if armed is None:
-        raise MeasureError(f"the feed-forward stage is not armed before {edge:g} s")
+        return {"rest_boosts": pulses(time, either, time[0], edge), "armed": 0, **figures}
     armed += time[0]
     if edge - armed < hold:
         raise MeasureError(f"the stage armed {1e6 * (edge - armed):.3g} us ahead of the load edge, "
                            f"short of the {1e6 * hold:.3g} us hold")
-    either = [down or up for down, up in zip(*boost_flags(table))]
-    return {"rest_boosts": pulses(time, either, armed, edge),
-            "armed_us": 1e6 * armed, "hold_us": 1e6 * (edge - armed)}
+    return {"rest_boosts": pulses(time, either, armed, edge), "armed": 1,
+            "armed_us": 1e6 * armed, "hold_us": 1e6 * (edge - armed), **figures}
 
 
 def startup(table, enable, stop, quiet=40e-6):
@@ -266,6 +274,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="end of the watched record, s")
     parser.add_argument("--hold", type=float, default=0.0,
                         help="least light-load time from the stage's arming to the load edge, s (accuracy)")
+    parser.add_argument("--heavy", type=_window_pair, nargs="+", default=(),
+                        help="settled full-load windows START:STOP after the load edge, s (accuracy)")
     parser.add_argument("--rest", type=float, default=30e-6, help="rest window ahead of a load edge, s (loadstep)")
     parser.add_argument("--rest-before", type=float, nargs="+",
                         help="load edges whose rest windows count, s (loadstep; default every edge)")
@@ -288,7 +298,7 @@ def main(argv=None):
         elif arguments.bench == "accuracy":
             if len(arguments.edges) != 1:
                 parser.error("accuracy takes one load edge")
-            figures = accuracy(table, arguments.edges[0], hold=arguments.hold)
+            figures = accuracy(table, arguments.edges[0], hold=arguments.hold, heavy=arguments.heavy)
         elif arguments.bench == "startup":
             figures = startup(table, arguments.enable, arguments.stop)
         else:

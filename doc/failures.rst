@@ -714,3 +714,38 @@ on the lag node moved the false point rather than removing it (VOUT regulated
 3.3% high). A PMOS in the driver now holds the EA output at VIN while EN is
 low, and the same run then started from VIN on all three nodes and settled at
 1.800 V.
+
+53. Boosts at rest at full load, and a timer reset that lost the pull-up
+------------------------------------------------------------------------
+
+The first clean-clone run of the demand-qualified boosts (commit eeb9085)
+failed its accuracy post step on sample 24 at -40 C, whose stage had not
+armed by the load edge. Its rise comparison read a rise at rest, so the arm
+latch never saw the sense current between its thresholds at 0.1 mA. In the
+dip of the 10 mA edge the sense current passed through the window, the
+latch, whose timer had long run out, cleared at once, and the pull-up boost
+then fired every 0.45 us at rest (VOUT 29 mV peak to peak). Sample 10 read a
+dip at rest at 2.2 V and 10 mA and fired the pull-down every 0.8 us (2.9 mV).
+At 10 mA the demand qualifiers pass, so they cannot stop this. The post step
+now reads a stage that has not armed as armed = 0 and counts the boosts at
+rest at 10 mA (own row ffwd_rest_heavy, listed in signoff/pending).
+
+Resetting the arm timer on the dip and rise flags, so that the stage arms
+only after 40 us between the thresholds, kept sample 24 unarmed. But the
+reset device on the rise detector's node, whose drain swings with the 2 pF
+timer node, cost the pull-up boost on the falling edge at tt (extracted
+core, loadstep bench), where it fires 910 ns into the edge with little to
+spare; with that device removed the boost came back. A buffered rise flag
+needs tracks that the feed-forward block's channels do not have free, and
+the reset was taken out again. A shorter boost sink (w = 7.5 um, l = 0.5 um)
+to unload the driver's mirror node moved settle_rise at tt past 1 us and was
+also taken out.
+
+The boost sink and the copies of the mirror diode that qualify the boosts
+add 21 um2 of gate and 11 fF of wiring to the driver's mirror node. Against
+the first release's circuit the dip of the load step grew by about 0.5 mV,
+the rise at fast_hot by 0.17 mV, and the worst phase margin fell from 55.0 to
+51.9 deg (fast_hot, 10 mA); that load is the likely cause, but it was not
+isolated. The rise at fast_hot and 10 mOhm now peaks 5.07 mV above its settled
+level against a 5 mV band, where it peaked 4.90 mV before, so settle_fall
+there reads 1.92 us in place of 0.015 us.

@@ -434,10 +434,23 @@ def test_accuracy_quiet_record_reads_zero(tmp_path, capsys):
     assert run_accuracy(tmp_path, capsys)["rest_boosts"] == 0
 
 
-def test_accuracy_fails_when_the_stage_never_arms(tmp_path):
-    accuracy_table(tmp_path / "accuracy.txt", None, [(50e-6, 50.2e-6)], [])
+def test_accuracy_counts_the_whole_record_when_the_stage_never_arms(tmp_path, capsys):
+    # two pulses with no arming count over the whole record, a hold asked
+    # does not apply, and the edge's own boost after 100 us is left out
+    accuracy_table(tmp_path / "accuracy.txt", None, [(20e-6, 20.2e-6), (100.3e-6, 100.6e-6)],
+                   [(50e-6, 50.2e-6)])
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
-    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 1
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed == {"rest_boosts": 2, "armed": 0}
+
+
+def test_accuracy_reads_an_arming_at_the_edge_as_armed(tmp_path, capsys):
+    # armed at 99 us, 1 us ahead of the edge, is armed and too short a hold
+    accuracy_table(tmp_path / "accuracy.txt", 99e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 1
+    assert "armed 1 us ahead" in capsys.readouterr().err
 
 
 def test_accuracy_gives_the_hold_from_arming_to_the_edge(tmp_path, capsys):
@@ -457,6 +470,32 @@ def test_accuracy_fails_on_a_hold_shorter_than_asked(tmp_path, capsys):
     assert "short of the 70 us hold" in capsys.readouterr().err
     accuracy_table(tmp_path / "accuracy.txt", 29.5e-6, [], [])
     assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 0
+
+
+def test_accuracy_counts_boosts_in_the_full_load_windows(tmp_path, capsys):
+    # the edge's own pulse at 100.3 us lies outside both windows, two pulses
+    # lie in the first and one pull-up in the second, one falls between them;
+    # the windows given in either order count the same
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6,
+                   [(100.3e-6, 100.6e-6), (112e-6, 112.2e-6), (115e-6, 115.2e-6), (135e-6, 135.2e-6)],
+                   [(150e-6, 150.2e-6)])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    for windows in (["110e-6:130e-6", "140e-6:180e-6"], ["140e-6:180e-6", "110e-6:130e-6"]):
+        assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--heavy", *windows]) == 0
+        printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+        assert printed["heavy_boosts"] == 3
+        assert printed["rest_boosts"] == 0
+
+
+def test_accuracy_refuses_a_full_load_window_before_the_edge(tmp_path, capsys):
+    accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--heavy", "90e-6:130e-6"]) == 1
+    assert "before the load edge" in capsys.readouterr().err
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--heavy", "150e-6:190e-6"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--heavy", "150e-6"])
 
 
 def test_accuracy_fails_without_the_arm_column(tmp_path):
