@@ -446,19 +446,12 @@ the run that covers it.
        aim.
      - CI time of each landing
    * - G7
-     - Accuracy bench at -40 C and 0.1 mA. In some mismatch samples the dip
-       comparator fired the pull-down boost every 4 to 6 us from the moment
-       the stage armed, and VOUT climbed.
-     - medium
-     - The accuracy bench counts the boosts from arming to the load edge
-       (own row ffwd_rest_accuracy). The stage had armed while the start-up
-       overshoot was still coasting down, and now arms about 40 us after UV
-       falls, but in the clean-clone run of 61653dd three samples at -40 C
-       still fire at rest (one every 4 to 5 us), so the comparators' rest
-       margin is not yet mended. A 3/4 threshold was tried and lost the
-       boost on every load edge (doc/failures.rst, entry 46). The row is
-       listed in signoff/pending.
-     - own row ffwd_rest_accuracy, 90 runs in CI and the further draws
+     - 0.1 mA, -40 C: in some mismatch samples the pull-down boost fired at
+       rest and pumped VOUT up.
+     - high
+     - Both boosts are gated by the error amplifier's demand, and the
+       pull-down scales with it (doc/failures.rst, entries 50 to 52).
+     - own rows accuracy_hold, ffwd_rest_accuracy
 
 6. Review of the dead-zone plan and the repairs
 -----------------------------------------------

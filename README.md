@@ -74,7 +74,7 @@ which ends a boost once VOUT stops moving.
 
 Each boost is also qualified by the error amplifier's demand, read from
 copies of the driver's mirror diode. The pull-down fires only while the
-demand is above some 2 to 4 mA of load (about 3.3 mA at tt), and once running
+demand is above some 2 to 4 mA of load, and once running
 holds down to about two thirds of that. The pull-up fires only while the
 demand is above about 1.5 mA or was within the last few us, which covers the
 tail of a falling load edge. At light load neither boost can fire at rest,
@@ -86,7 +86,12 @@ above its regulated level.
 
 The stage is armed only once UV has been low for some 40 us with the sense
 current between its thresholds, and UV rising disarms it, so it stays out of
-start-up, re-enable and recovery from a short.
+start-up, re-enable and recovery from a short. The thresholds are checked at
+the moment the latch clears, so a part whose comparison reads a dip or a rise
+at rest stays unarmed at light load but can arm as the sense current passes
+between the thresholds on a load edge. At full load the demand qualifiers
+pass, and such a part then fires its boost at rest (own row ffwd_rest_heavy,
+listed in signoff/pending, section 2.4).
 
 ### 1.2 Current limit
 
@@ -110,56 +115,50 @@ current from VIN and neither end of the resistor is left on junctions alone.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-61653dd with an empty HOME. The commits after it change only the documents and
-signoff/pending. Every transistor bench simulated the extracted core (ea,
-ffwd, driver and limit, with Magic's wiring capacitance) together with the
-schematics of bias, pass, window and testload, on the kit's combined models
-with junction areas. signoff's table words each status as "on the schematic"
-because those four cells are not drawn. The model rows come from the model
-bench (section 2.3), and the sequencer rows from Icarus and the OpenROAD flow
-(section 3). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C,
-resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+69d4576 with an empty HOME. The commits after it change only the documents.
+Every transistor bench simulated the extracted core (ea, ffwd, driver and
+limit, with Magic's wiring capacitance) together with the schematics of bias,
+pass, window and testload, on the kit's combined models with junction areas.
+signoff's table words each status as "on the schematic" because those four
+cells are not drawn. The model rows come from the model bench (section 2.3),
+and the sequencer rows from Icarus and the OpenROAD flow (section 3). The
+corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C, resistors and
+capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
-Every locked row is met, accuracy_low among them, and both stretch rows are
-met. The own rows that miss are listed in signoff/pending with the run's
-figures: the fast path's targets (ffwd_lead, undershoot_target,
-overshoot_target, settle_fall), testmode_low_reference (section 3), and three
-rows of the first release's feed-forward comparators (ffwd_boost, ffwd_rest,
-ffwd_rest_accuracy). With the error amplifier's light-load headroom repaired,
-the dip at fast_hot fell from 25.1 to 14.3 mV and no longer takes the sense
-current below the comparator's 7/8 threshold, while the same comparators fire
-at rest in a few mismatch samples (doc/failures.rst, entry 46). That run
-therefore ended SIGNOFF FAIL, because those three rows, and settle_rise, now
-met, did not yet stand in signoff/pending as they do now.
+Every locked row is met. The own rows that miss are listed in signoff/pending
+with the run's figures: the fast path's targets (ffwd_lead,
+undershoot_target, overshoot_target, settle_fall), testmode_low_reference
+(section 3), and two rows of the first release's feed-forward comparators,
+ffwd_boost (no boost fires at fast_hot, section 2.1) and ffwd_rest_heavy
+(boosts at rest at 10 mA in two samples at -40 C, section 2.4). The planted
+fault sense_gate_on_pref is listed with ffwd_boost, which fails without it.
+The run ended SIGNOFF OPEN, with everything that fails listed.
 
-The whole of .ci/run took 72 minutes (4331 s) on 8 cores in that run, with
-the spec group of signoff/guestrail.toml at 52 minutes and its faults at
-12 minutes. Other simulations shared the machine for most of it (a worker's
-checks on two cores and the accuracy draws of section 2.4 at low priority), so
-that time is not the machine's own, and no run with the machine to itself was
-made for this commit. It misses the 26-minute aim by far. One accuracy run
-takes 50 to 60 s of CPU here, and the same run of commit 9c97edc took 55 s on
-the same machine, so the 90 accuracy runs alone cost some 80 CPU minutes.
+The whole of .ci/run took 31.5 minutes on 8 cores in that run, with the spec
+group of signoff/guestrail.toml at 23 minutes (1364 s) and its faults at
+5.5 minutes (332 s). Nothing else ran on the machine beyond a layout plot of
+a few seconds. It misses the 26-minute aim. The 90 accuracy runs, each a
+460 us transient, are the largest part.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| dropout | at most 200 | 86.109 | mV | slow_cold temp=85 | met |
-| undershoot | at most 60 | 14.3 | mV | fast_hot esr=0.01 | met |
-| overshoot | at most 60 | 10.321 | mV | slow_cold esr=0.01 | met |
+| dropout | at most 200 | 76.828 | mV | slow_cold temp=85 | met |
+| undershoot | at most 60 | 14.812 | mV | fast_hot esr=0.01 | met |
+| overshoot | at most 60 | 10.477 | mV | slow_cold esr=0.01 | met |
 | pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
-| phase_margin | at least 45 | 55.003 | deg | fast_hot esr=0.01 iload=0.01 | met |
-| startup | at most 30 | 11.39 | us | slow_cold | met |
-| accuracy_high | at least -2, at most 2 | 1.7864 | % | tt temp=-40, 3sigma of 30 samples | met |
-| accuracy_low | at least -2, at most 2 | -0.93658 | % | tt temp=-40, 3sigma of 30 samples | met |
+| phase_margin | at least 45 | 51.907 | deg | fast_hot esr=0.01 iload=0.01 | met |
+| startup | at most 30 | 11.327 | us | slow_cold | met |
+| accuracy_high | at least -2, at most 2 | 0.94793 | % | tt temp=85, 3sigma of 30 samples | met |
+| accuracy_low | at least -2, at most 2 | -0.88824 | % | tt temp=-40, 3sigma of 30 samples | met |
 | pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
 | pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
-| psrr | at least 45 | 46.484 | dB | slow_cold | met |
+| psrr | at least 45 | 46.483 | dB | slow_cold | met |
 | quiescent | at most 60 | 52.147 | uA | tt | met |
 | regulation_typ | at least -2, at most 2 | 0.1067 | % | tt | met |
 | regulation | at least -2, at most 2 | 0.27348 | % | fast_hot | met |
 | bias_start | at least 1 | 1 |  | tt | met |
 | testmode | at least 1 | 1 |  | tt | met |
-| model_agreement | at least -20, at most 20 | 13.629 | % | fast_hot | met |
+| model_agreement | at least -20, at most 20 | 14.976 | % | fast_hot | met |
 | sequencer_bench | at most 0 | 0 |  | tt | met |
 | sequencer_reset | at most 0 | 0 |  | tt | met |
 | sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met |
@@ -167,22 +166,24 @@ the same machine, so the 90 accuracy runs alone cost some 80 CPU minutes.
 | sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met |
 | sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met |
 | sequencer_routing | at most 0 | 0 |  | tt | met |
-| shutdown (stretch) | at most 1 | 0.0055156 | uA | fast_hot | met |
-| noise (stretch) | at most 60 | 40.813 | uV | fast_hot | met |
-| reenable_overshoot_noload (own) | at most 60 | 41.236 | mV | fast_hot | met |
-| reenable_overshoot_1ma (own) | at most 86 | 30.351 | mV | fast_hot | met |
+| shutdown (stretch) | at most 1 | 0.005277 | uA | fast_hot | met |
+| noise (stretch) | at most 60 | 40.814 | uV | fast_hot | met |
+| reenable_overshoot_noload (own) | at most 60 | 42.026 | mV | fast_hot | met |
+| reenable_overshoot_1ma (own) | at most 86 | 30.225 | mV | fast_hot | met |
 | ffwd_boost (own) | at least 1 | 0 |  | fast_hot esr=0.01 | missed, listed |
-| ffwd_rest (own) | at most 0 | 4 |  | tt esr=0.01 sample 10 | missed, listed |
+| ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met |
 | ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met |
-| ffwd_rest_accuracy (own) | at most 0 | 16 |  | tt temp=-40 sample 10 | missed, listed |
-| ffwd_lead (own) | at most 0 | 1024.5 | ns | tt esr=0.2 (no boost at fast_hot) | missed, listed |
-| undershoot_target (own) | at most 10 | 14.3 | mV | fast_hot esr=0.01 | missed, listed |
-| overshoot_target (own) | at most 10 | 10.321 | mV | slow_cold esr=0.01 | missed, listed |
-| settle_rise (own) | at most 1 | 0.895 | us | fast_hot esr=0.01 | met |
-| settle_fall (own) | at most 1 | 1.5609 | us | slow_cold esr=0.01 | missed, listed |
-| undershoot_mismatch (own) | at most 60 | 16.457 | mV | tt esr=0.01 sample 10 | met |
-| overshoot_mismatch (own) | at most 60 | 9.7745 | mV | tt esr=0.01 sample 3 | met |
-| load_regulation (own) | at most 8 | 5.216 | mV | fast_hot | met |
+| ffwd_rest_accuracy (own) | at most 0 | 0 |  | tt temp=-40 sample 1 | met |
+| accuracy_hold (own) | at least -2, at most 2 | 0.74539 | % | tt temp=85 sample 17 | met |
+| ffwd_rest_heavy (own) | at most 0 | 70 |  | tt temp=-40 sample 24 | missed, listed |
+| ffwd_lead (own) | at most 0 | 1004.6 | ns | tt esr=0.2 (no boost at fast_hot) | missed, listed |
+| undershoot_target (own) | at most 10 | 14.812 | mV | fast_hot esr=0.01 | missed, listed |
+| overshoot_target (own) | at most 10 | 10.477 | mV | slow_cold esr=0.01 | missed, listed |
+| settle_rise (own) | at most 1 | 0.905 | us | fast_hot esr=0.01 | met |
+| settle_fall (own) | at most 1 | 1.915 | us | fast_hot esr=0.01 | missed, listed |
+| undershoot_mismatch (own) | at most 60 | 12.6 | mV | tt esr=0.01 sample 7 | met |
+| overshoot_mismatch (own) | at most 60 | 10.023 | mV | tt esr=0.01 sample 7 | met |
+| load_regulation (own) | at most 8 | 5.22 | mV | fast_hot | met |
 | short_recovery (own) | at least -36, at most 36 | -0.001 | mV | slow_cold | met |
 | short_current (own) | at least 17.5, at most 32.5 | 20.261 | mA | slow_cold | met |
 | testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed, listed |
@@ -192,7 +193,7 @@ signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
 decks, an LVS match, and the own row ea_gain met on the extracted core. The
 planted layout fault of signoff/core.toml was caught. Of the three in
 signoff/guestrail.toml, divider_unit_short and seq_load_wait_long were caught.
-sense_gate_on_pref is aimed at ffwd_boost, which now fails without it at
+sense_gate_on_pref is aimed at ffwd_boost, which fails without it at
 fast_hot, so signoff counts it as catching nothing, and it is listed in
 signoff/pending (section 6).
 
@@ -206,30 +207,32 @@ with the dip and rise of the step.
 
 | Corner, ESR | Undershoot | Overshoot | Pull-down boost after the rising edge | EA output, rising edge | Pull-up boost after the falling edge | EA output, falling edge | ffwd_lead |
 |---|---|---|---|---|---|---|---|
-| tt, 10 mOhm | 11.31 mV | 8.91 mV | 652 ns | 75 ns | 950 ns | 75 ns | 875 ns |
-| tt, 200 mOhm | 10.01 mV | 8.61 mV | 660 ns | 55 ns | 1090 ns | 65 ns | 1025 ns |
-| slow_cold, 10 mOhm | 11.79 mV | 10.32 mV | 448 ns | 75 ns | 624 ns | 85 ns | 539 ns |
-| slow_cold, 200 mOhm | 11.30 mV | 10.12 mV | 445 ns | 65 ns | 639 ns | 65 ns | 574 ns |
-| fast_hot, 10 mOhm | 14.30 mV | 10.08 mV | none | 95 ns | none | 85 ns | none |
-| fast_hot, 200 mOhm | 13.08 mV | 9.77 mV | none | 75 ns | none | 65 ns | none |
+| tt, 10 mOhm | 11.86 mV | 9.12 mV | 700 ns | 75 ns | 912 ns | 75 ns | 837 ns |
+| tt, 200 mOhm | 10.56 mV | 8.72 mV | 711 ns | 65 ns | 1070 ns | 65 ns | 1005 ns |
+| slow_cold, 10 mOhm | 12.18 mV | 10.48 mV | 465 ns | 85 ns | 614 ns | 85 ns | 529 ns |
+| slow_cold, 200 mOhm | 11.48 mV | 10.20 mV | 460 ns | 65 ns | 630 ns | 65 ns | 565 ns |
+| fast_hot, 10 mOhm | 14.81 mV | 10.25 mV | none | 95 ns | none | 85 ns | none |
+| fast_hot, 200 mOhm | 13.63 mV | 9.88 mV | none | 75 ns | none | 65 ns | none |
 
-The repair of the error amplifier's light-load headroom (doc/failures.rst,
-entries 33 and 49) took the dip at fast_hot from 25.1 mV to 14.3 mV, and at tt
-from 14.7 to 11.3 mV, both on the extracted core. The boost fires on both edges at tt and
-slow_cold, after the error amplifier's output has made a tenth of its move, so
-it shortens the settling tail rather than the first dip. At fast_hot the
-sense current no longer falls below 7/8 of its rest value on the rising edge,
-so no boost fires there. The own rows ffwd_boost and ffwd_lead are listed in
-signoff/pending for that, and the fast path's next attempt replaces these
-comparators. The current-mode path tried in the previous change, and why it is
-held back, are in doc/failures.rst (entries 34 to 42).
+The boost fires on both edges at tt and slow_cold, after the error
+amplifier's output has made a tenth of its move, so it shortens the settling
+tail rather than the first dip. At fast_hot the sense current does not fall
+below 7/8 of its rest value on the rising edge, and no boost fires on either
+edge. The own rows ffwd_boost and ffwd_lead are listed in signoff/pending for
+that, and the fast path's next attempt replaces these comparators. The
+current-mode path tried earlier, and why it is held back, are in
+doc/failures.rst (entries 34 to 42).
 
 The undershoot and overshoot with the path's outputs tied off come from
 studies/ffwd_removed.sh, which runs the load step on the schematic outside CI.
-That study was last run on commit 28375f8, the first release's circuit, and
-has not been rerun on this one. On that circuit the path left the dip within
-0.6 mV of the figure without it, trimmed the overshoot by 1 to 2.6 mV and ended
-the slow settling after the falling edge at tt and slow_cold.
+`make datasheet` ran it on the circuits of commit 69d4576 for the datasheet's
+Figure 1. On the schematic the path leaves the dip as it is at tt and
+fast_hot and trims it by 0.1 to 0.2 mV at slow_cold. It trims the rise by
+0.17 mV at tt and 0.33 to 0.37 mV at slow_cold, and shortens the settling
+after the rising edge at tt (0.42 against 0.75 us) and slow_cold (0.35 to
+0.37 against 1.41 us) and after the falling edge at slow_cold (0 to 0.67
+against 2.08 to 2.16 us). At fast_hot no boost fires, and both runs read
+alike.
 
 ### 2.2 Figures without a row
 
@@ -238,18 +241,17 @@ from the same CI run, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
-| peak VIN current as the short is applied | short | 237 mA (70 mA at slow_cold) | fast_hot |
-| VOUT rise on release of the short | short | 44 mV | fast_hot |
-| peak VIN current during start-up | short | 32.2 mA (26.2 at slow_cold, 29.8 at tt) | fast_hot |
-| start-up overshoot, 1 mA | startup | 43 mV | fast_hot |
-| start-up peak above 1.8 V, no load | startup | 48 mV | fast_hot |
+| peak VIN current as the short is applied | short | 304 mA (89 mA at slow_cold) | fast_hot |
+| VOUT rise on release of the short | short | 45 mV | fast_hot |
+| peak VIN current during start-up | short | 32.8 mA (26.2 at slow_cold, 29.7 at tt) | fast_hot |
+| start-up overshoot, 1 mA | startup | 44 mV | fast_hot |
+| start-up peak above 1.8 V, no load | startup | 49 mV | fast_hot |
 
 The settled current into a 1 Ohm short is the own row short_current, 20.3 to
 28.0 mA against 25 mA ±30%. The start-up inrush follows the same limit and
-stays above the plan's 25 mA at every corner until the soft-start is built. It
-rose by 2 to 5 mA when the limit's V-to-I stage was made to draw no current
-while disabled (doc/failures.rst, entry 48). The peak as the short is applied
-comes from the charge on the pass gate before the limit moves.
+stays above the plan's 25 mA at every corner until the soft-start is built.
+The peak as the short is applied comes from the charge on the pass gate
+before the limit moves.
 
 ### 2.3 Model
 
@@ -297,19 +299,17 @@ added and, in brackets, the loop's .noise alone.
 
 | Corner | Predicted | Simulated | Model error | Path delay, lag | Boost fires after | Load shift | Noise (estimate from .noise) | Error budget, worst case / RSS |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.98 mV | 11.32 mV | -3.0% | 35 ns, 6 ns | 583 ns | 3.60 mV | 38.9 (34.8) uV | 1.03% / 0.82% |
-| slow_cold | 12.45 mV | 11.79 mV | +5.6% | 33 ns, 10 ns | 985 ns | 4.34 mV | 35.2 (31.1) uV | 1.18% / 0.97% |
-| fast_hot | 16.28 mV | 14.33 mV | +13.6% | 40 ns, 4 ns | 533 ns | 5.22 mV | 40.8 (36.9) uV | 1.24% / 1.03% |
+| tt | 11.43 mV | 11.87 mV | -3.6% | 39 ns, 6 ns | 631 ns | 3.60 mV | 38.9 (34.8) uV | 1.03% / 0.82% |
+| slow_cold | 12.84 mV | 12.18 mV | +5.4% | 35 ns, 12 ns | 1247 ns | 4.34 mV | 35.2 (31.1) uV | 1.18% / 0.97% |
+| fast_hot | 17.04 mV | 14.82 mV | +15.0% | 40 ns, 9 ns | 586 ns | 5.22 mV | 40.8 (36.9) uV | 1.24% / 1.03% |
 
 The silent bodies add 4.1 uVrms at tt (54.8 nV/√Hz at VOUT, almost all of it
-the divider's). Before the light-load repair the load shift read 5.1 mV at tt
-and 14.0 mV at fast_hot. At tt and slow_cold the model's lowest point comes
-205 to 260 ns after the edge, before the boost fires. At fast_hot no boost
-fires on the extracted step, while the model's forced steps still fire one,
-and the model places its lowest point 4.5 us after the edge, on the slow part
-of its fitted path. The +13.6% there is within the row and was not traced
-further. The model bench
-takes about 4 CPU minutes a corner.
+the divider's). At tt and slow_cold the model's lowest point comes 206 to
+254 ns after the edge, before the boost fires. At fast_hot no boost fires on
+the extracted step, while the model's forced steps still fire one, and the
+model places its lowest point 4.5 us after the edge, on the slow part of its
+fitted path. The +15.0% there is within the row and was not traced further.
+The model bench takes about 4 CPU minutes a corner.
 
 tests/test_model.py checks the model's code on known answers (a first-order
 dip, the charge lost in a delay, a flat noise density, a loop that cuts the
@@ -318,30 +318,32 @@ garbled input.
 
 ### 2.4 Accuracy draws
 
-The accuracy rows take 30 mismatch samples at -40, 27 and 85 C. The runaway of
-the error amplifier's drawn load segments (doc/failures.rst, entry 45) was
-rare, so besides the draw of CI the same 90 runs were made with two further
-seeds, and 150 samples at -40 C, outside CI with `signoff sim
-signoff/guestrail.toml accuracy --seed 2` (then `--seed 3`) and `--corner tt
---at temp=-40 --samples 150`, on the circuits of commit 61653dd, extracted
-core. The table gives each draw's 3 sigma figures of the two rows at their
-worst temperature, the extreme single samples, the runs that ran away, and
-the samples that fired a boost at rest.
+The accuracy rows take 30 mismatch samples at -40, 27 and 85 C, each a run of
+460 us: 0.1 mA from enable with VIN stepped from 2.2 to 3.6 V at 60 us, held
+until 380 us, then 10 mA with VIN back at 2.2 V from 440 us. The light load
+is read at 55 to 60 us and at the end of the hold, 375 to 380 us, and the bench's
+post step fails a run whose stage arms less than 300 us before the load edge.
+In the CI draw of the same run (seed 1, extracted core) the figures are as
+follows.
 
-| Draw | Runs | accuracy_high, 3 sigma | accuracy_low, 3 sigma | Highest and lowest sample | Runaways | Samples with boosts at rest |
-|---|---|---|---|---|---|---|
-| CI (seed 1) | 90 | 1.786% (-40 C) | -0.937% (-40 C) | 2.702%, -0.643% | none | 3 at -40 C (16, 16 and 1 pulses) |
-| seed 2 | 90 | 1.088% (85 C) | -1.199% (-40 C) | 0.604%, -0.997% | none | 2 at -40 C (1 pulse each) |
-| seed 3 | 90 | 0.834% (85 C) | -0.878% (-40 C) | 0.526%, -0.877% | none | none |
-| 150 at -40 C | 150 | 1.111% | -0.908% | 2.702%, -0.829% | none | 6 (16, 16, 9, 1, 1 and 1 pulses) |
+| Figure | Value | At |
+|---|---|---|
+| accuracy_high, mean + 3 sigma | 0.948% | 85 C |
+| accuracy_low, mean - 3 sigma | -0.888% | -40 C |
+| highest and lowest sample | 0.745%, -0.704% | sample 17 at 85 C, sample 1 at -40 C |
+| accuracy_hold, worst sample at the end of the hold | 0.745% | sample 17 at 85 C |
+| boosts at 0.1 mA (ffwd_rest_accuracy) | none in any of the 90 runs | |
+| arming | 30.9 to 53.5 us, and never at 0.1 mA in one run | sample 24 at -40 C |
+| boosts at rest at 10 mA (ffwd_rest_heavy) | 70 and 18 pulses, none in the other 88 runs | samples 24 and 10 at -40 C |
 
-In the draw of seed 2, four runs at -40 C (samples 20025 to 20028) were ended
-by signoff's 30-minute time-out while they ran at low priority beside CI. They
-were rerun in ngspice with signoff's start-up file from their own run folders
-(as doc/failures.rst, entry 45 describes), read 0.05 to 0.51% and -0.29 to
-0.16%, and fired no boost. The highest sample of the CI draw, 2.702%, is
-sample 10 at -40 C, whose pull-down boost fired every 4 to 5 us at rest and
-lifted VOUT (own row ffwd_rest_accuracy, listed in signoff/pending).
+Sample 24 at -40 C reads a rise at rest, so its stage does not arm at
+0.1 mA. It arms in the dip of the 10 mA edge, and then fires the pull-up
+boost every 0.45 us, with 29 mV peak to peak on VOUT around a mean that
+stays within the rows. Sample 10 reads a dip at rest at 2.2 V and 10 mA and
+fires the pull-down boost every 0.8 us (2.9 mV peak to peak). At 10 mA the
+demand qualifiers pass, so they do not stop a comparator that reads at rest,
+and ffwd_rest_heavy is listed in signoff/pending (doc/failures.rst,
+entry 53). No further draw was run on this circuit.
 
 ## 3 Production test
 
@@ -400,8 +402,10 @@ single straight bodies of 60 and 130 um, which leave no node between drawn
 segments for the body model to run away on. The limit block sits above the
 right end of the error amplifier, under the vin rail, and its 600 kOhm
 resistor, one straight body of 105 um for the same reason, lies above the vin
-rail and reaches over the feed-forward block. The space above the driver is
-free.
+rail and reaches over the feed-forward block. The driver's demand qualifiers
+(the copies of its mirror diode, the hold capacitor and the inverter that
+makes recent) sit in a row pair above its pull-up array, and the space above
+them is free.
 
 ![Drawn core: ffwd, ea under the limit block, and driver from left to right](doc/core_layout.png)
 
@@ -486,7 +490,7 @@ These notes are for simulating guestrail inside a larger design.
   voids the run. A resistive load converges at the nominal corners, but not
   reliably with mismatch: ngspice falls back to gmin stepping at two thirds
   of the points, and some of those end on a false point (VOUT up to 4.15 V)
-  or on an overflow in the res_xhigh_po model (section 2.4).
+  or on an overflow in the res_xhigh_po model.
 - To preset VOUT to 1.8 V (as benches/iq.sp does), set the output node to
   1.8 V and the ESR node to 0 V, so that the capacitor holds the charge.
 
@@ -512,10 +516,8 @@ are present. It fails when one is missing.
 ## 9 Documents
 
 doc/datasheet.md is the datasheet, written by doc/datasheet.py from a sign-off
-run's tables and the benches' waveforms (`make datasheet`). It was not
-regenerated for this commit: it still gives the figures of the sign-off run
-named at its top, from the first release, so section 2 here is the newer
-record. doc/design_review.rst holds the review of the plan, the review of the first
+run's tables and the benches' waveforms (`make datasheet`), with the figures
+of the sign-off run named at its top. doc/design_review.rst holds the review of the plan, the review of the first
 circuit (C1 to C4) and the review of the feed-forward change, with the case,
 fix and covering test of each finding. doc/failures.rst records each design
 failure met while building the circuit, with its cause and fix.
