@@ -33,6 +33,13 @@ MARKERS = ("(transistors)", "(schematic)", "(extracted core)", "(model)")
 DROPOUT_SWEEP = 60e-6
 WINDOW_SWEEP  = (30e-6, 850e-6)
 
+# Conditions of a bench that a row's own words leave out, added to its
+# parameter text. The dropout bench ramps VIN down at 10 mV/us, and 100 nF
+# times that slope is 1 mA.
+CONDITIONS = {
+    "dropout": "read on a VIN ramp of 10 mV/us, on which the output capacitor supplies up to 1 mA of the load",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -351,6 +358,8 @@ def parameter_text(row):
     text = row.get("about", row["name"])
     for marker in MARKERS:
         text = text.replace(" " + marker, "")
+    if row["name"] in CONDITIONS:
+        text += ", " + CONDITIONS[row["name"]]
     return cell(text)
 
 

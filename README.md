@@ -189,6 +189,11 @@ a few seconds. It misses the 26-minute aim. The 90 accuracy runs, each a
 | testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed, listed |
 | testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met |
 
+The dropout figure is VIN - VOUT at 10 mA, read on a VIN ramp of 10 mV/us, on
+which the output capacitor supplies up to 1 mA of the load. The start-up
+time holds with a load of 1 mA. With no load, VOUT stays above +2% until the
+divider and window ladder currents have discharged the start-up overshoot.
+
 signoff/core.toml ended SIGNOFF PASS in the same run: zero DRC errors in both
 decks, an LVS match, and the own row ea_gain met on the extracted core. The
 planted layout fault of signoff/core.toml was caught. Of the three in

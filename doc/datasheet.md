@@ -128,7 +128,7 @@ The characteristics of the specification are listed below with their limits.
 
 | Row | Parameter | Limit | Min | Typ (tt) | Worst | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| dropout | VIN - VOUT at 10 mA where VOUT has fallen 2% below its value at VIN = 3.3 V | ≤ 200 | 50.19 | 56.58 to 70.99 | 76.83 (slow_cold temp=85) | mV | met | extracted core |
+| dropout | VIN - VOUT at 10 mA where VOUT has fallen 2% below its value at VIN = 3.3 V, read on a VIN ramp of 10 mV/us, on which the output capacitor supplies up to 1 mA of the load | ≤ 200 | 50.19 | 56.58 to 70.99 | 76.83 (slow_cold temp=85) | mV | met | extracted core |
 | undershoot | VOUT dip for a 0.1 to 10 mA step with 100 ns edges, 100 nF output | ≤ 60 | 10.56 | 10.56 to 11.86 | 14.81 (fast_hot esr=0.01) | mV | met | extracted core |
 | overshoot | VOUT rise for a 10 to 0.1 mA step with 100 ns edges, 100 nF output | ≤ 60 | 8.72 | 8.72 to 9.119 | 10.48 (slow_cold esr=0.01) | mV | met | extracted core |
 | pg_transient | Power-good deassertions during the compliant load steps | ≤ 0 | 0 | 0 | 0 (tt esr=0.01) |  | met | extracted core |
@@ -279,6 +279,9 @@ edges take at least 100 ns and the test step is a compliant load step.
 - EN is active high. With EN low the bias currents are off,
   the pass gate is held at VIN, the outputs read PG = 0, UV = 1 and OV = 0,
   and the macro draws only leakage from VIN.
+- The start-up time holds with a load of 1 mA. With no load, VOUT stays above
+  +2% until the divider and window ladder currents have discharged the
+  start-up overshoot.
 - Raise TEST only after VOUT has settled from enable (the start-up row gives
   the time), or the first sample reads the start-up.
 - The macro has no soft-start. The start-up current is set by the current
