@@ -204,9 +204,10 @@ def accuracy(table, edge, hold=0.0, heavy=()):
     The arm latch's output is high once the stage is armed, and both boosts
     are gated by it. A stage that arms less than `hold` seconds ahead of the
     edge leaves the light load too short a watch, which is an error. A stage
-    that has not armed by the edge (its sense current never sat between its
-    thresholds long enough) reads armed = 0, and its pulses are counted over
-    the whole record up to the edge, where there should be none.
+    that has not armed by the edge (its sense current was not between its
+    thresholds at any time after the arm delay) reads armed = 0, and its
+    pulses are counted over the whole record up to the edge, where there
+    should be none.
     """
     time, vin, arm = (column(table, name) for name in ("time", "v(vin)", "v(xdut.xcore.xffwd_arm)"))
     armed = first_assertion(time, [volts > 0.5 * supply for volts, supply in zip(arm, vin)], time[0], edge)

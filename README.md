@@ -115,7 +115,9 @@ current from VIN and neither end of the resistor is left on junctions alone.
 
 The figures below are printed in build/signoff/guestrail/spec/table.md by the
 `signoff run signoff/guestrail.toml` of .ci/run on a clean clone of commit
-69d4576 with an empty HOME. The commits after it change only the documents.
+69d4576 with an empty HOME. The commits after it change only the documents,
+the datasheet's generator and the study patch of section 2.1, none of which
+CI runs.
 Every transistor bench simulated the extracted core (ea, ffwd, driver and
 limit, with Magic's wiring capacitance) together with the schematics of bias,
 pass, window and testload, on the kit's combined models with junction areas.
@@ -338,7 +340,7 @@ follows.
 | highest and lowest sample | 0.745%, -0.704% | sample 17 at 85 C, sample 1 at -40 C |
 | accuracy_hold, worst sample at the end of the hold | 0.745% | sample 17 at 85 C |
 | boosts at 0.1 mA (ffwd_rest_accuracy) | none in any of the 90 runs | |
-| arming | 30.9 to 53.5 us, and never at 0.1 mA in one run | sample 24 at -40 C |
+| arming, from the start of the run (EN rises at 5 us) | 30.9 to 53.5 us, and never at 0.1 mA in one run | sample 24 at -40 C |
 | boosts at rest at 10 mA (ffwd_rest_heavy) | 70 and 18 pulses, none in the other 88 runs | samples 24 and 10 at -40 C |
 
 Sample 24 at -40 C reads a rise at rest, so its stage does not arm at

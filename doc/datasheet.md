@@ -43,9 +43,9 @@ and the current limit) is drawn, and the other blocks are simulated from their s
 The feed-forward stage is armed once UV has been low for about 40 us with its
 sense current at rest, and UV rising disarms it. It therefore stays out of
 start-up, re-enable and recovery from a short. Each boost fires only while
-the error amplifier asks for more than a few mA of load (the pull-up also
-for a few us after), so neither fires at rest at light load, and the
-pull-down boost's current follows that demand.
+the error amplifier asks for more than some 2 to 4 mA of load (pull-down)
+or 1.5 mA (pull-up, and for a few us after), so neither fires at rest at
+light load, and the pull-down boost's current follows that demand.
 
 ## 3 Pins
 
