@@ -736,8 +736,9 @@ reset device on the rise detector's node, whose drain swings with the 2 pF
 timer node, cost the pull-up boost on the falling edge at tt (extracted
 core, loadstep bench), where it fires 910 ns into the edge with little to
 spare; with that device removed the boost came back. A buffered rise flag
-needs tracks that the feed-forward block's channels do not have free, and
-the reset was taken out again. A shorter boost sink (w = 7.5 um, l = 0.5 um)
+needs an inverter and new tracks and risers through the feed-forward
+block's logic rows, which were not drawn in this change, and the reset was
+taken out again. A shorter boost sink (w = 7.5 um, l = 0.5 um)
 to unload the driver's mirror node moved settle_rise at tt past 1 us and was
 also taken out.
 
