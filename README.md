@@ -73,16 +73,18 @@ device). A rise above about 1.06 of the rest value fires the pull-up boost
 which ends a boost once VOUT stops moving.
 
 Each boost is also qualified by the error amplifier's demand, read from
-copies of the driver's mirror diode. The pull-down fires only while the
-demand is above some 2 to 4 mA of load, and once running
-holds down to about two thirds of that. The pull-up fires only while the
-demand is above about 1.5 mA or was within the last few us, which covers the
-tail of a falling load edge. At light load neither boost can fire at rest,
-whatever its comparator reads, and a coast with the pass device off (VOUT
-above its level, the demand near zero) cannot fire the pull-down. Because the
-pull-down's current follows the demand, it also dies as soon as the error
-amplifier lets go, so no boost can hold the pass device on against a VOUT
-above its regulated level.
+copies of the driver's mirror diode. The copies are sized so that the
+pull-down fires only while the demand is above some 2 to 4 mA of load and,
+once running, holds down to about two thirds of that, and the pull-up only
+while the demand is above about 1.5 mA or was within the last few us, which
+covers the tail of a falling load edge. The pull-down's current follows the
+demand, so it dies as soon as the error amplifier lets go. In the CI run no
+boost fired at 0.1 mA in any of the 90 accuracy runs, whatever each sample's
+comparators read (own row ffwd_rest_accuracy, section 2.4), and the boosts
+still fire on the load step at tt and slow_cold (section 2.1). That a VOUT
+pulled above its level falls back, where the first release's circuit kept
+pumping it up, was shown on the schematic outside CI (doc/failures.rst,
+entry 50); no row holds that case.
 
 The stage is armed only once UV has been low for some 40 us with the sense
 current between its thresholds, and UV rising disarms it, so it stays out of
@@ -125,7 +127,11 @@ signoff's table words each status as "on the schematic" because those four
 cells are not drawn. The model rows come from the model bench (section 2.3),
 and the sequencer rows from Icarus and the OpenROAD flow (section 3). The
 corners are tt (3.3 V, 27 C), slow_cold (ss, 2.2 V, -40 C, resistors and
-capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). The Source column
+of the table names what each figure was simulated on: "extracted core" for a
+bench with the drawn core in it, "schematic" for the window and bias benches,
+which hold no drawn block, "model" for the model bench's estimates, and
+"logic" for the sequencer's Icarus benches and its OpenROAD flow.
 
 Every locked row is met. The own rows that miss are listed in signoff/pending
 with the run's figures: the fast path's targets (ffwd_lead,
@@ -139,57 +145,57 @@ The run ended SIGNOFF OPEN, with everything that fails listed.
 The whole of .ci/run took 31.5 minutes on 8 cores in that run, with the spec
 group of signoff/guestrail.toml at 23 minutes (1364 s) and its faults at
 5.5 minutes (332 s). Nothing else ran on the machine beyond a layout plot of
-a few seconds. It misses the 26-minute aim. The 90 accuracy runs, each a
+a few seconds. It misses the specification's 30-minute aim by 1.5 minutes. The 90 accuracy runs, each a
 460 us transient, are the largest part.
 
-| Row | Limit | Worst | Unit | At | Status |
-|---|---|---|---|---|---|
-| dropout | at most 200 | 76.828 | mV | slow_cold temp=85 | met |
-| undershoot | at most 60 | 14.812 | mV | fast_hot esr=0.01 | met |
-| overshoot | at most 60 | 10.477 | mV | slow_cold esr=0.01 | met |
-| pg_transient | at most 0 | 0 |  | tt esr=0.01 | met |
-| phase_margin | at least 45 | 51.907 | deg | fast_hot esr=0.01 iload=0.01 | met |
-| startup | at most 30 | 11.327 | us | slow_cold | met |
-| accuracy_high | at least -2, at most 2 | 0.94793 | % | tt temp=85, 3sigma of 30 samples | met |
-| accuracy_low | at least -2, at most 2 | -0.88824 | % | tt temp=-40, 3sigma of 30 samples | met |
-| pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met |
-| pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met |
-| psrr | at least 45 | 46.483 | dB | slow_cold | met |
-| quiescent | at most 60 | 52.147 | uA | tt | met |
-| regulation_typ | at least -2, at most 2 | 0.1067 | % | tt | met |
-| regulation | at least -2, at most 2 | 0.27348 | % | fast_hot | met |
-| bias_start | at least 1 | 1 |  | tt | met |
-| testmode | at least 1 | 1 |  | tt | met |
-| model_agreement | at least -20, at most 20 | 14.976 | % | fast_hot | met |
-| sequencer_bench | at most 0 | 0 |  | tt | met |
-| sequencer_reset | at most 0 | 0 |  | tt | met |
-| sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met |
-| sequencer_hold_slow | at least 0 | 0.3956 | ns | tt | met |
-| sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met |
-| sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met |
-| sequencer_routing | at most 0 | 0 |  | tt | met |
-| shutdown (stretch) | at most 1 | 0.005277 | uA | fast_hot | met |
-| noise (stretch) | at most 60 | 40.814 | uV | fast_hot | met |
-| reenable_overshoot_noload (own) | at most 60 | 42.026 | mV | fast_hot | met |
-| reenable_overshoot_1ma (own) | at most 86 | 30.225 | mV | fast_hot | met |
-| ffwd_boost (own) | at least 1 | 0 |  | fast_hot esr=0.01 | missed, listed |
-| ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met |
-| ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met |
-| ffwd_rest_accuracy (own) | at most 0 | 0 |  | tt temp=-40 sample 1 | met |
-| accuracy_hold (own) | at least -2, at most 2 | 0.74539 | % | tt temp=85 sample 17 | met |
-| ffwd_rest_heavy (own) | at most 0 | 70 |  | tt temp=-40 sample 24 | missed, listed |
-| ffwd_lead (own) | at most 0 | 1004.6 | ns | tt esr=0.2 (no boost at fast_hot) | missed, listed |
-| undershoot_target (own) | at most 10 | 14.812 | mV | fast_hot esr=0.01 | missed, listed |
-| overshoot_target (own) | at most 10 | 10.477 | mV | slow_cold esr=0.01 | missed, listed |
-| settle_rise (own) | at most 1 | 0.905 | us | fast_hot esr=0.01 | met |
-| settle_fall (own) | at most 1 | 1.915 | us | fast_hot esr=0.01 | missed, listed |
-| undershoot_mismatch (own) | at most 60 | 12.6 | mV | tt esr=0.01 sample 7 | met |
-| overshoot_mismatch (own) | at most 60 | 10.023 | mV | tt esr=0.01 sample 7 | met |
-| load_regulation (own) | at most 8 | 5.22 | mV | fast_hot | met |
-| short_recovery (own) | at least -36, at most 36 | -0.001 | mV | slow_cold | met |
-| short_current (own) | at least 17.5, at most 32.5 | 20.261 | mA | slow_cold | met |
-| testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed, listed |
-| testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met |
+| Row | Limit | Worst | Unit | At | Status | Source |
+|---|---|---|---|---|---|---|
+| dropout | at most 200 | 76.828 | mV | slow_cold temp=85 | met | extracted core |
+| undershoot | at most 60 | 14.812 | mV | fast_hot esr=0.01 | met | extracted core |
+| overshoot | at most 60 | 10.477 | mV | slow_cold esr=0.01 | met | extracted core |
+| pg_transient | at most 0 | 0 |  | tt esr=0.01 | met | extracted core |
+| phase_margin | at least 45 | 51.907 | deg | fast_hot esr=0.01 iload=0.01 | met | extracted core |
+| startup | at most 30 | 11.327 | us | slow_cold | met | extracted core |
+| accuracy_high | at least -2, at most 2 | 0.94793 | % | tt temp=85, 3sigma of 30 samples | met | extracted core |
+| accuracy_low | at least -2, at most 2 | -0.88824 | % | tt temp=-40, 3sigma of 30 samples | met | extracted core |
+| pg_low_threshold | at least -9, at most -5 | -8.0769 | % | tt, 3sigma of 30 samples | met | schematic |
+| pg_high_threshold | at least 5, at most 9 | 8.1514 | % | tt, 3sigma of 30 samples | met | schematic |
+| psrr | at least 45 | 46.483 | dB | slow_cold | met | extracted core |
+| quiescent | at most 60 | 52.147 | uA | tt | met | extracted core |
+| regulation_typ | at least -2, at most 2 | 0.1067 | % | tt | met | extracted core |
+| regulation | at least -2, at most 2 | 0.27348 | % | fast_hot | met | extracted core |
+| bias_start | at least 1 | 1 |  | tt | met | schematic |
+| testmode | at least 1 | 1 |  | tt | met | extracted core |
+| model_agreement | at least -20, at most 20 | 14.976 | % | fast_hot | met | model against extracted core |
+| sequencer_bench | at most 0 | 0 |  | tt | met | logic |
+| sequencer_reset | at most 0 | 0 |  | tt | met | logic |
+| sequencer_setup_slow | at least 0 | 797.98 | ns | tt | met | logic |
+| sequencer_hold_slow | at least 0 | 0.3956 | ns | tt | met | logic |
+| sequencer_setup_fast | at least 0 | 799.23 | ns | tt | met | logic |
+| sequencer_hold_fast | at least 0 | 0.1081 | ns | tt | met | logic |
+| sequencer_routing | at most 0 | 0 |  | tt | met | logic |
+| shutdown (stretch) | at most 1 | 0.005277 | uA | fast_hot | met | extracted core |
+| noise (stretch) | at most 60 | 40.814 | uV | fast_hot | met | model |
+| reenable_overshoot_noload (own) | at most 60 | 42.026 | mV | fast_hot | met | extracted core |
+| reenable_overshoot_1ma (own) | at most 86 | 30.225 | mV | fast_hot | met | extracted core |
+| ffwd_boost (own) | at least 1 | 0 |  | fast_hot esr=0.01 | missed, listed | extracted core |
+| ffwd_rest (own) | at most 0 | 0 |  | tt esr=0.01 sample 1 | met | extracted core |
+| ffwd_rest_startup (own) | at most 0 | 0 |  | tt | met | extracted core |
+| ffwd_rest_accuracy (own) | at most 0 | 0 |  | tt temp=-40 sample 1 | met | extracted core |
+| accuracy_hold (own) | at least -2, at most 2 | 0.74539 | % | tt temp=85 sample 17 | met | extracted core |
+| ffwd_rest_heavy (own) | at most 0 | 70 |  | tt temp=-40 sample 24 | missed, listed | extracted core |
+| ffwd_lead (own) | at most 0 | 1004.6 | ns | tt esr=0.2 (no boost at fast_hot) | missed, listed | extracted core |
+| undershoot_target (own) | at most 10 | 14.812 | mV | fast_hot esr=0.01 | missed, listed | extracted core |
+| overshoot_target (own) | at most 10 | 10.477 | mV | slow_cold esr=0.01 | missed, listed | extracted core |
+| settle_rise (own) | at most 1 | 0.905 | us | fast_hot esr=0.01 | met | extracted core |
+| settle_fall (own) | at most 1 | 1.915 | us | fast_hot esr=0.01 | missed, listed | extracted core |
+| undershoot_mismatch (own) | at most 60 | 12.6 | mV | tt esr=0.01 sample 7 | met | extracted core |
+| overshoot_mismatch (own) | at most 60 | 10.023 | mV | tt esr=0.01 sample 7 | met | extracted core |
+| load_regulation (own) | at most 8 | 5.22 | mV | fast_hot | met | extracted core |
+| short_recovery (own) | at least -36, at most 36 | -0.001 | mV | slow_cold | met | extracted core |
+| short_current (own) | at least 17.5, at most 32.5 | 20.261 | mA | slow_cold | met | extracted core |
+| testmode_low_reference (own) | at most 0 | 1 |  | tt vref=1.1 | missed, listed | extracted core |
+| testmode_low_supply (own) | at most 0 | 0 |  | tt vdd=1.65 | met | extracted core |
 
 The dropout figure is VIN - VOUT at 10 mA, read on a VIN ramp of 10 mV/us, on
 which the output capacitor supplies up to 1 mA of the load. The start-up
@@ -244,7 +250,7 @@ alike.
 ### 2.2 Figures without a row
 
 The benches print further figures that no row holds. They are listed below
-from the same CI run, as worst case over the corners.
+from the same CI run, on the extracted core, as worst case over the corners.
 
 | Figure | Bench | Worst | At |
 |---|---|---|---|
