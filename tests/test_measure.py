@@ -403,9 +403,9 @@ def accuracy_table(path, arm_at, dn_pulses, upb_pulses, names=None):
     write_table(path, names, [columns[name] for name in names])
 
 
-def run_accuracy(tmp_path, capsys):
+def run_accuracy(tmp_path, capsys, *options):
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
-    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6"]) == 0
+    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", *options]) == 0
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
@@ -439,10 +439,7 @@ def test_accuracy_counts_the_whole_record_when_the_stage_never_arms(tmp_path, ca
     # does not apply, and the edge's own boost after 100 us is left out
     accuracy_table(tmp_path / "accuracy.txt", None, [(20e-6, 20.2e-6), (100.3e-6, 100.6e-6)],
                    [(50e-6, 50.2e-6)])
-    os.environ["SIGNOFF_DIR"] = str(tmp_path)
-    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "70e-6"]) == 0
-    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert printed == {"rest_boosts": 2, "armed": 0}
+    assert run_accuracy(tmp_path, capsys, "--hold", "70e-6") == {"rest_boosts": 2, "armed": 0}
 
 
 def test_accuracy_reads_an_arming_at_the_edge_as_armed(tmp_path, capsys):
@@ -455,10 +452,7 @@ def test_accuracy_reads_an_arming_at_the_edge_as_armed(tmp_path, capsys):
 
 def test_accuracy_gives_the_hold_from_arming_to_the_edge(tmp_path, capsys):
     accuracy_table(tmp_path / "accuracy.txt", 31.5e-6, [], [])
-    os.environ["SIGNOFF_DIR"] = str(tmp_path)
-    assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--hold", "60e-6"]) == 0
-    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert printed["hold_us"] == pytest.approx(68.5, abs=0.06)
+    assert run_accuracy(tmp_path, capsys, "--hold", "60e-6")["hold_us"] == pytest.approx(68.5, abs=0.06)
 
 
 def test_accuracy_fails_on_a_hold_shorter_than_asked(tmp_path, capsys):
@@ -479,10 +473,8 @@ def test_accuracy_counts_boosts_in_the_full_load_windows(tmp_path, capsys):
     accuracy_table(tmp_path / "accuracy.txt", 31.5e-6,
                    [(100.3e-6, 100.6e-6), (112e-6, 112.2e-6), (115e-6, 115.2e-6), (135e-6, 135.2e-6)],
                    [(150e-6, 150.2e-6)])
-    os.environ["SIGNOFF_DIR"] = str(tmp_path)
     for windows in (["110e-6:130e-6", "140e-6:180e-6"], ["140e-6:180e-6", "110e-6:130e-6"]):
-        assert measure.main(["accuracy", "--table", "accuracy.txt", "--edges", "100e-6", "--heavy", *windows]) == 0
-        printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+        printed = run_accuracy(tmp_path, capsys, "--heavy", *windows)
         assert printed["heavy_boosts"] == 3
         assert printed["rest_boosts"] == 0
 
